@@ -1,0 +1,59 @@
+# vinca-tiles build and test
+
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH := tclsh
+SHELL := /bin/bash
+
+CELLS := $(shell $(TCLSH) tile/generate.tcl names)
+RINGS := $(filter vt_ring_%,$(CELLS))
+GDS := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+SOURCES := $(wildcard tile/*.tcl)
+
+.PHONY: all test tcl-tests ring-check signoff-tiles clean
+.DELETE_ON_ERROR:
+
+all: $(GDS) $(SPICE)
+
+# Draw one catalogue cell in Magic
+build/gds/%.gds: $(SOURCES)
+	@mkdir -p build/log
+	@echo "layout $*"
+	@VT_SPEC="$$($(TCLSH) tile/generate.tcl spec $*)" VT_OUT=build PDK=$(PDK) \
+		$(MAGIC) tile/build.tcl > build/log/$*.layout.log 2>&1 \
+		|| { tail -5 build/log/$*.layout.log; exit 1; }
+
+# Write one catalogue netlist
+build/spice/%.spice: $(SOURCES)
+	@echo "netlist $*"
+	@$(TCLSH) tile/generate.tcl netlist build/spice $$($(TCLSH) tile/generate.tcl spec $*) > /dev/null
+
+test: tcl-tests ring-check signoff-tiles
+
+# Run the tcltest suites
+tcl-tests:
+	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
+		echo "time: tcl tests $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Check that every bare ring is one net with no device
+ring-check: $(GDS)
+	@start=$$(date +%s); status=0; \
+	for cell in $(RINGS); do \
+		kind=$${cell#vt_ring_}; kind=$${kind%%_*}; \
+		VT_CELL=$$cell VT_MAG=build/mag VT_OUT=build/ringnet \
+			$(MAGIC) tools/ringext.tcl > build/log/$$cell.ringnet.log 2>&1 \
+			|| { echo "error: $$cell: extraction failed, see build/log/$$cell.ringnet.log"; status=1; continue; }; \
+		$(TCLSH) tools/ringnet.tcl $$kind build/ringnet/$$cell.ext || status=1; \
+	done; \
+	echo "time: ring check $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Sign off the tile library on what was just built
+signoff-tiles: $(GDS) $(SPICE)
+	@start=$$(date +%s); signoff run signoff/tiles.toml | tee build/signoff-tiles.txt; \
+		status=$${PIPESTATUS[0]}; \
+		echo "time: signoff tiles $$(( $$(date +%s) - start )) s"; exit $$status
+
+clean:
+	rm -rf build

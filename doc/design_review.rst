@@ -1,0 +1,195 @@
+Design review findings
+======================
+
+This document holds the findings raised on the vinca-tiles plan, and for each one the test or run that covers it.
+The tests named here run under ``make test`` unless a row says that they are not built yet.
+
+Findings of the first review
+----------------------------
+
+The rows follow the findings table of *Design review of the vinca-tiles plan*, in its order.
+No requirement or limit was eased to close any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 7 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Dummies short the pairs. With single fingers in A B B A, an end dummy tied to the rail shares a drain strip and puts a first-stage output on VDD.
+       A pair of one finger or of an odd count has no common centroid, and a 1:4 mirror drawn B B A B B leaves A without a drain.
+     - high
+     - Devices are built from two-finger units (source, drain, source), so every row ends on a source strip.
+       The gate, source and drain of a dummy are tied to the source net that it shares.
+       A pair device must have a multiple of 4 fingers and a mirror must be drawn as 2a:2b fingers.
+       The generator refuses any other size with one line that names the parameter and the rule, and writes no cell.
+     - tests/place.test refuses pairs of 1, 3 and 6 fingers a device, W and L just under the kit minimum, a non-numeric size, a ring around an empty or negative box, and the kit nokit.
+       It accepts W and L exactly at the minimum.
+       tests/netlist.test compares the finger count, W and L of written pair netlists with values worked out in the test.
+       tests/generate.test checks that the command-line generators refuse a bad size with one line and write neither a netlist nor a Magic layout.
+       ``make test`` runs ``signoff run signoff/tiles.toml``, whose lvs check compares every catalogue pair with its generated netlist, end dummies included.
+       These pairs are the smallest nMOS and pMOS pairs of 4 fingers a device and the 16-finger pairs.
+       The mirror and its one-finger-diode refusal are not built yet (tiles/mirror).
+       The layout-check case of a dummy on a drain strip is not built yet (tiles/layout-check).
+       LVS of the op-amp input pair is not built yet (opamp:lvs).
+   * - 2
+     - The layout check gates nothing. It ran only as the command of the three planted faults.
+       While those faults are pending, or for a cell that no fault names, a resistor array drawn D A B D (centroids one pitch apart) passes DRC, LVS and extraction, and CI stays green.
+     - high
+     - ``make test`` runs the layout check on every catalogue cell and on every primitive instance in the op-amp and the multiplexer.
+       It fails on any error, whatever the pending list holds.
+     - tests/catalogue.test checks that the catalogue and signoff/tiles.toml list the same cells, so no catalogue cell is left out of ``signoff run``.
+       The layout check is not built yet (tiles/layout-check).
+       The resistor array for the D A B D case is not built yet (tiles/res-array).
+   * - 3
+     - Offset budget on the limit. The starting sizes of the plan predicted an offset sigma at or above the 2 mV row.
+       A 40-sample sigma spreads by about 11 %, so such a design fails the row about half the time even with fixed seeds.
+       A planted cut of one input finger moved the offset too little to be caught except by chance.
+     - high
+     - The predicted sigma of pair and loads together must be 1.6 mV or less.
+       The nMOS loads run at 0.35 V overdrive or more with 100 um2 or more a device, and the sizing script prints the share of each device.
+       The cut_input_device fault removes a quarter of the fingers of M1.
+     - The sizing script is not built yet (opamp/sizing-script).
+       The offset bench is not built yet (opamp:spec:offset_sigma).
+       At tt and 3.0 V over 40 samples it must give 1.6 mV or less, within 20 % of the script.
+       The cut_input_device fault is not built yet (opamp:faults:cut_input_device), and it must bring offset_yield to 0.5 or less.
+   * - 4
+     - The loop breaker opens the CMFB diode. Moving every gate on a control net also moves the gate of the diode-connected device that makes the net.
+       The broken netlist then reports a loop gain and margin unrelated to the real loop, with an error whose sign depends on the sizes, so the row can pass or fail whatever the real loop does.
+     - high
+     - The second-stage loop is broken at the sense node, where the Rs and Cs midpoint meets the gate of the CMFB pair.
+       tools/loopbreak.tcl moves only the gates of devices whose drain and source are both off the net and its extracted pieces (NET__*), and stops with a named error otherwise.
+     - The loop breaker is not built yet (opamp:spec:cm1_phase_margin, opamp:spec:cm2_phase_margin).
+       Its tests will hold a fixture with a diode-connected control net, where the diode must stay whole, and a garbled variant that must fail.
+       At tt the cmloop figures must agree with a Tian probe placed in the schematic within 3 degrees and 1 dB.
+   * - 5
+     - Phase margin read on the phase wrap. With Rz1 open, the loop crosses 0 dB with its unwrapped phase just past -180 degrees.
+       A margin read as 180 degrees plus the wrapped phase is then close to 360 degrees, and the open_zero_resistor fault, or a truly unstable corner, passes.
+     - medium
+     - Every margin is the lowest over all 0 dB crossings of the phase unwrapped from 10 Hz, and it is printed negative when the loop is unstable.
+       The measurement is one ngspice script that every loop bench includes.
+     - The margin script and the op-amp benches are not built yet (opamp:spec:phase_margin).
+       Its tests will feed it synthetic loops of +60 and -10 degrees, and two crossings in both orders.
+       The open_zero_resistor run must show pm_deg under 50 and is open under opamp:faults:open_zero_resistor.
+   * - 6
+     - RC extraction of cells with no MOS. The locked limits ask for RC extraction of every cell, and Magic's resistance extraction can fail on cells that hold no MOS (the MIM arrays, the resistor arrays and bare rings).
+       A crash fails pex and leaves cap_ratio and res_ratio unmeasured.
+     - medium
+     - ``signoff extract`` is tried on the smallest and largest MIM array, one resistor array and a bare ring before unit and segment sizes are fixed.
+       A cell on which it fails gets "c" extraction in signoff/tiles.toml under a pending row whose reason starts with 'tool:' and says what was seen.
+       Its series links are then drawn in wide metal, and its ratio row is measured on that netlist.
+     - ``signoff extract`` was run on two bare rings with "rc" parasitics, and it finished without error (see Extraction of a bare ring below).
+       ``signoff run signoff/tiles.toml`` passes pex on all four catalogue rings.
+       The MIM and resistor arrays are not built yet (tiles/cap-array, tiles/res-array).
+       Once they are, ``signoff run signoff/tiles.toml --only pex`` must pass on them or fail only under the recorded 'tool:' row.
+   * - 7
+     - The gain budget leaves out loads. The gain formula of the plan did not count R1 + R2, the CMFB sense resistors Rs (whose midpoint is a differential virtual ground) or the output resistances of M5 to M8.
+       With these counted at ss and 100 C, the second stage falls short and the total drops under the 60 dB row, while the formula still showed margin.
+     - medium
+     - The sizing script counts RL, R1 + R2, Rs and the output resistances of M5 to M8 at ss, 100 C and 3.0 V.
+       Each Rs is 50 kOhm or more, and the first stage gives 44 dB or more at that corner.
+     - The sizing script is not built yet (opamp/sizing-script).
+       The ac bench is not built yet (opamp:spec:dc_gain).
+       At ss and 100 C it must give gain_db of 62 or more, within 1 dB of the script.
+   * - 8
+     - Noise over 20 nV/rtHz from the first stage. With the first-stage current of the plan and nMOS loads the same size as the pair, the first stage alone exceeds the stretch limit at 10 MHz, and more so at 100 C.
+     - medium (stretch row)
+     - The gm of M1 and M2 is near 450 uS (tail near 80 uA, IREF near 8 uA), the load gm is at most half of it, and Cc is scaled to hold the bandwidth.
+       Noise is referred to the op-amp pins, and the share of R1 and R2 is printed apart.
+     - The noise bench is not built yet (stretch row input_noise).
+       At tt and 100 C it must give 18 nV/rtHz or less, and the printed device shares must sum to the total within 20 %.
+   * - 9
+     - CI over 60 minutes on 2 cores. Running every row at 27 conditions, with the planted faults, needs far more ngspice runs than the budget allows, and a 2-core machine runs past 60 minutes.
+     - medium
+     - The binding rows pair each process corner with its own supply (tt at 3.3 V, ss at 3.0 V, ff at 3.6 V) at 0, 27 and 100 C.
+       The other supply crossings move to the crossings run outside CI, and transient stretch rows run at 27 C for 400 ns.
+     - .ci/run prints the time of each step, so you can read the budget from any CI log.
+       CI must end within 60 minutes on 8 cores and on 2 cores.
+       The 2-core timing of ``make test`` under ``taskset -c 0,1`` is not run yet.
+
+Extraction of a bare ring
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract signoff/tiles.toml vt_ring_p_x10_y6 vt_ring_n_x37p3_y12p55 vt_pair_n_w5_l2_f16_r2`` was run on a scratch copy of the project, whose signoff/tiles.toml also named these three cells with ``parasitics = "rc"``, the setting that the locked limits give every cell.
+It wrote all three netlists and exited with status 0.
+For the pair, signoff ran a resistance extraction (an ``rc`` folder of its own, 482 resistors in the netlist).
+For the two rings, its Magic script held ``extract no resistance``, so only capacitance was extracted, and no message said so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Extracted netlist
+   * - vt_ring_p_x10_y6
+     - port B and no element, because the p-tap ring is the substrate node
+   * - vt_ring_n_x37p3_y12p55
+     - port B with one capacitor of 73.6 fF from the n-well to the substrate
+
+A bare ring therefore did not crash the extraction.
+It was extracted with capacitance only, which is what the locked "rc" setting gives a cell with no MOS in this version of signoff.
+The MIM and resistor arrays still have to be tried when they are built.
+
+LVS of a bare ring
+~~~~~~~~~~~~~~~~~~
+
+A guard ring on its own holds no device, and ``signoff run`` stops its lvs check on such a cell with "the schematic holds no device".
+The four catalogue rings stay open under the 'tool:' row tiles:lvs:vt_ring_* in signoff/pending.
+``make ring-check`` stands in for that check.
+It flattens each ring in Magic, extracts it, and has tools/ringnet.tcl read the .ext file.
+A p-tap ring must be the substrate node B with no other node, and an n-tap ring must be exactly one node B, apart from the substrate.
+Any device, unknown record, missing substrate record or other kit name fails.
+tests/ringnet.test covers each of these failures with a case in tests/cases/ringnet, and builds an n-tap ring with tests/faults/ring_without_label.patch applied to a copy of tile/, which the check must refuse.
+Whether the ring is one closed loop is judged by the layout check, which is not built yet (tiles/layout-check).
+
+Cases from a second reading of the plan
+---------------------------------------
+
+These cases were found by reading the plan and the locked limits files, and nothing was simulated.
+Each one applies to the plan as it is written.
+The part concerned will follow the rule in the table, and the case stays open under the item named in the last column until that part is built and tested.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 40 20
+
+   * - No.
+     - Failing case
+     - Rule
+     - Open item
+   * - 1
+     - A figure that a row bounds only from above (vocm_err_mv, idd_ma, pair.vos_uv and the three ratio_err_pct figures) passes any error of the wrong sign, however large.
+     - These figures are printed as magnitudes, and idd_ma is positive for current drawn from VDD.
+       offset.vos_mv and pair.vos_norm stay signed, because their rows take a sigma over the samples.
+       Each bench will be tested with an error of each sign.
+     - opamp:spec:output_cm_error, opamp:spec:supply_current, tiles:spec:pair_offset, tiles:spec:mirror_ratio, tiles:spec:cap_ratio, tiles:spec:res_ratio
+   * - 2
+     - The crossings run takes only the shortest bench of each block.
+       A row whose figure comes from another bench is then never tried at the crossings, and a block can fail there unseen.
+     - The crossings run (outside CI) runs every bench that a binding row uses.
+       For the op-amp these are ac, cmloop and offset, and for the multiplexer the select sweep.
+     - opamp/crossings
+   * - 3
+     - The plan does not order the switch edges of a multiplexer code change.
+       If the new path closes before the old one opens, two input pairs are joined through the switches, and a shunt that closes under a conducting series gate pulls an input toward VSS.
+       The select sweep holds each code at DC and cannot see either.
+     - The multiplexer switches break-before-make.
+       The series gates of the old path open, then its shunt closes, then the shunt of the new path opens and its series gates close.
+       All 12 code changes are checked in a transient at every corner.
+     - mux/t-switch, mux/level-shifter
+   * - 4
+     - The output of a pMOS-input first stage cannot rise above its tail node, which sits one source-gate voltage over the 1.2 V input.
+       Such a stage cannot pull the PMOS pass gate of the LDO above about 2.4 V (an estimate from the threshold and overdrive that the plan assumes).
+       At 3.6 V the pass device can therefore never turn off, and the output climbs at light load.
+     - The LDO drives the pass gate from a stage whose output reaches VDD, or uses an nMOS-input error amplifier with pMOS loads.
+       It must regulate at zero load, ff and 3.6 V.
+     - ldo/regulator
+   * - 5
+     - The analog pad has diodes from the pad to each rail but no clamp from VDD to VSS.
+       A strike on the pad with the other rail floating has no designed discharge path.
+     - The pad gets a rail clamp.
+       It is tested with a human-body pulse of both polarities from the pad to each rail, with the other rail floating.
+     - pad/esd-clamps

@@ -1,0 +1,170 @@
+# Command-line generators
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+namespace import ::tcltest::*
+vt::test::use place catalogue
+puts "generate.test: netlist and layout generators from the command line"
+
+# Status, stdout and whether stderr is one error line naming the parameter
+proc vt::test::refusal {run param} {
+    set line [regexp "^error: $param: \[^\n\]*\n\$" [dict get $run stderr]]
+    return [list [dict get $run status] [dict get $run stdout] $line]
+}
+
+# Catalogue queries
+test generate-1.1 {names lists exactly the catalogue cells} -body {
+    set run [vt::test::generate names]
+    list [dict get $run status] [split [string trimright [dict get $run stdout] \n] \n] \
+        [dict get $run stderr]
+} -result [list 0 [vt::catalogue::names] {}]
+
+set number 0
+foreach name [vt::catalogue::names] {
+    test generate-2.[incr number] "spec $name round-trips" -body {
+        set run [vt::test::generate spec $name]
+        set spec [string trimright [dict get $run stdout] \n]
+        list [dict get $run status] [expr {$spec eq [vt::catalogue::spec $name]}] \
+            [dict get [vt::place::entry $spec] name]
+    } -result [list 0 1 $name]
+}
+
+test generate-2.[incr number] {spec of a cell outside the catalogue is refused} -body {
+    vt::test::refusal [vt::test::generate spec vt_ring_p_x2_y2] cell
+} -result {1 {} 1}
+
+# Accepted netlist
+test generate-3.1 {an accepted pair writes its netlist and prints its path} -setup {
+    set out [vt::test::scratch generate]
+} -body {
+    set run [vt::test::generate netlist $out pair n 0.42 0.5 4 1]
+    set path [file join $out vt_pair_n_w0p42_l0p5_f4_r1.spice]
+    list [dict get $run status] [expr {[dict get $run stdout] eq "$path\n"}] \
+        [dict get $run stderr] [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result {0 1 {} vt_pair_n_w0p42_l0p5_f4_r1.spice}
+
+# Refused sizes and entries, with the parameter that each error must name
+set under [format %.3f [expr {$vt::place::min_box - 0.005}]]
+set refusals [list \
+    {pair n 0.42 0.5 1 1} nf \
+    {pair n 0.42 0.5 3 1} nf \
+    {pair n 0.42 0.5 6 1} nf \
+    {pair n 0.415 0.5 4 1} w \
+    {pair n 0.42 0.495 4 1} l \
+    {pair n abc 0.5 4 1} w \
+    {pair n {} 0.5 4 1} w \
+    {pair n 1e 0.5 4 1} w \
+    {pair n 0.42 abc 4 1} l \
+    {pair n 0.4213 0.5 4 1} w \
+    {pair n 0.42 0.4213 4 1} l \
+    {ring p 0 0} width \
+    {ring p 1 0} height \
+    {ring p -2 1} width \
+    {ring p 1 -2} height \
+    [list ring p $under 1] width \
+    [list ring p 1 $under] height \
+    {transistor n 0.42 0.5 4 1} primitive \
+    {pair n 0.42 0.5 4} pair \
+    {ring p 1} ring \
+]
+
+set number 0
+foreach {spec param} $refusals {
+    test generate-4.[incr number] "netlist [list $spec] is refused naming $param" -setup {
+        set out [vt::test::scratch generate]
+    } -body {
+        set run [vt::test::generate netlist $out {*}$spec]
+        list {*}[vt::test::refusal $run $param] [vt::test::contents $out]
+    } -cleanup {
+        file delete -force $out
+    } -result {1 {} 1 {}}
+}
+
+# Kit name
+test generate-4.[incr number] {a netlist for the kit nokit is refused} -setup {
+    set out [vt::test::scratch generate]
+} -body {
+    set run [vt::test::generate --kit nokit netlist $out pair n 0.42 0.5 4 1]
+    list {*}[vt::test::refusal $run kit] [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 {} 1 {}}
+
+test generate-4.[incr number] {names for the kit nokit fails} -body {
+    vt::test::refusal [vt::test::generate --kit nokit names] kit
+} -result {1 {} 1}
+
+test generate-4.[incr number] {names with PDK=nokit in the environment fails} -body {
+    vt::test::with_env {PDK nokit} {
+        set run [vt::test::run [info nameofexecutable] [file join $vt::test::tile generate.tcl] names]
+    }
+    vt::test::refusal $run kit
+} -result {1 {} 1}
+
+# Magic refusals
+set number 0
+foreach {spec param} {
+    {pair n 0.42 0.5 6 1} nf
+    {pair n 0.415 0.5 4 1} w
+    {ring p 0 1} width
+} {
+    test generate-5.[incr number] "Magic refuses [list $spec] and writes no layout" -setup {
+        set out [vt::test::scratch magic]
+    } -body {
+        lassign [vt::test::magic $spec $out sky130A] status output
+        list [expr {$status != 0}] [regexp -line "^error: $param: " $output] \
+            [vt::test::layout_files $out]
+    } -cleanup {
+        file delete -force $out
+    } -result {1 1 {}}
+}
+
+test generate-5.[incr number] {Magic refuses the kit nokit and writes nothing} -setup {
+    set out [vt::test::scratch magic]
+} -body {
+    lassign [vt::test::magic {ring p 1 1} $out nokit] status output
+    list [expr {$status != 0}] [regexp -line {^error: kit: } $output] \
+        [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 {}}
+
+# Magic build of the smallest ring
+test generate-6.1 {Magic builds the smallest ring into mag/ and gds/} -setup {
+    set out [vt::test::scratch magic]
+} -body {
+    lassign [vt::test::magic {ring p 1 1} $out sky130A] status output
+    set mag [file join $out mag vt_ring_p_x1_y1.mag]
+    set gds [file join $out gds vt_ring_p_x1_y1.gds]
+    list $status [file isfile $mag] [expr {[file isfile $gds] && [file size $gds] > 0}]
+} -cleanup {
+    file delete -force $out
+} -result {0 1 1}
+
+# An L that is an odd number of grid steps puts the gate centre half a step
+# off the grid, so both generators are tried on one to see that they agree.
+test generate-6.2 {the netlist and layout generators agree on L = 0.505 um} -setup {
+    set out [vt::test::scratch magic]
+} -body {
+    set spec {pair n 0.42 0.505 4 1}
+    set run [vt::test::generate netlist [file join $out spice] {*}$spec]
+    lassign [vt::test::magic $spec $out sky130A] status output
+    set netlist [dict get $run status]
+    set built [expr {[file isfile [file join $out gds vt_pair_n_w0p42_l0p505_f4_r1.gds]]}]
+    if {$netlist == 0 && $status == 0 && $built} {
+        set result built
+    } elseif {$netlist != 0 && $status != 0 && !$built
+              && [string match "error: l: *" [dict get $run stderr]]
+              && [regexp -line {^error: l: } $output]} {
+        set result refused
+    } else {
+        set result "netlist status $netlist, layout status $status:\
+            [lindex [split [string trim $output] \n] end]"
+    }
+    set result
+} -cleanup {
+    file delete -force $out
+} -match regexp -result {^(built|refused)$}
+
+cleanupTests

@@ -1,0 +1,50 @@
+# Layout generator, run by Magic in batch mode
+#
+# Environment: VT_SPEC (a catalogue entry such as "pair n 5 2 16 2"),
+# VT_OUT (build folder), PDK (kit name).
+
+set here [file dirname [file normalize [info script]]]
+foreach part {place geom leaf ring pair} {
+    source [file join $here $part.tcl]
+}
+
+# Build one cell into a staging folder, then move it into place
+proc vt::build {spec out kit} {
+    set placement [vt::place::entry $spec $kit]
+    set name [dict get $placement name]
+    set out [file normalize $out]
+    set stage [file join $out stage $name]
+    file delete -force $stage
+    file mkdir $stage [file join $out mag] [file join $out gds]
+    cd $stage
+
+    switch -- [dict get $placement primitive] {
+        pair { vt::pair::cell $placement }
+        ring { vt::ring::cell $placement }
+    }
+
+    # Write the hierarchy and its GDS, leaving out Magic's start-up cell
+    load $name
+    if {"(UNNAMED)" in [cellname list allcells]} {
+        cellname delete "(UNNAMED)"
+    }
+    writeall force
+    gds write $name.gds
+    foreach path [glob *.mag] {
+        file rename -force $path [file join $out mag [file tail $path]]
+    }
+    file rename -force $name.gds [file join $out gds $name.gds]
+    cd $out
+    file delete -force $stage
+    puts "built $name"
+}
+
+set kit sky130A
+if {[info exists env(PDK)]} {
+    set kit $env(PDK)
+}
+if {[catch {vt::build $env(VT_SPEC) $env(VT_OUT) $kit} message]} {
+    puts stderr "error: $message"
+    exit 1
+}
+exit 0

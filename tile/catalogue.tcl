@@ -1,0 +1,47 @@
+# Catalogue of primitives and sizes
+
+namespace eval vt::catalogue {
+    # primitive and size of every catalogue cell
+    variable entries {
+        {pair n 0.42 0.5 4 1}
+        {pair p 0.42 0.5 4 1}
+        {pair n 0.42 0.5 4 2}
+        {pair n 5 2 16 2}
+        {pair p 5 2 16 2}
+        {pair p 2.005 1.005 8 1}
+        {ring p 1 1}
+        {ring n 1 1}
+        {ring p 10 6}
+        {ring n 37.3 12.55}
+    }
+}
+
+# Placement descriptions of every entry
+proc vt::catalogue::placements {{kit sky130A}} {
+    variable entries
+    set result {}
+    foreach spec $entries {
+        lappend result [vt::place::entry $spec $kit]
+    }
+    return $result
+}
+
+# Cell names in catalogue order
+proc vt::catalogue::names {{kit sky130A}} {
+    set result {}
+    foreach placement [placements $kit] {
+        lappend result [dict get $placement name]
+    }
+    return $result
+}
+
+# Entry of one cell name
+proc vt::catalogue::spec {name {kit sky130A}} {
+    variable entries
+    foreach spec $entries {
+        if {[dict get [vt::place::entry $spec $kit] name] eq $name} {
+            return $spec
+        }
+    }
+    error "cell: '$name' is not in the catalogue"
+}

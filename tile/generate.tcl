@@ -1,0 +1,44 @@
+# Netlist generator and catalogue queries
+#
+# Usage: tclsh tile/generate.tcl [--kit KIT] netlist OUTDIR PRIMITIVE ARGS...
+#        tclsh tile/generate.tcl [--kit KIT] names
+#        tclsh tile/generate.tcl [--kit KIT] spec CELL
+
+set here [file dirname [file normalize [info script]]]
+foreach part {place netlist catalogue} {
+    source [file join $here $part.tcl]
+}
+
+# Default kit from the environment
+set kit sky130A
+if {[info exists env(PDK)]} {
+    set kit $env(PDK)
+}
+if {[lindex $argv 0] eq "--kit"} {
+    set kit [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+
+# Run one command, refusing with one line on any error
+if {[catch {
+    set command [lindex $argv 0]
+    switch -- $command {
+        netlist {
+            set folder [lindex $argv 1]
+            set placement [vt::place::entry [lrange $argv 2 end] $kit]
+            puts [vt::netlist::write $placement $folder]
+        }
+        names {
+            puts [join [vt::catalogue::names $kit] \n]
+        }
+        spec {
+            puts [vt::catalogue::spec [lindex $argv 1] $kit]
+        }
+        default {
+            error "command: must be netlist, names or spec, got '$command'"
+        }
+    }
+} message]} {
+    puts stderr "error: $message"
+    exit 1
+}

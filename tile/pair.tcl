@@ -1,0 +1,216 @@
+# Common-centroid pair layout
+
+namespace eval vt::pair {
+    # metal2 buses are 0.32 um wide, as the via1 landing pads
+    variable bus_pitch 0.7
+    # first bus edge from the diffusion (below) or the gate pads (above)
+    variable bus_clearance 1.0
+    variable band_gap 0.6
+    variable ring_clearance 1.0
+    variable strap_clearance 0.8
+}
+
+# Place one leaf instance with its origin at x y (um)
+proc vt::pair::place {cell x y {orient ""}} {
+    snap internal
+    set x [vt::iu $x]
+    set y [vt::iu $y]
+    box $x $y $x $y
+    if {$orient eq ""} {
+        return [getcell $cell child 0 0 parent $x $y]
+    }
+    return [getcell $cell $orient child 0 0 parent $x $y]
+}
+
+# Via1 with metal1 and metal2 landing pads, centred on x y
+proc vt::pair::via1 {x y} {
+    vt::rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    vt::rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    vt::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Centres of the source and drain strips and gates of one row
+#
+# Returns a list of {x net} for strips and for gates, from the unit
+# sequence of the row (D for a dummy, A or B for a device unit).
+proc vt::pair::row_nets {row l} {
+    set strip $vt::leaf::strip
+    set pitch [vt::leaf::pitch $l]
+    set units [lrange $row 1 end-1]
+    set origin [expr {$strip + $l}]
+    set strips {}
+    set gates {}
+    set index 0
+    foreach unit $units {
+        set x [expr {$origin + $index * $pitch}]
+        lappend strips [list [expr {$x + $strip / 2.0}] S]
+        lappend strips [list [expr {$x + $strip + $l + $strip / 2.0}] D$unit]
+        lappend gates [list [expr {$x + $strip + [vt::leaf::gate_offset $l]}] G$unit]
+        lappend gates [list [expr {$x + 2 * $strip + $l + [vt::leaf::gate_offset $l]}] G$unit]
+        incr index
+    }
+    lappend strips [list [expr {$origin + $index * $pitch + $strip / 2.0}] S]
+    return [list $strips $gates]
+}
+
+# Draw one row of units with its buses, diffusion bottom at y
+#
+# Gate buses lie above the row (GA, then GB), strip buses below it
+# (S, DA, DB from the top). Returns the bus centres by net and the
+# row's vertical extent.
+proc vt::pair::row {cells w l row y right} {
+    variable bus_pitch
+    variable bus_clearance
+    set strip $vt::leaf::strip
+    set pitch [vt::leaf::pitch $l]
+    lassign $cells unit_cell dummy_cell
+
+    # place dummies and units
+    set units [lrange $row 1 end-1]
+    place $dummy_cell 0 $y
+    set origin [expr {$strip + $l}]
+    set index 0
+    foreach unit $units {
+        place $unit_cell [expr {$origin + $index * $pitch}] $y
+        incr index
+    }
+    set last [expr {$origin + $index * $pitch}]
+    place $dummy_cell [expr {$last + 2 * $strip + $l}] $y h
+
+    # bus heights
+    set pad_top [expr {$y + [vt::leaf::gate_pad_top $w]}]
+    set buses [dict create]
+    set level 0
+    foreach net {GA GB} {
+        dict set buses $net [expr {$pad_top + $bus_clearance + $level * $bus_pitch}]
+        incr level
+    }
+    set level 0
+    foreach net {S DA DB} {
+        dict set buses $net [expr {$y - $bus_clearance - $level * $bus_pitch}]
+        incr level
+    }
+
+    # strips down to their bus
+    lassign [row_nets $row $l] strips gates
+    foreach item $strips {
+        lassign $item x net
+        set bus_y [dict get $buses $net]
+        vt::rect m1 [expr {$x - 0.115}] $bus_y [expr {$x + 0.115}] [expr {$y + 0.1}]
+        via1 $x $bus_y
+    }
+
+    # gates up to their bus
+    foreach item $gates {
+        lassign $item x net
+        set bus_y [dict get $buses $net]
+        vt::rect m1 [expr {$x - 0.115}] [expr {$pad_top - 0.1}] [expr {$x + 0.115}] $bus_y
+        via1 $x $bus_y
+    }
+
+    # buses across the row and out to the straps
+    set first_strip [lindex $strips 0 0]
+    dict for {net bus_y} $buses {
+        vt::rect m2 [expr {$first_strip - 0.16}] [expr {$bus_y - 0.16}] \
+            [expr {[dict get $right $net] + 0.16}] [expr {$bus_y + 0.16}]
+    }
+
+    set top [expr {[dict get $buses GB] + 0.16}]
+    set bottom [expr {[dict get $buses DB] - 0.16}]
+    return [list $buses $top $bottom]
+}
+
+# Build the pair cell from its placement description
+proc vt::pair::cell {placement} {
+    variable bus_pitch
+    variable bus_clearance
+    variable band_gap
+    variable ring_clearance
+    variable strap_clearance
+    set cell [dict get $placement name]
+    set kind [dict get $placement kind]
+    set w [dict get $placement w]
+    set l [dict get $placement l]
+    set rows [dict get $placement units]
+
+    # bus ends: the last strip and gate, or a strap column a net
+    lassign [row_nets [lindex $rows 0] $l] strips gates
+    set first_x [lindex $strips 0 0]
+    set last_strip [lindex $strips end 0]
+    set last_gate [lindex $gates end 0]
+    set row_right [expr {$last_strip + $vt::leaf::strip + $l}]
+    set right [dict create]
+    set straps [dict create]
+    set column 0
+    foreach net {GA GB S DA DB} {
+        set x [expr {$row_right + $strap_clearance + $column * $bus_pitch}]
+        dict set straps $net $x
+        if {[llength $rows] > 1} {
+            dict set right $net $x
+        } elseif {$net in {GA GB}} {
+            dict set right $net $last_gate
+        } else {
+            dict set right $net $last_strip
+        }
+        incr column
+    }
+
+    set cells [list [vt::leaf::mos_unit $kind $w $l] [vt::leaf::dummy $kind $w $l]]
+    vt::leaf::open_cell $cell
+
+    # rows from the top down, each with its own buses
+    set band_height [expr {[vt::leaf::gate_pad_top $w] + 2 * $bus_clearance \
+        + 3 * $bus_pitch + 0.32 + $band_gap}]
+    set y 0
+    set all_buses {}
+    set top ""
+    foreach row $rows {
+        lassign [row $cells $w $l $row $y $right] buses row_top bottom
+        if {$top eq ""} {
+            set top $row_top
+        }
+        lappend all_buses $buses
+        set y [expr {$y - $band_height}]
+    }
+
+    # straps join the buses of every row
+    set content_right $row_right
+    if {[llength $rows] > 1} {
+        dict for {net x} $straps {
+            set ys {}
+            foreach buses $all_buses {
+                lappend ys [dict get $buses $net]
+            }
+            vt::rect m1 [expr {$x - 0.16}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
+                [expr {$x + 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+            foreach y_bus $ys {
+                via1 $x $y_bus
+            }
+        }
+        set content_right [expr {[dict get $straps DB] + 0.16}]
+    }
+
+    # guard ring around everything
+    set inner [list [expr {-$ring_clearance}] [expr {$bottom - $ring_clearance}] \
+        [expr {$content_right + $ring_clearance}] [expr {$top + $ring_clearance}]]
+    vt::ring::draw [expr {$kind eq "n" ? "p" : "n"}] {*}$inner
+
+    # ports in netlist order, on the first row's buses and the ring
+    set first [lindex $all_buses 0]
+    set index 1
+    foreach net [dict get $placement ports] {
+        if {$net eq "B"} {
+            lassign $inner x1 y1
+            set x2 [expr {$x1 - $vt::ring::width}]
+            vt::pin B m1 $x2 [expr {$y1 - $vt::ring::width}] $x1 $y1 $index
+        } else {
+            set y_bus [dict get $first $net]
+            vt::pin $net m2 [expr {$first_x - 0.16}] [expr {$y_bus - 0.16}] \
+                [expr {$first_x + 0.16}] [expr {$y_bus + 0.16}] $index
+        }
+        incr index
+    }
+
+    save $cell
+    return $cell
+}

@@ -1,0 +1,115 @@
+# Net check of a bare guard ring
+#
+# Usage: tclsh tools/ringnet.tcl KIND FILE.ext
+#
+# A ring holds no device, so signoff's LVS refuses it. This check reads the
+# flat .ext that Magic writes for the ring and stands in for it: no device,
+# and the tap net B is one net (the substrate for a p-tap ring, one well node
+# for an n-tap ring).
+
+namespace eval vt::ringnet {
+    # keywords of a flat .ext that carry no device
+    variable plain {timestamp version tech style scale resistclasses parameters
+        node substrate cap attr equiv merge killnode port}
+    variable devices {device fet}
+}
+
+# Read a flat .ext into a list of records, refusing what it cannot parse
+proc vt::ringnet::read_ext {path} {
+    variable plain
+    variable devices
+    if {![file isfile $path]} {
+        error "missing: no extraction file '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            error "garbled: line $number of '$path' is not a list of fields"
+        }
+        set keyword [lindex $line 0]
+        if {$keyword ni $plain && $keyword ni $devices} {
+            error "garbled: line $number of '$path' starts with unknown '$keyword'"
+        }
+        lappend records $number $line
+    }
+    if {[llength $records] == 0} {
+        error "empty: '$path' holds no record"
+    }
+    return $records
+}
+
+# Check one ring's extraction and return a one-line summary
+proc vt::ringnet::check {kind path} {
+    variable devices
+    if {$kind ni {n p}} {
+        error "kind: must be n or p, got '$kind'"
+    }
+    set records [read_ext $path]
+
+    # Collect the technology, nodes and substrate
+    set tech ""
+    set nodes {}
+    set substrate ""
+    foreach {number line} $records {
+        set keyword [lindex $line 0]
+        if {$keyword in $devices} {
+            error "device: line $number holds a device, and a ring must hold none"
+        }
+        switch -- $keyword {
+            tech { set tech [lindex $line 1] }
+            node { lappend nodes [lindex $line 1] }
+            substrate {
+                if {$substrate ne ""} {
+                    error "garbled: line $number is a second substrate record"
+                }
+                set substrate [lindex $line 1]
+            }
+        }
+    }
+    if {$tech ne "sky130A"} {
+        error "tech: the extraction is for '$tech', not sky130A"
+    }
+    if {$substrate eq ""} {
+        error "garbled: no substrate record in '$path'"
+    }
+
+    # Match the tap net
+    if {$kind eq "p"} {
+        if {$substrate ne "B"} {
+            error "net: a p-tap ring must be the substrate node B, got '$substrate'"
+        }
+        if {[llength $nodes] != 0} {
+            error "net: a p-tap ring holds no net but the substrate, got [join $nodes {, }]"
+        }
+    } else {
+        if {$nodes ne {B}} {
+            error "net: an n-tap ring must be the single net B, got [llength $nodes]\
+                net(s) [join $nodes {, }]"
+        }
+        if {$substrate eq "B"} {
+            error "net: the n-tap ring B is shorted to the substrate"
+        }
+    }
+    return "ring $kind: one net B, no device"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "error: usage: tclsh tools/ringnet.tcl KIND FILE.ext"
+        exit 1
+    }
+    if {[catch {vt::ringnet::check {*}$argv} message]} {
+        puts stderr "error: [lindex $argv 1]: $message"
+        exit 1
+    }
+    puts "[lindex $argv 1]: $message"
+}

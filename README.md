@@ -1,0 +1,48 @@
+# vinca-tiles
+
+vinca-tiles is a library of matched analog tiles on the sky130A PDK, together with the blocks built from it. Magic Tcl procedures draw the project's own leaf cells and tile them into matched primitives: common-centroid pairs, mirrors with dummies, MIM capacitor arrays, res_high_po resistor arrays and guard rings. Every device is a sky130A 5 V device (nfet_g5v0d10v5, pfet_g5v0d10v5) run from 3.0 to 3.6 V. Each generator writes a layout and a SPICE netlist from one placement description.
+
+The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
+
+The first landing holds the leaf cells, the common-centroid pair and the guard ring. Everything else is listed in signoff/pending.
+
+## Set-up
+
+With the tools below installed, two commands build and check the project:
+
+```sh
+make
+make test
+```
+
+`make` builds every leaf cell, catalogue cell, layout and netlist under build/. `make test` runs the Tcl tests, the net check of the bare guard rings (`make ring-check`) and then `signoff run` on every configuration (now signoff/tiles.toml), and it fails when any of them fails. Use `make -j$(nproc)` to draw the cells in parallel.
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | draws the leaf cells and primitives, writes GDS and extracts |
+| netgen | LVS, run by signoff |
+| ngspice 45 | testbenches |
+| tclsh 8.6 with tcllib | the Tcl tests (tcltest) and the scripts that run outside Magic |
+| KLayout | the kit's DRC deck, run by signoff |
+| sky130A PDK | device models and rules, under $PDK_ROOT |
+| `signoff` | the project's sign-off command |
+
+Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on the open-items list.
+
+## Open items
+
+signoff/pending is the one list of what is not met or not built. .ci/run prints it on every run, and no release is cut while it holds a row. The findings raised on the plan, with the test or run that covers each, are in doc/design_review.rst.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
+| tools/ | checks that the project runs beside signoff (tools/ringnet.tcl) |
+| tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
+| signoff/ | signoff configurations, limits and the open-items list |
+| doc/ | documents |
+| .ci/run | the CI script |
+| build/ | build output, not committed |
+
+GDS, waveforms and extraction output are never committed.

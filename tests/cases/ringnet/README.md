@@ -1,0 +1,17 @@
+# Ring net check cases
+
+n_ring.ext and p_ring.ext were written by tools/ringext.tcl (Magic 8.3.629) from the catalogue cells vt_ring_n_x1_y1 and vt_ring_p_x1_y1. The other files are copies of them edited by hand, one fault each.
+
+| File | Edit | Expected |
+|---|---|---|
+| n_two_nets.ext | a second well node a_12_40# | net error |
+| n_device.ext | a transistor record added | device error |
+| n_unlabelled.ext | well node renamed w_n148_n148# | net error |
+| n_on_substrate.ext | well node removed, substrate named B | net error |
+| p_extra_node.ext | a floating metal1 node added | net error |
+| p_unlabelled.ext | substrate renamed VSUBS | net error |
+| n_nokit.ext | tech line names nokit | tech error |
+| n_garbled.ext | a record with the unknown keyword nod | garbled |
+| n_unbalanced.ext | a node record with an open quote and brace | garbled |
+| n_no_substrate.ext | substrate record removed | garbled |
+| empty.ext | no content | empty |

@@ -33,7 +33,9 @@ No requirement or limit was eased to close any of them.
        tests/generate.test checks that the command-line generators refuse a bad size with one line and write neither a netlist nor a Magic layout.
        ``make test`` runs ``signoff run signoff/tiles.toml``, whose lvs check compares every catalogue pair with its generated netlist, end dummies included.
        These pairs are the smallest nMOS and pMOS pairs of 4 fingers a device and the 16-finger pairs.
-       The mirror and its one-finger-diode refusal are not built yet (tiles/mirror).
+       A mirror of a:b units is drawn as 2a:2b fingers, each row a palindrome of two-finger units with the odd-count device in the centre.
+       tests/mirror.test refuses a one-finger (half-unit) diode, two odd unit counts in one row, an odd count in two rows, a ratio that is not whole, and W and L just under the kit minimum, and compares the finger counts of the 1:4 and 8:8 mirror netlists with counts worked out in the test.
+       The lvs check of ``signoff run signoff/tiles.toml`` covers the 1:4 nMOS mirror (2:8 fingers) and the other catalogue mirrors.
        The layout-check case of a dummy on a drain strip is not built yet (tiles/layout-check).
        LVS of the op-amp input pair is not built yet (opamp:lvs).
    * - 2
@@ -44,7 +46,8 @@ No requirement or limit was eased to close any of them.
        It fails on any error, whatever the pending list holds.
      - tests/catalogue.test checks that the catalogue and signoff/tiles.toml list the same cells, so no catalogue cell is left out of ``signoff run``.
        The layout check is not built yet (tiles/layout-check).
-       The resistor array for the D A B D case is not built yet (tiles/res-array).
+       Every catalogue resistor array is drawn as a palindrome of segments (D B A B B A B D for 1:2), and tests/res.test checks that each resistor's segment centroid is the array centre.
+       A copy holding a D A B D array must fail ``make test`` once the layout check exists.
    * - 3
      - Offset budget on the limit. The starting sizes of the plan predicted an offset sigma at or above the 2 mV row.
        A 40-sample sigma spreads by about 11 %, so such a design fails the row about half the time even with fixed seeds.
@@ -82,10 +85,9 @@ No requirement or limit was eased to close any of them.
      - ``signoff extract`` is tried on the smallest and largest MIM array, one resistor array and a bare ring before unit and segment sizes are fixed.
        A cell on which it fails gets "c" extraction in signoff/tiles.toml under a pending row whose reason starts with 'tool:' and says what was seen.
        Its series links are then drawn in wide metal, and its ratio row is measured on that netlist.
-     - ``signoff extract`` was run on two bare rings with "rc" parasitics, and it finished without error (see Extraction of a bare ring below).
-       ``signoff run signoff/tiles.toml`` passes pex on all four catalogue rings.
-       The MIM and resistor arrays are not built yet (tiles/cap-array, tiles/res-array).
-       Once they are, ``signoff run signoff/tiles.toml --only pex`` must pass on them or fail only under the recorded 'tool:' row.
+     - ``signoff extract`` was run on two bare rings, on the smallest and largest MIM array and on the smallest and largest resistor array before their sizes were fixed, and it finished without error on every one (see Extraction of cells with no MOS below).
+       No cell needed "c" extraction, so no 'tool:' row was added for pex.
+       ``signoff run signoff/tiles.toml`` passes pex on every catalogue cell.
    * - 7
      - The gain budget leaves out loads. The gain formula of the plan did not count R1 + R2, the CMFB sense resistors Rs (whose midpoint is a differential virtual ground) or the output resistances of M5 to M8.
        With these counted at ss and 100 C, the second stage falls short and the total drops under the 60 dB row, while the formula still showed margin.
@@ -109,10 +111,11 @@ No requirement or limit was eased to close any of them.
        The other supply crossings move to the crossings run outside CI, and transient stretch rows run at 27 C for 400 ns.
      - .ci/run prints the time of each step, so you can read the budget from any CI log.
        CI must end within 60 minutes on 8 cores and on 2 cores.
-       The 2-core timing of ``make test`` under ``taskset -c 0,1`` is not run yet.
+       With the tile library alone, ``make -j2`` took 3 s and ``make test`` 23 s under ``taskset -c 0,1`` (two cores), so the budget is not yet under pressure.
+       The op-amp benches are not built yet, and the 2-core timing must be run again when they are.
 
-Extraction of a bare ring
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Extraction of cells with no MOS
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff extract signoff/tiles.toml vt_ring_p_x10_y6 vt_ring_n_x37p3_y12p55 vt_pair_n_w5_l2_f16_r2`` was run on a scratch copy of the project, whose signoff/tiles.toml also named these three cells with ``parasitics = "rc"``, the setting that the locked limits give every cell.
 It wrote all three netlists and exited with status 0.
@@ -130,8 +133,32 @@ For the two rings, its Magic script held ``extract no resistance``, so only capa
      - port B with one capacitor of 73.6 fF from the n-well to the substrate
 
 A bare ring therefore did not crash the extraction.
-It was extracted with capacitance only, which is what the locked "rc" setting gives a cell with no MOS in this version of signoff.
-The MIM and resistor arrays still have to be tried when they are built.
+It was extracted with capacitance only, and signoff gave no message about it.
+
+The arrays were tried with ``signoff extract signoff/tiles.toml CELL`` under the locked "rc" setting.
+For each of them signoff ran Magic's resistance extraction (``extresist all`` in an ``rc`` folder of its own), and each run ended with "SCRIPT FINISHED".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - R elements
+     - C elements
+   * - vt_caparray_s2_u2x2
+     - 422
+     - 20
+   * - vt_caparray_s5_u16x16x32
+     - 1541
+     - 84
+   * - vt_resarray_w0p35_l0p51_u2x2
+     - 179
+     - 64
+   * - vt_resarray_w0p69_l6_u4x8x12
+     - 725
+     - 375
+
+The resistor runs log two warnings, "device missing 1 terminal; connecting remainder to node B", one for each dummy segment, whose ends are both on B.
+The series links are drawn as 0.6 um metal2 tracks all the same.
 
 LVS of a bare ring
 ~~~~~~~~~~~~~~~~~~

@@ -183,6 +183,85 @@ test catalogue-3.3 {rings around at least two box sizes are in the catalogue} -b
     expr {[llength [lsort -unique $boxes]] >= 2}
 } -result 1
 
+test catalogue-3.5 {the smallest legal nMOS and pMOS mirrors are in the catalogue} -body {
+    set found {}
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] eq "mirror"
+            && [dict get $placement w] == 0.42 && [dict get $placement l] == 0.5
+            && [tcl::mathop::+ {*}[dict get $placement counts]] == 3} {
+            lappend found [dict get $placement kind]
+        }
+    }
+    lsort -unique $found
+} -result {n p}
+
+test catalogue-3.6 {the reference 1:4 nMOS mirror, 2:8 fingers, is in the catalogue} -body {
+    set found 0
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] eq "mirror" && [dict get $placement kind] eq "n"
+            && [dict get $placement counts] eq {1 4}} {
+            incr found
+        }
+    }
+    expr {$found >= 1}
+} -result 1
+
+test catalogue-3.7 {a mirror of at least 16 fingers a device is in the catalogue} -body {
+    set found 0
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] eq "mirror"
+            && 2 * [tcl::mathfunc::min {*}[dict get $placement counts]] >= 16} {
+            incr found
+        }
+    }
+    expr {$found >= 1}
+} -result 1
+
+test catalogue-3.8 {the smallest legal MIM array, the reference 1:4 array and one of 64 units or more are in the catalogue} -body {
+    set smallest 0
+    set reference 0
+    set large 0
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] ne "caparray"} {
+            continue
+        }
+        set counts [dict get $placement counts]
+        if {$counts eq {2 2} && [dict get $placement side] == $vt::cap::min_side} {
+            incr smallest
+        }
+        if {$counts eq {2 8}} {
+            incr reference
+        }
+        if {[tcl::mathop::+ {*}$counts] >= 64} {
+            incr large
+        }
+    }
+    list [expr {$smallest >= 1}] [expr {$reference >= 1}] [expr {$large >= 1}]
+} -result {1 1 1}
+
+test catalogue-3.9 {the smallest legal resistor array, the reference 1:2 array and one of 16 segments or more are in the catalogue} -body {
+    set smallest 0
+    set reference 0
+    set large 0
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] ne "resarray"} {
+            continue
+        }
+        set counts [dict get $placement counts]
+        if {$counts eq {2 2} && [dict get $placement w] == [lindex $vt::res::widths 0]
+            && [dict get $placement l] == $vt::res::min_l} {
+            incr smallest
+        }
+        if {$counts eq {2 4}} {
+            incr reference
+        }
+        if {[tcl::mathop::+ {*}$counts] >= 16} {
+            incr large
+        }
+    }
+    list [expr {$smallest >= 1}] [expr {$reference >= 1}] [expr {$large >= 1}]
+} -result {1 1 1}
+
 test catalogue-3.4 {every catalogue cell has its own name} -body {
     set names [vt::catalogue::names]
     expr {[llength $names] == [llength [lsort -unique $names]]}

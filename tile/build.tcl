@@ -4,7 +4,7 @@
 # VT_OUT (build folder), PDK (kit name).
 
 set here [file dirname [file normalize [info script]]]
-foreach part {place geom leaf ring pair} {
+foreach part {place geom leaf ring pair cap_layout res_layout} {
     source [file join $here $part.tcl]
 }
 
@@ -20,7 +20,10 @@ proc vt::build {spec out kit} {
 
     switch -- [dict get $placement primitive] {
         pair { vt::pair::cell $placement }
+        mirror { vt::pair::mirror_cell $placement }
         ring { vt::ring::cell $placement }
+        caparray { vt::cap::cell $placement }
+        resarray { vt::res::cell $placement }
     }
 
     # Write the hierarchy and its GDS, leaving out Magic's start-up cell

@@ -9,6 +9,17 @@ namespace eval vt::catalogue {
         {pair n 5 2 16 2}
         {pair p 5 2 16 2}
         {pair p 2.005 1.005 8 1}
+        {mirror n 0.42 0.5 1:2 1}
+        {mirror p 0.42 0.5 1:2 1}
+        {mirror n 5 2 1:4 1}
+        {mirror n 5 2 8:8 2}
+        {mirror p 2 1 2:4:4 2}
+        {caparray 2 2:2}
+        {caparray 10 2:8}
+        {caparray 5 16:16:32}
+        {resarray 0.35 0.51 2:2}
+        {resarray 1.41 4 2:4}
+        {resarray 0.69 6 4:8:12}
         {ring p 1 1}
         {ring n 1 1}
         {ring p 10 6}

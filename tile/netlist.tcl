@@ -9,12 +9,22 @@ proc vt::netlist::um {value} {
 
 # Subcircuit text of a common-centroid pair, one line a finger and a dummy
 proc vt::netlist::pair {placement} {
+    return [fingers $placement ""]
+}
+
+# Subcircuit text of a mirror, every gate on G
+proc vt::netlist::mirror {placement} {
+    return [fingers $placement G]
+}
+
+# One line a finger and a dummy, in placement order
+proc vt::netlist::fingers {placement gate_net} {
     set name [dict get $placement name]
     set model [dict get $placement model]
     set size "w=[um [dict get $placement w]] l=[um [dict get $placement l]]"
     set lines [list "* $name, written by tile/netlist.tcl" \
         ".subckt $name [dict get $placement ports]"]
-    set count [dict create A 0 B 0 D 0]
+    set count [dict create D 0]
     foreach row [dict get $placement units] {
         foreach unit $row {
             if {$unit eq "D"} {
@@ -23,9 +33,10 @@ proc vt::netlist::pair {placement} {
                 continue
             }
             # both fingers of a unit share the drain strip between them
+            set gate [expr {$gate_net eq "" ? "G$unit" : $gate_net}]
             foreach finger {1 2} {
                 dict incr count $unit
-                lappend lines "X$unit[dict get $count $unit] D$unit G$unit S B $model $size"
+                lappend lines "X$unit[dict get $count $unit] D$unit $gate S B $model $size"
             }
         }
     }
@@ -42,7 +53,11 @@ proc vt::netlist::ring {placement} {
 # Subcircuit text of any placement
 proc vt::netlist::text {placement} {
     set primitive [dict get $placement primitive]
-    return [$primitive $placement]
+    switch -- $primitive {
+        caparray { return [vt::cap::netlist $placement] }
+        resarray { return [vt::res::netlist $placement] }
+        default { return [$primitive $placement] }
+    }
 }
 
 # Write a netlist whole, or nothing

@@ -1,4 +1,4 @@
-# Common-centroid pair layout
+# Common-centroid pair and mirror layout
 
 namespace eval vt::pair {
     # metal2 buses are 0.32 um wide, as the via1 landing pads
@@ -32,8 +32,9 @@ proc vt::pair::via1 {x y} {
 # Centres of the source and drain strips and gates of one row
 #
 # Returns a list of {x net} for strips and for gates, from the unit
-# sequence of the row (D for a dummy, A or B for a device unit).
-proc vt::pair::row_nets {row l} {
+# sequence of the row (D for a dummy, a letter for a device unit). Every
+# gate is on gate_net when it is given, else on G and the unit's letter.
+proc vt::pair::row_nets {row l {gate_net ""}} {
     set strip $vt::leaf::strip
     set pitch [vt::leaf::pitch $l]
     set units [lrange $row 1 end-1]
@@ -45,8 +46,9 @@ proc vt::pair::row_nets {row l} {
         set x [expr {$origin + $index * $pitch}]
         lappend strips [list [expr {$x + $strip / 2.0}] S]
         lappend strips [list [expr {$x + $strip + $l + $strip / 2.0}] D$unit]
-        lappend gates [list [expr {$x + $strip + [vt::leaf::gate_offset $l]}] G$unit]
-        lappend gates [list [expr {$x + 2 * $strip + $l + [vt::leaf::gate_offset $l]}] G$unit]
+        set gate [expr {$gate_net eq "" ? "G$unit" : $gate_net}]
+        lappend gates [list [expr {$x + $strip + [vt::leaf::gate_offset $l]}] $gate]
+        lappend gates [list [expr {$x + 2 * $strip + $l + [vt::leaf::gate_offset $l]}] $gate]
         incr index
     }
     lappend strips [list [expr {$origin + $index * $pitch + $strip / 2.0}] S]
@@ -55,10 +57,10 @@ proc vt::pair::row_nets {row l} {
 
 # Draw one row of units with its buses, diffusion bottom at y
 #
-# Gate buses lie above the row (GA, then GB), strip buses below it
-# (S, DA, DB from the top). Returns the bus centres by net and the
-# row's vertical extent.
-proc vt::pair::row {cells w l row y right} {
+# Gate buses lie above the row in the order of gate_nets, strip buses
+# below it in the order of strip_nets (S first). Returns the bus centres
+# by net and the row's vertical extent.
+proc vt::pair::row {cells w l row y right gate_nets strip_nets gate_net} {
     variable bus_pitch
     variable bus_clearance
     set strip $vt::leaf::strip
@@ -81,18 +83,18 @@ proc vt::pair::row {cells w l row y right} {
     set pad_top [expr {$y + [vt::leaf::gate_pad_top $w]}]
     set buses [dict create]
     set level 0
-    foreach net {GA GB} {
+    foreach net $gate_nets {
         dict set buses $net [expr {$pad_top + $bus_clearance + $level * $bus_pitch}]
         incr level
     }
     set level 0
-    foreach net {S DA DB} {
+    foreach net $strip_nets {
         dict set buses $net [expr {$y - $bus_clearance - $level * $bus_pitch}]
         incr level
     }
 
     # strips down to their bus
-    lassign [row_nets $row $l] strips gates
+    lassign [row_nets $row $l $gate_net] strips gates
     foreach item $strips {
         lassign $item x net
         set bus_y [dict get $buses $net]
@@ -115,13 +117,27 @@ proc vt::pair::row {cells w l row y right} {
             [expr {[dict get $right $net] + 0.16}] [expr {$bus_y + 0.16}]
     }
 
-    set top [expr {[dict get $buses GB] + 0.16}]
-    set bottom [expr {[dict get $buses DB] - 0.16}]
+    set top [expr {[dict get $buses [lindex $gate_nets end]] + 0.16}]
+    set bottom [expr {[dict get $buses [lindex $strip_nets end]] - 0.16}]
     return [list $buses $top $bottom]
 }
 
 # Build the pair cell from its placement description
 proc vt::pair::cell {placement} {
+    return [array_cell $placement {GA GB} {S DA DB} ""]
+}
+
+# Build the mirror cell, every gate on G
+proc vt::pair::mirror_cell {placement} {
+    set drains {}
+    foreach device [dict get $placement devices] {
+        lappend drains D$device
+    }
+    return [array_cell $placement {G} [concat S $drains] G]
+}
+
+# Rows of two-finger units with buses, straps and a guard ring
+proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
     variable bus_pitch
     variable bus_clearance
     variable band_gap
@@ -134,7 +150,7 @@ proc vt::pair::cell {placement} {
     set rows [dict get $placement units]
 
     # bus ends: the last strip and gate, or a strap column a net
-    lassign [row_nets [lindex $rows 0] $l] strips gates
+    lassign [row_nets [lindex $rows 0] $l $gate_net] strips gates
     set first_x [lindex $strips 0 0]
     set last_strip [lindex $strips end 0]
     set last_gate [lindex $gates end 0]
@@ -142,12 +158,12 @@ proc vt::pair::cell {placement} {
     set right [dict create]
     set straps [dict create]
     set column 0
-    foreach net {GA GB S DA DB} {
+    foreach net [concat $gate_nets $strip_nets] {
         set x [expr {$row_right + $strap_clearance + $column * $bus_pitch}]
         dict set straps $net $x
         if {[llength $rows] > 1} {
             dict set right $net $x
-        } elseif {$net in {GA GB}} {
+        } elseif {$net in $gate_nets} {
             dict set right $net $last_gate
         } else {
             dict set right $net $last_strip
@@ -159,13 +175,15 @@ proc vt::pair::cell {placement} {
     vt::leaf::open_cell $cell
 
     # rows from the top down, each with its own buses
+    set bus_steps [expr {[llength $gate_nets] + [llength $strip_nets] - 2}]
     set band_height [expr {[vt::leaf::gate_pad_top $w] + 2 * $bus_clearance \
-        + 3 * $bus_pitch + 0.32 + $band_gap}]
+        + $bus_steps * $bus_pitch + 0.32 + $band_gap}]
     set y 0
     set all_buses {}
     set top ""
     foreach row $rows {
-        lassign [row $cells $w $l $row $y $right] buses row_top bottom
+        lassign [row $cells $w $l $row $y $right $gate_nets $strip_nets $gate_net] \
+            buses row_top bottom
         if {$top eq ""} {
             set top $row_top
         }
@@ -187,7 +205,7 @@ proc vt::pair::cell {placement} {
                 via1 $x $y_bus
             }
         }
-        set content_right [expr {[dict get $straps DB] + 0.16}]
+        set content_right [expr {[dict get $straps [lindex $strip_nets end]] + 0.16}]
     }
 
     # guard ring around everything

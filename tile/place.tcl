@@ -123,6 +123,102 @@ proc vt::place::pair {kind w l nf rows {kit sky130A}} {
         units [pair_rows $nf $rows]]
 }
 
+# Unit counts of a mirror, such as 1:4 (diode first)
+proc vt::place::unit_counts {text} {
+    set counts {}
+    foreach item [split $text :] {
+        if {![string is integer -strict $item] || $item < 1} {
+            error "units: each device needs a whole number of units of 1 or more, got '$item' in '$text'"
+        }
+        lappend counts [expr {int($item)}]
+    }
+    if {[llength $counts] < 2} {
+        error "units: a mirror needs a diode and at least one output, got '$text'"
+    }
+    if {[llength $counts] > 6} {
+        error "units: a mirror has at most 5 outputs, got '$text'"
+    }
+    return $counts
+}
+
+# Half of a symmetric row, the devices interleaved as evenly as their counts allow
+proc vt::place::interleave {devices halves} {
+    set total [tcl::mathop::+ {*}$halves]
+    set placed [lrepeat [llength $devices] 0]
+    set result {}
+    for {set position 1} {$position <= $total} {incr position} {
+        set best -1
+        set best_lag 0
+        foreach device $devices half $halves count $placed index [lsearch -all $devices *] {
+            if {$count >= $half} {
+                continue
+            }
+            set lag [expr {double($half) * $position / $total - $count}]
+            if {$best < 0 || $lag > $best_lag + 1e-9} {
+                set best $index
+                set best_lag $lag
+            }
+        }
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+        lappend result [lindex $devices $best]
+    }
+    return $result
+}
+
+# Unit rows of a mirror, end dummies included
+#
+# Each row is a palindrome of units, so every device's centroid lies on
+# the row centre. A device with an odd count of units a row takes the
+# centre unit, and only one device can. Two rows repeat the same row.
+proc vt::place::mirror_rows {counts rows} {
+    set devices [lrange {A B C E F G} 0 [expr {[llength $counts] - 1}]]
+    set row_counts {}
+    foreach count $counts {
+        if {$rows == 2 && $count % 2 != 0} {
+            error "units: a mirror in 2 rows needs an even unit count for every device,\
+                got [join $counts :]"
+        }
+        lappend row_counts [expr {$count / $rows}]
+    }
+    set odd {}
+    set halves {}
+    foreach device $devices count $row_counts {
+        if {$count % 2 != 0} {
+            lappend odd $device
+        }
+        lappend halves [expr {$count / 2}]
+    }
+    if {[llength $odd] > 1} {
+        error "units: a mirror row holds at most one device with an odd unit count\
+            for a common centroid, got [join $row_counts :] a row"
+    }
+    set half [interleave $devices $halves]
+    set row [concat $half $odd [lreverse $half]]
+    return [lrepeat $rows [concat D $row D]]
+}
+
+# Current mirror of a diode device A and outputs B, C, ...
+proc vt::place::mirror {kind w l units rows {kit sky130A}} {
+    check_kit $kit
+    set kind [kind $kind]
+    lassign [check_wl $w $l] w l
+    set counts [unit_counts $units]
+    set rows [count rows $rows]
+    if {$rows ni {1 2}} {
+        error "rows: a mirror is drawn in 1 or 2 rows, got $rows"
+    }
+    set devices [lrange {A B C E F G} 0 [expr {[llength $counts] - 1}]]
+    set ports {}
+    foreach device $devices {
+        lappend ports D$device
+    }
+    lappend ports G S B
+    set name "vt_mirror_${kind}_w[size_tag $w]_l[size_tag $l]_u[join $counts x]_r${rows}"
+    return [dict create primitive mirror name $name kind $kind w $w l $l \
+        counts $counts devices $devices rows $rows model [model $kind] ports $ports \
+        units [mirror_rows $counts $rows]]
+}
+
 # Guard ring around an inner box of the given size
 proc vt::place::ring {kind width height {kit sky130A}} {
     variable min_box
@@ -158,6 +254,18 @@ proc vt::place::entry {spec {kit sky130A}} {
             }
             return [pair {*}$args $kit]
         }
+        mirror {
+            if {[llength $args] != 5} {
+                error "mirror: takes kind w l units rows, got '$args'"
+            }
+            return [mirror {*}$args $kit]
+        }
+        caparray {
+            return [vt::cap::placement $args $kit]
+        }
+        resarray {
+            return [vt::res::placement $args $kit]
+        }
         ring {
             if {[llength $args] != 3} {
                 error "ring: takes kind width height, got '$args'"
@@ -169,3 +277,7 @@ proc vt::place::entry {spec {kit sky130A}} {
         }
     }
 }
+
+# Placement of the passive arrays
+source [file join [file dirname [file normalize [info script]]] cap.tcl]
+source [file join [file dirname [file normalize [info script]]] res.tcl]

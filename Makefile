@@ -10,12 +10,13 @@ CELLS := $(shell $(TCLSH) tile/generate.tcl names)
 RINGS := $(filter vt_ring_%,$(CELLS))
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
+FLAT := $(CELLS:%=build/flat/%.ext)
 SOURCES := $(wildcard tile/*.tcl)
 
-.PHONY: all test tcl-tests ring-check signoff-tiles clean
+.PHONY: all test tcl-tests layout-check ring-check signoff-tiles clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE)
+all: $(GDS) $(SPICE) $(FLAT)
 
 # Draw one catalogue cell in Magic
 build/gds/%.gds: $(SOURCES)
@@ -30,22 +31,35 @@ build/spice/%.spice: $(SOURCES)
 	@echo "netlist $*"
 	@$(TCLSH) tile/generate.tcl netlist build/spice $$($(TCLSH) tile/generate.tcl spec $*) > /dev/null
 
-test: tcl-tests ring-check signoff-tiles
+# Flatten and extract one cell for the project's own checks
+build/flat/%.ext: build/gds/%.gds tools/flatten.tcl
+	@echo "flatten $*"
+	@VT_CELL=$* VT_MAG=build/mag VT_OUT=build/flat \
+		$(MAGIC) tools/flatten.tcl > build/log/$*.flat.log 2>&1 \
+		|| { tail -5 build/log/$*.flat.log; exit 1; }
+
+test: tcl-tests layout-check ring-check signoff-tiles
 
 # Run the tcltest suites
 tcl-tests:
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 		echo "time: tcl tests $$(( $$(date +%s) - start )) s"; exit $$status
 
+# Check counts, centroids, end dummies and the guard ring of every cell
+layout-check: $(FLAT) $(SPICE)
+	@start=$$(date +%s); status=0; \
+	for cell in $(CELLS); do \
+		$(TCLSH) tools/layoutcheck.tcl build/flat/$$cell.mag build/flat/$$cell.ext \
+			build/spice/$$cell.spice || status=1; \
+	done; \
+	echo "time: layout check $$(( $$(date +%s) - start )) s"; exit $$status
+
 # Check that every bare ring is one net with no device
-ring-check: $(GDS)
+ring-check: $(RINGS:%=build/flat/%.ext)
 	@start=$$(date +%s); status=0; \
 	for cell in $(RINGS); do \
 		kind=$${cell#vt_ring_}; kind=$${kind%%_*}; \
-		VT_CELL=$$cell VT_MAG=build/mag VT_OUT=build/ringnet \
-			$(MAGIC) tools/ringext.tcl > build/log/$$cell.ringnet.log 2>&1 \
-			|| { echo "error: $$cell: extraction failed, see build/log/$$cell.ringnet.log"; status=1; continue; }; \
-		$(TCLSH) tools/ringnet.tcl $$kind build/ringnet/$$cell.ext || status=1; \
+		$(TCLSH) tools/ringnet.tcl $$kind build/flat/$$cell.ext || status=1; \
 	done; \
 	echo "time: ring check $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -36,7 +36,9 @@ No requirement or limit was eased to close any of them.
        A mirror of a:b units is drawn as 2a:2b fingers, each row a palindrome of two-finger units with the odd-count device in the centre.
        tests/mirror.test refuses a one-finger (half-unit) diode, two odd unit counts in one row, an odd count in two rows, a ratio that is not whole, and W and L just under the kit minimum, and compares the finger counts of the 1:4 and 8:8 mirror netlists with counts worked out in the test.
        The lvs check of ``signoff run signoff/tiles.toml`` covers the 1:4 nMOS mirror (2:8 fingers) and the other catalogue mirrors.
-       The layout-check case of a dummy on a drain strip is not built yet (tiles/layout-check).
+       ``make test`` runs tools/layoutcheck.tcl on every catalogue cell, and it fails a row that does not end in a dummy at both sides ("missing dummy"), a tied-off end device that shares a strip with a drain ("dummy on drain") and a dummy on any net but the source net ("dummy net").
+       tests/layoutcheck.test holds a case of each, the dummy on a drain strip included.
+       The planted fault deleted_dummy (tests/faults/deleted_dummy.patch) leaves out the right end dummy of every pair and mirror row, and ``signoff run signoff/tiles.toml`` checks that ``make layout-check`` then fails with "missing dummy".
        LVS of the op-amp input pair is not built yet (opamp:lvs).
    * - 2
      - The layout check gates nothing. It ran only as the command of the three planted faults.
@@ -44,10 +46,12 @@ No requirement or limit was eased to close any of them.
      - high
      - ``make test`` runs the layout check on every catalogue cell and on every primitive instance in the op-amp and the multiplexer.
        It fails on any error, whatever the pending list holds.
-     - tests/catalogue.test checks that the catalogue and signoff/tiles.toml list the same cells, so no catalogue cell is left out of ``signoff run``.
-       The layout check is not built yet (tiles/layout-check).
-       Every catalogue resistor array is drawn as a palindrome of segments (D B A B B A B D for 1:2), and tests/res.test checks that each resistor's segment centroid is the array centre.
-       A copy holding a D A B D array must fail ``make test`` once the layout check exists.
+     - ``make test`` runs ``make layout-check``, which checks the finger counts, sizes, centroids, end dummies and guard ring of every catalogue cell with tools/layoutcheck.tcl, and fails on any error whatever signoff/pending holds.
+       tests/catalogue.test checks that the catalogue and signoff/tiles.toml list the same cells, so no catalogue cell is left out of either.
+       The planted fault unmirrored_res_array (tests/faults/unmirrored_res_array.patch) draws every resistor array with its half row repeated instead of mirrored, so the 2:2 array becomes D A B A B D with the centroids one pitch apart.
+       ``signoff run signoff/tiles.toml`` applies it to a copy and checks that ``make layout-check`` fails with "off-centre".
+       The faults off_centre_finger and broken_ring are caught the same way, with "off-centre" and "open ring".
+       The check on the primitive instances inside the op-amp and the multiplexer is not built yet (opamp/layout, mux/layout).
    * - 3
      - Offset budget on the limit. The starting sizes of the plan predicted an offset sigma at or above the 2 mV row.
        A 40-sample sigma spreads by about 11 %, so such a design fails the row about half the time even with fixed seeds.

@@ -128,5 +128,32 @@ The areas are the ``area_um2`` figures of that run on the current catalogue.
      - bare rings around four boxes
      - 5.1, 6.2, 81.6, 544.1
 
+Layout check
+------------
+
+signoff's LVS merges parallel fingers and does not judge placement, so ``make layout-check`` checks every catalogue cell with tools/layoutcheck.tcl.
+Magic flattens and extracts each cell first (tools/flatten.tcl, into build/flat), and the check reads that .mag and .ext with the generated netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Meaning
+   * - finger count, device size
+     - A group of devices (all fingers, units or segments that reach the same ports) differs from the netlist in count, W or L.
+   * - off-centre
+     - The centroid of a matched group lies more than one grid step (5 nm) from the common centroid of all matched devices, in x or in y.
+   * - missing dummy, dummy on drain, dummy net
+     - A row that holds a matched device does not end in a dummy at both sides, an end device is tied off on a drain strip, or a dummy sits on a net other than the netlist's dummy net.
+   * - open ring, outside ring
+     - The tap of the guard ring is not one closed loop, or a device lies outside it.
+   * - ring metal, ring contacts
+     - Part of the ring has no metal1, or contacts lie more than 5 um apart along it.
+   * - ports
+     - The layout's ports differ from the netlist's.
+
+A missing, empty or garbled input is an error, never a pass.
+Four planted faults in tests/faults, listed in signoff/tiles.toml, must each make the check fail: off_centre_finger, deleted_dummy, broken_ring and unmirrored_res_array.
+
 A bare ring holds no device, so signoff's lvs check cannot judge it.
 ``make ring-check`` stands in for it and is described in *Design review findings*, section LVS of a bare ring.

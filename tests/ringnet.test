@@ -137,7 +137,7 @@ test ringnet-5.1 {a ring built and extracted by Magic passes, and fails without 
         set folder [file join $work $variant]
         set built [ringnet_magic [file join $folder tile build.tcl] \
             [list VT_SPEC {ring n 1 1} VT_OUT [file join $folder build] PDK sky130A]]
-        set extracted [ringnet_magic [file join $root tools ringext.tcl] \
+        set extracted [ringnet_magic [file join $root tools flatten.tcl] \
             [list VT_CELL vt_ring_n_x1_y1 VT_MAG [file join $folder build mag] \
                  VT_OUT [file join $folder build ringnet]]]
         set ext [file join $folder build ringnet vt_ring_n_x1_y1.ext]
@@ -155,7 +155,7 @@ test ringnet-5.2 {extraction of a cell that was not built fails} -setup {
     set work [file join /tmp vt-ringnet-missing-[pid]]
     file mkdir $work
 } -body {
-    ringnet_magic [file join $root tools ringext.tcl] \
+    ringnet_magic [file join $root tools flatten.tcl] \
         [list VT_CELL vt_ring_n_x1_y1 VT_MAG $work VT_OUT $work]
 } -cleanup {
     file delete -force $work

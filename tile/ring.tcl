@@ -165,7 +165,7 @@ proc vt::ring::cell {placement} {
     # Label the tap net on the lower left corner
     lassign $outer x1 y1
     vt::rect m1 $x1 $y1 0 0
-    vt::pin B m1 $x1 $y1 0 0
+    vt::pin B m1 $x1 $y1 0 0 1
 
     save $name
     return $name

@@ -1,0 +1,1029 @@
+# Layout check of a tiled primitive
+#
+# Usage: tclsh tools/layoutcheck.tcl CELL.mag CELL.ext CELL.spice
+#
+# Reads the flat .mag and .ext that tools/flatten.tcl writes for one cell and
+# the netlist that the generator wrote, and checks device counts and sizes,
+# centroids, end dummies and the guard ring.
+
+namespace eval vt::layoutcheck {
+    # tap and tap contact layers of a guard ring, long and short names
+    variable tap_layers {mvpsubdiff mvnsubdiff psubdiff nsubdiff mvpsd mvnsd psd nsd}
+    variable contact_layers {mvpsubdiffcont mvnsubdiffcont psubdiffcont nsubdiffcont
+        mvpsc mvnsc psc nsc}
+    # layers that hold metal1, contacts to and from it included
+    variable metal_layers {metal1 m1 viali mcon via1 via m2contact}
+
+    # device body layers by device kind
+    variable body_layers {
+        fet {mvnmos mvpmos nmos pmos mvnfet mvpfet nfet pfet}
+        cap {mimcap mimcapcontact mimcc}
+        res {ppolyres xhrpoly}
+    }
+
+    # Magic's sky130A extraction reports the res_high_po body length, and the
+    # device length adds the 0.08 um of resistor marker that reaches into
+    # each contact head (l=l+0.16 in the device rules of sky130A.tech).
+    variable res_length_offset 0.16
+
+    # largest gap between ring contacts, and the grid step
+    variable contact_gap 5.0
+    variable grid 0.005
+
+    # keywords of a flat .ext that the check reads or may skip
+    variable ext_keywords {timestamp version tech style scale resistclasses parameters
+        port node substrate device cap merge equiv killnode attr subcap}
+}
+
+# Read a whole file, refusing a missing or empty one
+proc vt::layoutcheck::slurp {path what} {
+    if {![file isfile $path]} {
+        error "missing: no $what file '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "empty: the $what file '$path' holds nothing"
+    }
+    return $text
+}
+
+# Device kind of a model name
+proc vt::layoutcheck::kind {model} {
+    switch -glob -- $model {
+        *fet_* { return fet }
+        *cap_mim_* { return cap }
+        *res_high_po* { return res }
+    }
+    error "unsupported: model '$model' is not a MOS, MIM or res_high_po device"
+}
+
+# Parse the flat .mag into layer rectangles, in internal units
+proc vt::layoutcheck::read_mag {path} {
+    set text [slurp $path layout]
+    set rects [dict create]
+    set ports {}
+    set raw {}
+    set layer ""
+    set tech ""
+    set scale {1 1}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            error "garbled: line $number of '$path' cannot be read"
+        }
+        set keyword [lindex $line 0]
+        switch -- $keyword {
+            magic {}
+            tech { set tech [lindex $line 1] }
+            magscale { set scale [lrange $line 1 end] }
+            timestamp {}
+            rect {
+                if {$layer eq "" || $layer in {labels end}
+                        || [llength $line] != 5
+                        || ![string is integer -strict [lindex $line 1]]
+                        || ![string is integer -strict [lindex $line 2]]
+                        || ![string is integer -strict [lindex $line 3]]
+                        || ![string is integer -strict [lindex $line 4]]} {
+                    error "garbled: line $number of '$path' is not a rectangle of a layer"
+                }
+                lappend raw [list $layer {*}[lrange $line 1 4]]
+            }
+            flabel - rlabel {
+                set label [lindex $line end]
+            }
+            port {
+                if {![info exists label]} {
+                    error "garbled: line $number of '$path' makes a port of no label"
+                }
+                lappend ports $label
+            }
+            string {}
+            use {
+                error "not flat: line $number of '$path' places a subcell"
+            }
+            default {
+                error "garbled: line $number of '$path' starts with unknown '$keyword'"
+            }
+        }
+    }
+    if {$tech ne "sky130A"} {
+        error "tech: the layout is for '$tech', not sky130A"
+    }
+
+    # Magic writes in lambda (10 nm) unless magscale says otherwise
+    lassign $scale numerator denominator
+    if {![string is integer -strict $numerator] || ![string is integer -strict $denominator]
+            || $denominator < 1 || (2 * $numerator) % $denominator != 0} {
+        error "scale: the layout has magscale '$scale', which is not a whole number of 5 nm steps"
+    }
+    set factor [expr {2 * $numerator / $denominator}]
+    foreach item $raw {
+        lassign $item layer x1 y1 x2 y2
+        dict lappend rects $layer [list [expr {$x1 * $factor}] [expr {$y1 * $factor}] \
+            [expr {$x2 * $factor}] [expr {$y2 * $factor}]]
+    }
+    return [dict create rects $rects ports $ports]
+}
+
+# Parse the flat .ext into ports, devices and net aliases
+proc vt::layoutcheck::read_ext {path} {
+    variable ext_keywords
+    variable grid
+    set text [slurp $path extraction]
+    set nets {}
+    set devices {}
+    set aliases [dict create]
+    set tech ""
+    set unit ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            error "garbled: line $number of '$path' is not a list of fields"
+        }
+        set keyword [lindex $line 0]
+        if {$keyword eq "use"} {
+            error "not flat: line $number of '$path' places a subcell"
+        }
+        if {$keyword ni $ext_keywords} {
+            error "garbled: line $number of '$path' starts with unknown '$keyword'"
+        }
+        switch -- $keyword {
+            tech { set tech [lindex $line 1] }
+            scale {
+                set unit [expr {[lindex $line 3] * 1e-8}]
+            }
+            port - node - substrate { lappend nets [lindex $line 1] }
+            merge - equiv {
+                dict lappend aliases [lindex $line 1] [lindex $line 2]
+            }
+            device {
+                lappend devices [ext_device $line $number $path]
+            }
+        }
+    }
+    if {$tech ne "sky130A"} {
+        error "tech: the extraction is for '$tech', not sky130A"
+    }
+    if {$unit eq "" || abs($unit - $grid) > 1e-12} {
+        error "scale: the extraction unit is '$unit' um, not $grid um"
+    }
+    return [dict create nets $nets devices $devices aliases $aliases]
+}
+
+# One device record of a .ext
+proc vt::layoutcheck::ext_device {line number path} {
+    variable grid
+    variable res_length_offset
+    lassign $line keyword type model x1 y1 x2 y2
+    if {![string is integer -strict $x1] || ![string is integer -strict $y1]} {
+        error "garbled: line $number of '$path' has no device position"
+    }
+    set rest [lrange $line 7 end]
+
+    # Read the parameters, then the substrate and the terminals
+    set params [dict create]
+    while {[llength $rest] && [regexp {^([a-z]+)=(.*)$} [lindex $rest 0] -> name value]} {
+        dict set params $name $value
+        set rest [lrange $rest 1 end]
+    }
+    set terminals {}
+    foreach {name length attributes} [lrange $rest 1 end] {
+        lappend terminals $name
+    }
+    if {[llength [lrange $rest 1 end]] % 3 != 0} {
+        error "garbled: line $number of '$path' has a broken terminal list"
+    }
+
+    set kind [kind $model]
+    set expected [dict get {msubckt {fet 3} csubckt {cap 2} rsubckt {res 3}} $type]
+    if {[lindex $expected 0] ne $kind || [llength $terminals] != [lindex $expected 1]} {
+        error "garbled: line $number of '$path' is a $type record of $model with\
+            [llength $terminals] terminals"
+    }
+    foreach name {w l} {
+        if {[dict exists $params $name] && ![string is double -strict [dict get $params $name]]} {
+            error "garbled: line $number of '$path' has $name='[dict get $params $name]'"
+        }
+    }
+    set device [dict create kind $kind model $model x $x1 y $y1]
+    switch -- $kind {
+        fet {
+            dict set device gate [lindex $terminals 0]
+            dict set device ends [lsort [lrange $terminals 1 2]]
+            dict set device w [expr {[dict get $params w] * $grid}]
+            dict set device l [expr {[dict get $params l] * $grid}]
+        }
+        cap {
+            dict set device gate [lindex $terminals 0]
+            dict set device ends [list [lindex $terminals 1]]
+            dict set device w [expr {[dict get $params w] * $grid}]
+            dict set device l [expr {[dict get $params l] * $grid}]
+        }
+        res {
+            # the first terminal is the resistor body, which no wire reaches
+            dict set device gate ""
+            dict set device ends [lsort [lrange $terminals 1 2]]
+            dict set device w ""
+            dict set device l [expr {[dict get $params l] * $grid + $res_length_offset}]
+        }
+    }
+    return $device
+}
+
+# Parse the generated netlist into ports and devices
+proc vt::layoutcheck::read_spice {path} {
+    set text [slurp $path netlist]
+    set ports ""
+    set devices {}
+    set number 0
+    set ended 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set keyword [string tolower [lindex $line 0]]
+        if {$keyword eq ".subckt"} {
+            if {$ports ne ""} {
+                error "garbled: line $number of '$path' opens a second subcircuit"
+            }
+            set ports [lrange $line 2 end]
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set ended 1
+            continue
+        }
+        if {[string index $keyword 0] ne "x" || $ports eq "" || $ended} {
+            error "garbled: line $number of '$path' is not a device of the subcircuit"
+        }
+        lappend devices [spice_device $line $number $path]
+    }
+    if {$ports eq "" || !$ended} {
+        error "garbled: '$path' holds no whole subcircuit"
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# One instance line of the netlist
+proc vt::layoutcheck::spice_device {line number path} {
+    set fields [lrange $line 1 end]
+    set params [dict create]
+    while {[llength $fields] && [regexp {^([a-z]+)=(.*)$} [lindex $fields end] -> name value]} {
+        dict set params $name $value
+        set fields [lrange $fields 0 end-1]
+    }
+    if {[dict exists $params m]} {
+        error "multiplier: line $number of '$path' carries m="
+    }
+    set model [lindex $fields end]
+    set nets [lrange $fields 0 end-1]
+    set kind [kind $model]
+    set counts {fet 4 cap 2 res 3}
+    if {[llength $nets] != [dict get $counts $kind]} {
+        error "garbled: line $number of '$path' gives [llength $nets] nets to $model"
+    }
+    foreach name {w l} {
+        if {[dict exists $params $name] && ![string is double -strict [dict get $params $name]]} {
+            error "garbled: line $number of '$path' has $name='[dict get $params $name]'"
+        }
+    }
+    set device [dict create kind $kind model $model]
+    switch -- $kind {
+        fet {
+            lassign $nets drain gate source
+            dict set device gate $gate
+            dict set device ends [lsort [list $drain $source]]
+            dict set device drain $drain
+            dict set device w [dict get $params w]
+            dict set device l [dict get $params l]
+        }
+        cap {
+            dict set device gate [lindex $nets 0]
+            dict set device ends [list [lindex $nets 1]]
+            dict set device w [dict get $params w]
+            dict set device l [dict get $params l]
+        }
+        res {
+            dict set device gate ""
+            dict set device ends [lsort [lrange $nets 0 1]]
+            dict set device w ""
+            dict set device l [dict get $params l]
+        }
+    }
+    return $device
+}
+
+# Rename every net alias of the extraction to one name, a port where there is one
+proc vt::layoutcheck::resolve_aliases {name} {
+    upvar 1 $name layout
+    set ports [dict get $layout ports]
+    set names [dict create]
+    dict for {first others} [dict get $layout aliases] {
+        foreach other $others {
+            set a [canonical $names $first]
+            set b [canonical $names $other]
+            if {$a eq $b} {
+                continue
+            }
+            if {$b in $ports && $a ni $ports} {
+                dict set names $a $b
+            } else {
+                dict set names $b $a
+            }
+        }
+    }
+    set devices {}
+    foreach device [dict get $layout devices] {
+        if {[dict get $device gate] ne ""} {
+            dict set device gate [canonical $names [dict get $device gate]]
+        }
+        set ends {}
+        foreach net [dict get $device ends] {
+            lappend ends [canonical $names $net]
+        }
+        dict set device ends [lsort $ends]
+        lappend devices $device
+    }
+    dict set layout devices $devices
+}
+
+proc vt::layoutcheck::canonical {names net} {
+    while {[dict exists $names $net]} {
+        set net [dict get $names $net]
+    }
+    return $net
+}
+
+# Nets of a device that carry signal, the bulk left out
+proc vt::layoutcheck::nets {device} {
+    set result [dict get $device ends]
+    if {[dict get $device gate] ne ""} {
+        lappend result [dict get $device gate]
+    }
+    return $result
+}
+
+# A dummy has every terminal on one net
+proc vt::layoutcheck::is_dummy {device} {
+    return [expr {[llength [lsort -unique [nets $device]]] == 1}]
+}
+
+# Group devices by the ports that their connected set reaches
+#
+# Devices joined by a net that is not a port (the series links of a
+# resistor) form one set. A set's key is its model and the sorted ports it
+# reaches, so every finger of device A of a pair has the key of A.
+proc vt::layoutcheck::group {devices ports} {
+    set count [llength $devices]
+    set parent {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend parent $i
+    }
+    set owner [dict create]
+    foreach device $devices index [lsearch -all $devices *] {
+        if {[is_dummy $device]} {
+            continue
+        }
+        foreach net [nets $device] {
+            if {$net in $ports} {
+                continue
+            }
+            if {[dict exists $owner $net]} {
+                set parent [union $parent $index [dict get $owner $net]]
+            } else {
+                dict set owner $net $index
+            }
+        }
+    }
+
+    # Collect the ports of each set
+    set reach [dict create]
+    foreach device $devices index [lsearch -all $devices *] {
+        set root [find $parent $index]
+        foreach net [nets $device] {
+            if {$net in $ports} {
+                dict lappend reach $root $net
+            }
+        }
+        if {![dict exists $reach $root]} {
+            dict set reach $root {}
+        }
+    }
+    set keys {}
+    foreach device $devices index [lsearch -all $devices *] {
+        set root [find $parent $index]
+        set label [expr {[is_dummy $device] ? "dummy" : "device"}]
+        lappend keys [list $label [dict get $device model] \
+            {*}[lsort -unique [dict get $reach $root]]]
+    }
+    return $keys
+}
+
+proc vt::layoutcheck::find {parent index} {
+    while {[lindex $parent $index] != $index} {
+        set index [lindex $parent $index]
+    }
+    return $index
+}
+
+proc vt::layoutcheck::union {parent a b} {
+    set ra [find $parent $a]
+    set rb [find $parent $b]
+    if {$ra != $rb} {
+        lset parent $ra $rb
+    }
+    return $parent
+}
+
+# Centre and vertical extent of the body shape under a device position
+#
+# Returns x and y of the centre and the bottom and top of the shape, in
+# internal units.
+proc vt::layoutcheck::body_centre {device rects} {
+    variable body_layers
+    set x [dict get $device x]
+    set y [dict get $device y]
+    set shapes {}
+    foreach layer [dict get $body_layers [dict get $device kind]] {
+        if {[dict exists $rects $layer]} {
+            lappend shapes {*}[dict get $rects $layer]
+        }
+    }
+
+    # Start from the shape that holds the position, then add touching shapes
+    set found {}
+    foreach shape $shapes {
+        lassign $shape x1 y1 x2 y2
+        if {$x >= $x1 && $x < $x2 && $y >= $y1 && $y < $y2} {
+            set found [list $shape]
+            break
+        }
+    }
+    if {$found eq ""} {
+        error "no body: no [dict get $device kind] body shape at ([um $x], [um $y]) um"
+    }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach shape $shapes {
+            if {$shape in $found} {
+                continue
+            }
+            foreach member $found {
+                if {[touch $shape $member]} {
+                    lappend found $shape
+                    set grown 1
+                    break
+                }
+            }
+        }
+    }
+
+    set area 0.0
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach shape $found {
+        lassign $shape x1 y1 x2 y2
+        set part [expr {double($x2 - $x1) * ($y2 - $y1)}]
+        set area [expr {$area + $part}]
+        set sum_x [expr {$sum_x + $part * ($x1 + $x2) / 2.0}]
+        set sum_y [expr {$sum_y + $part * ($y1 + $y2) / 2.0}]
+    }
+    set low [tcl::mathfunc::min {*}[lmap shape $found {lindex $shape 1}]]
+    set high [tcl::mathfunc::max {*}[lmap shape $found {lindex $shape 3}]]
+    return [list [expr {$sum_x / $area}] [expr {$sum_y / $area}] $low $high]
+}
+
+# Two rectangles share an edge or overlap
+proc vt::layoutcheck::touch {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set x_overlap [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set y_overlap [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    return [expr {($x_overlap >= 0 && $y_overlap > 0) || ($x_overlap > 0 && $y_overlap >= 0)}]
+}
+
+proc vt::layoutcheck::um {units} {
+    variable grid
+    return [format %.3f [expr {$units * $grid}]]
+}
+
+# Count and size of every group, layout against netlist
+proc vt::layoutcheck::check_counts {layout netlist errors} {
+    upvar 1 $errors found
+    set have [dict create]
+    set want [dict create]
+    foreach {side devices keys} [list have [dict get $layout devices] [dict get $layout keys] \
+            want [dict get $netlist devices] [dict get $netlist keys]] {
+        foreach device $devices key $keys {
+            dict lappend $side $key [list [dict get $device w] [dict get $device l]]
+        }
+    }
+    foreach key [lsort -unique [concat [dict keys $have] [dict keys $want]]] {
+        set layout_sizes [expr {[dict exists $have $key] ? [dict get $have $key] : {}}]
+        set netlist_sizes [expr {[dict exists $want $key] ? [dict get $want $key] : {}}]
+        if {[llength $layout_sizes] != [llength $netlist_sizes]} {
+            lappend found "finger count: [lrange $key 0 0] of [lrange $key 1 end] has\
+                [llength $layout_sizes] in the layout and [llength $netlist_sizes] in the netlist"
+            continue
+        }
+        if {![same_sizes $layout_sizes $netlist_sizes]} {
+            lappend found "device size: [lrange $key 0 0] of [lrange $key 1 end] is\
+                [lsort -unique $layout_sizes] (w l, um) in the layout and\
+                [lsort -unique $netlist_sizes] in the netlist"
+        }
+    }
+}
+
+# Equal lists of {w l} sizes, in any order, to 1 nm
+proc vt::layoutcheck::same_sizes {first second} {
+    set normal {}
+    foreach sizes [list $first $second] {
+        set list {}
+        foreach size $sizes {
+            set item {}
+            foreach value $size {
+                lappend item [expr {$value eq "" ? "-" : [format %.3f $value]}]
+            }
+            lappend list $item
+        }
+        lappend normal [lsort $list]
+    }
+    return [expr {[lindex $normal 0] eq [lindex $normal 1]}]
+}
+
+# Centroid of every matched group against the common centroid
+proc vt::layoutcheck::check_centroids {layout errors} {
+    upvar 1 $errors found
+    set groups [centroids $layout]
+    if {[dict size $groups] < 2} {
+        return
+    }
+    set all_x 0.0
+    set all_y 0.0
+    set total 0
+    dict for {key info} $groups {
+        dict with info {
+            set all_x [expr {$all_x + $x * $count}]
+            set all_y [expr {$all_y + $y * $count}]
+            incr total $count
+        }
+    }
+    set centre_x [expr {$all_x / $total}]
+    set centre_y [expr {$all_y / $total}]
+    dict for {key info} $groups {
+        set dx [expr {[dict get $info x] - $centre_x}]
+        set dy [expr {[dict get $info y] - $centre_y}]
+        if {abs($dx) > 1.0 + 1e-6 || abs($dy) > 1.0 + 1e-6} {
+            lappend found "off-centre: device of [lrange $key 1 end] has its centroid at\
+                ([um [dict get $info x]], [um [dict get $info y]]) um,\
+                [format %.2f $dx] and [format %.2f $dy] grid steps from the common centroid\
+                ([um $centre_x], [um $centre_y]) um"
+        }
+    }
+}
+
+# Centroid of each matched group in internal units, with its device count
+proc vt::layoutcheck::centroids {layout} {
+    set groups [dict create]
+    foreach device [dict get $layout devices] key [dict get $layout keys] \
+            centre [dict get $layout centres] {
+        if {[lindex $key 0] ne "device"} {
+            continue
+        }
+        dict lappend groups $key $centre
+    }
+    set result [dict create]
+    dict for {key centres} $groups {
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach centre $centres {
+            set sum_x [expr {$sum_x + [lindex $centre 0]}]
+            set sum_y [expr {$sum_y + [lindex $centre 1]}]
+        }
+        set count [llength $centres]
+        dict set result $key [dict create x [expr {$sum_x / $count}] \
+            y [expr {$sum_y / $count}] count $count]
+    }
+    return $result
+}
+
+# End dummies of every row that holds a matched device
+proc vt::layoutcheck::check_dummies {layout netlist errors} {
+    upvar 1 $errors found
+    set dummy_nets {}
+    set drains {}
+    foreach device [dict get $netlist devices] {
+        if {[is_dummy $device]} {
+            lappend dummy_nets [lindex [nets $device] 0]
+        } elseif {[dict exists $device drain]} {
+            lappend drains [dict get $device drain]
+        }
+    }
+    set dummy_nets [lsort -unique $dummy_nets]
+
+    # Sort the devices into rows, a row being bodies whose heights overlap
+    set order [lsort -real -index 0 [lmap device [dict get $layout devices] \
+        centre [dict get $layout centres] {list [lindex $centre 2] [lindex $centre 3] \
+            [lindex $centre 0] [lindex $centre 1] $device}]]
+    set rows [dict create]
+    set row ""
+    set row_top ""
+    foreach item $order {
+        lassign $item bottom top x y device
+        if {$row eq "" || $bottom >= $row_top} {
+            set row $y
+            set row_top $top
+        } else {
+            set row_top [expr {max($row_top, $top)}]
+        }
+        dict lappend rows $row [list $x $device]
+    }
+    dict for {row members} $rows {
+        set members [lsort -real -index 0 $members]
+        set matched 0
+        foreach member $members {
+            if {![is_dummy [lindex $member 1]]} {
+                set matched 1
+            }
+        }
+        if {!$matched} {
+            continue
+        }
+        foreach side {left right} member [list [lindex $members 0] [lindex $members end]] {
+            lassign $member x device
+            set place "the $side end of the row at y = [um $row] um, x = [um $x] um"
+            if {[is_dummy $device]} {
+                set net [lindex [nets $device] 0]
+                if {$net ni $dummy_nets} {
+                    lappend found "dummy net: the dummy at $place is on $net, not on\
+                        [join $dummy_nets { or }]"
+                }
+                continue
+            }
+            set tied [expr {[dict get $device kind] eq "fet"
+                && ([dict get $device gate] in $dummy_nets
+                    || [dict get $device gate] in [dict get $device ends])}]
+            set on_drain 0
+            foreach net [dict get $device ends] {
+                if {$net in $drains} {
+                    set on_drain 1
+                }
+            }
+            if {$tied && $on_drain} {
+                lappend found "dummy on drain: the tied-off device at $place shares a\
+                    strip with [join [dict get $device ends] { and }]"
+            } else {
+                lappend found "missing dummy: $place holds a device on\
+                    [join [lsort -unique [nets $device]] { and }]"
+            }
+        }
+    }
+}
+
+# Guard ring: one closed loop of tap with metal1 and contacts around every device
+proc vt::layoutcheck::check_ring {rects layout errors} {
+    variable tap_layers
+    variable contact_layers
+    variable metal_layers
+    variable contact_gap
+    variable grid
+    upvar 1 $errors found
+
+    set taps {}
+    set contacts {}
+    foreach layer $tap_layers {
+        if {[dict exists $rects $layer]} {
+            lappend taps {*}[dict get $rects $layer]
+        }
+    }
+    foreach layer $contact_layers {
+        if {[dict exists $rects $layer]} {
+            lappend contacts {*}[dict get $rects $layer]
+        }
+    }
+    set ring [concat $taps $contacts]
+    if {![llength $ring]} {
+        lappend found "open ring: the cell holds no tap, so it has no guard ring"
+        return
+    }
+
+    # Metal1 shapes that meet the ring
+    set metals {}
+    foreach layer $metal_layers {
+        if {![dict exists $rects $layer]} {
+            continue
+        }
+        foreach shape [dict get $rects $layer] {
+            foreach piece $ring {
+                if {[touch $shape $piece] || [overlap $shape $piece]} {
+                    lappend metals $shape
+                    break
+                }
+            }
+        }
+    }
+
+    # Compress the plane onto the edges of the ring and its metal
+    set xs {}
+    set ys {}
+    foreach shape [concat $ring $metals] {
+        lassign $shape x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [concat [expr {[lindex $xs 0] - 1}] $xs [expr {[lindex $xs end] + 1}]]
+    set ys [concat [expr {[lindex $ys 0] - 1}] $ys [expr {[lindex $ys end] + 1}]]
+    set columns [expr {[llength $xs] - 1}]
+    set lines [expr {[llength $ys] - 1}]
+    set tap_cells [mark $ring $xs $ys]
+    set metal_cells [mark $metals $xs $ys]
+
+    # Count the pieces of the ring
+    set pieces [components $tap_cells $columns $lines 1]
+    if {[llength $pieces] != 1} {
+        lappend found "open ring: the guard ring is in [llength $pieces] separate pieces"
+    }
+
+    # Find the holes, the space that the outside cannot reach
+    set outside [components $tap_cells $columns $lines 0 [list 0 0]]
+    set holes {}
+    foreach hole [components $tap_cells $columns $lines 0] {
+        if {[lindex $hole 0] ni [lindex $outside 0]} {
+            lappend holes $hole
+        }
+    }
+    if {[llength $holes] == 0} {
+        lappend found "open ring: the guard ring encloses no area, so it has a gap"
+    } elseif {[llength $holes] > 1} {
+        lappend found "open ring: the guard ring encloses [llength $holes] separate areas"
+    }
+
+    # Every device inside the loop, judged once the loop is whole
+    if {[llength $holes] != 1} {
+        set devices {}
+    } else {
+        set devices [dict get $layout devices]
+    }
+    set inside [dict create]
+    foreach hole $holes {
+        foreach cell $hole {
+            dict set inside $cell 1
+        }
+    }
+    foreach device $devices centre [dict get $layout centres] {
+        if {$device eq ""} {
+            break
+        }
+        lassign $centre x y
+        set cell [list [locate $xs $x] [locate $ys $y]]
+        if {![dict exists $inside $cell]} {
+            lappend found "outside ring: the device at ([um $x], [um $y]) um on\
+                [join [lsort -unique [nets $device]] { and }] is not enclosed by the guard ring"
+        }
+    }
+
+    # Metal1 over every part of the ring
+    dict for {cell value} $tap_cells {
+        if {![dict exists $metal_cells $cell]} {
+            lassign $cell i j
+            lappend found "ring metal: the guard ring has no metal1 at\
+                ([um [lindex $xs $i]], [um [lindex $ys $j]]) um"
+            break
+        }
+    }
+
+    # A contact within half the largest gap of every point of the ring
+    if {![llength $contacts]} {
+        lappend found "ring contacts: the guard ring has no contact"
+        return
+    }
+    set limit [expr {$contact_gap / 2.0 / $grid}]
+    set worst 0.0
+    set worst_place ""
+    foreach shape $taps {
+        lassign [farthest $shape $contacts] distance x y
+        if {$distance > $worst} {
+            set worst $distance
+            set worst_place [list $x $y]
+        }
+    }
+    if {$worst > $limit + 1e-6} {
+        lappend found "ring contacts: the point ([um [lindex $worst_place 0]],\
+            [um [lindex $worst_place 1]]) um of the guard ring is [um $worst] um from\
+            the nearest contact, so contacts are more than $contact_gap um apart"
+    }
+}
+
+# Rectangles that share area
+proc vt::layoutcheck::overlap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)}]
+}
+
+# Cells of the compressed plane that the shapes cover
+proc vt::layoutcheck::mark {shapes xs ys} {
+    set cells [dict create]
+    foreach shape $shapes {
+        lassign $shape x1 y1 x2 y2
+        set i1 [lsearch -sorted -integer -exact $xs $x1]
+        set i2 [lsearch -sorted -integer -exact $xs $x2]
+        set j1 [lsearch -sorted -integer -exact $ys $y1]
+        set j2 [lsearch -sorted -integer -exact $ys $y2]
+        for {set i $i1} {$i < $i2} {incr i} {
+            for {set j $j1} {$j < $j2} {incr j} {
+                dict set cells [list $i $j] 1
+            }
+        }
+    }
+    return $cells
+}
+
+# Index of the plane cell that holds a coordinate
+proc vt::layoutcheck::locate {edges value} {
+    set index 0
+    while {$index < [llength $edges] - 2 && [lindex $edges [expr {$index + 1}]] <= $value} {
+        incr index
+    }
+    return $index
+}
+
+# Connected sets of cells that are covered (state 1) or free (state 0)
+#
+# Covered cells join through a shared edge and free cells through a corner
+# too, so two tap pieces that meet only at a corner leave the ring open.
+# With a start cell, only the set that holds it is returned.
+proc vt::layoutcheck::components {covered columns lines state {start ""}} {
+    set seen [dict create]
+    set result {}
+    if {$start ne ""} {
+        set starts [list $start]
+    } else {
+        set starts {}
+        for {set i 0} {$i < $columns} {incr i} {
+            for {set j 0} {$j < $lines} {incr j} {
+                lappend starts [list $i $j]
+            }
+        }
+    }
+    foreach cell $starts {
+        if {[dict exists $seen $cell] || [dict exists $covered $cell] != $state} {
+            continue
+        }
+        set members {}
+        set queue [list $cell]
+        dict set seen $cell 1
+        while {[llength $queue]} {
+            set queue [lassign $queue current]
+            lappend members $current
+            lassign $current i j
+            set steps {1 0 -1 0 0 1 0 -1}
+            if {$state == 0} {
+                lappend steps 1 1 1 -1 -1 1 -1 -1
+            }
+            foreach {di dj} $steps {
+                set next [list [expr {$i + $di}] [expr {$j + $dj}]]
+                lassign $next ni nj
+                if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $lines} {
+                    continue
+                }
+                if {[dict exists $seen $next] || [dict exists $covered $next] != $state} {
+                    continue
+                }
+                dict set seen $next 1
+                lappend queue $next
+            }
+        }
+        lappend result $members
+    }
+    return $result
+}
+
+# Largest distance from a point of a tap shape to the nearest contact
+#
+# Distances are taken as the larger of the x and y distance. The points
+# tried lie on a grid of the shape's edges, the contact edges inside it and
+# the midpoints between them, in x and in y.
+proc vt::layoutcheck::farthest {shape contacts} {
+    lassign $shape x1 y1 x2 y2
+    set grid_x [candidates $x1 $x2 $contacts 0]
+    set grid_y [candidates $y1 $y2 $contacts 1]
+    set worst -1.0
+    set place {}
+    foreach x $grid_x {
+        foreach y $grid_y {
+            set nearest ""
+            foreach contact $contacts {
+                lassign $contact cx1 cy1 cx2 cy2
+                set dx [expr {max(0, $cx1 - $x, $x - $cx2)}]
+                set dy [expr {max(0, $cy1 - $y, $y - $cy2)}]
+                set distance [expr {max($dx, $dy)}]
+                if {$nearest eq "" || $distance < $nearest} {
+                    set nearest $distance
+                }
+            }
+            if {$nearest > $worst} {
+                set worst $nearest
+                set place [list $x $y]
+            }
+        }
+    }
+    return [list $worst {*}$place]
+}
+
+# Edges and midpoints along one axis of a shape, contact edges included
+proc vt::layoutcheck::candidates {low high contacts axis} {
+    set edges [list $low $high]
+    foreach contact $contacts {
+        foreach value [list [lindex $contact $axis] [lindex $contact [expr {$axis + 2}]]] {
+            if {$value > $low && $value < $high} {
+                lappend edges $value
+            }
+        }
+    }
+    set edges [lsort -real -unique $edges]
+    set points $edges
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lappend points [expr {($a + $b) / 2.0}]
+    }
+    return $points
+}
+
+# Run every check on one cell, returning its errors and what it found
+proc vt::layoutcheck::analyse {mag_path ext_path spice_path} {
+    set mag [read_mag $mag_path]
+    set rects [dict get $mag rects]
+    set layout [read_ext $ext_path]
+    dict set layout ports [dict get $mag ports]
+    set netlist [read_spice $spice_path]
+
+    # Ports must agree before nets can be compared
+    set errors {}
+    if {[lsort [dict get $layout ports]] ne [lsort [dict get $netlist ports]]} {
+        lappend errors "ports: the layout has [lsort [dict get $layout ports]] and the\
+            netlist [lsort [dict get $netlist ports]]"
+    }
+    set names [concat [dict get $layout nets] {*}[dict values [dict get $layout aliases]]]
+    foreach port [dict get $layout ports] {
+        if {$port ni $names} {
+            lappend errors "ports: the port $port has no net in the extraction"
+        }
+    }
+    resolve_aliases layout
+    set ports [dict get $netlist ports]
+    dict set layout keys [group [dict get $layout devices] $ports]
+    dict set netlist keys [group [dict get $netlist devices] $ports]
+    set centres {}
+    foreach device [dict get $layout devices] {
+        lappend centres [body_centre $device $rects]
+    }
+    dict set layout centres $centres
+
+    check_counts $layout $netlist errors
+    check_centroids $layout errors
+    check_dummies $layout $netlist errors
+    check_ring $rects $layout errors
+    return [dict create errors $errors layout $layout netlist $netlist \
+        groups [centroids $layout]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "error: usage: tclsh tools/layoutcheck.tcl CELL.mag CELL.ext CELL.spice"
+        exit 1
+    }
+    set cell [file rootname [file tail [lindex $argv 0]]]
+    if {[catch {vt::layoutcheck::analyse {*}$argv} result]} {
+        puts stderr "$cell: error: $result"
+        exit 1
+    }
+    set errors [dict get $result errors]
+    foreach message $errors {
+        puts stderr "$cell: $message"
+    }
+    if {[llength $errors]} {
+        exit 1
+    }
+    set devices [llength [dict get $result layout devices]]
+    puts "$cell: $devices devices in [dict size [dict get $result groups]] matched groups,\
+        counts, centroids, dummies and ring pass"
+}

@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` builds every leaf cell, catalogue cell, layout and netlist under build/. `make test` runs the Tcl tests, the net check of the bare guard rings (`make ring-check`) and then `signoff run` on every configuration (now signoff/tiles.toml), and it fails when any of them fails. Use `make -j$(nproc)` to draw the cells in parallel.
+`make` builds every leaf cell, catalogue cell, layout and netlist under build/. `make test` runs the Tcl tests, the layout check of every catalogue cell (`make layout-check`), the net check of the bare guard rings (`make ring-check`) and then `signoff run` on every configuration (now signoff/tiles.toml), and it fails when any of them fails. Use `make -j$(nproc)` to draw the cells in parallel.
 
 | Tool | Use |
 |---|---|
@@ -38,7 +38,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | Folder | Contents |
 |---|---|
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
-| tools/ | checks that the project runs beside signoff (tools/ringnet.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl) and the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list |
 | doc/ | documents |

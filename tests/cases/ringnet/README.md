@@ -1,6 +1,6 @@
 # Ring net check cases
 
-n_ring.ext and p_ring.ext were written by tools/ringext.tcl (Magic 8.3.629) from the catalogue cells vt_ring_n_x1_y1 and vt_ring_p_x1_y1. The other files are copies of them edited by hand, one fault each.
+n_ring.ext and p_ring.ext were written by the flattening script now in tools/flatten.tcl (Magic 8.3.629) from the catalogue cells vt_ring_n_x1_y1 and vt_ring_p_x1_y1. The other files are copies of them edited by hand, one fault each.
 
 | File | Edit | Expected |
 |---|---|---|

@@ -179,9 +179,10 @@ Whether the ring is one closed loop is judged by the layout check, which is not 
 Cases from a second reading of the plan
 ---------------------------------------
 
-These cases were found by reading the plan and the locked limits files, and nothing was simulated.
+These cases were found by reading the plan and the locked limits files, and nothing was simulated when they were raised.
 Each one applies to the plan as it is written.
-The part concerned will follow the rule in the table, and the case stays open under the item named in the last column until that part is built and tested.
+The part concerned follows the rule in the table, and the case stays open under the item named in the last column until that part is built and tested.
+Of the parts concerned, only the tile benches of case 1 are built so far.
 
 .. list-table::
    :header-rows: 1
@@ -190,13 +191,14 @@ The part concerned will follow the rule in the table, and the case stays open un
    * - No.
      - Failing case
      - Rule
-     - Open item
+     - Covered by, or open item
    * - 1
      - A figure that a row bounds only from above (vocm_err_mv, idd_ma, pair.vos_uv and the three ratio_err_pct figures) passes any error of the wrong sign, however large.
      - These figures are printed as magnitudes, and idd_ma is positive for current drawn from VDD.
        offset.vos_mv and pair.vos_norm stay signed, because their rows take a sigma over the samples.
-       Each bench will be tested with an error of each sign.
-     - opamp:spec:output_cm_error, opamp:spec:supply_current, tiles:spec:pair_offset, tiles:spec:mirror_ratio, tiles:spec:cap_ratio, tiles:spec:res_ratio
+       Each bench is tested with an error of each sign.
+     - The tile benches print pair.vos_uv and the three ratio_err_pct figures as magnitudes, and tests/benches.test adds an error of each sign to each reference netlist and checks that the magnitude is the same.
+       The op-amp benches are not built yet (opamp:spec:output_cm_error, opamp:spec:supply_current).
    * - 2
      - The crossings run takes only the shortest bench of each block.
        A row whose figure comes from another bench is then never tried at the crossings, and a block can fail there unseen.

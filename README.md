@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.rst gives their specs, ports, legal sizes and the catalogue. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 

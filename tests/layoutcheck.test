@@ -377,6 +377,16 @@ test layoutcheck-4.1 {a ring cut by one grid step on its right side is open} -se
     file delete -force $work
 } -result {{open ring: the guard ring encloses no area, so it has a gap}}
 
+test layoutcheck-4.2b {a dummy whose centre is inside but whose gate lies over the ring is outside it} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    # the gate then spans x = 1950 to 2050 and the ring's inner edge is at 2019
+    set result [vt::test::layout_check $work [vt::test::move_finger 1680 270 0]]
+    dict get $result errors
+} -cleanup {
+    file delete -force $work
+} -result {{outside ring: the device at (10.000, 0.210) um on S is not enclosed by the guard ring}}
+
 test layoutcheck-4.2 {a dummy moved out past the ring is outside it} -setup {
     set work [vt::test::scratch layoutcheck]
 } -body {

@@ -451,10 +451,10 @@ proc vt::layoutcheck::union {parent a b} {
     return $parent
 }
 
-# Centre and vertical extent of the body shape under a device position
+# Centre and extent of the body shape under a device position
 #
-# Returns x and y of the centre and the bottom and top of the shape, in
-# internal units.
+# Returns x and y of the centre, then the bottom, top, left and right of
+# the shape, in internal units.
 proc vt::layoutcheck::body_centre {device rects} {
     variable body_layers
     set x [dict get $device x]
@@ -505,9 +505,11 @@ proc vt::layoutcheck::body_centre {device rects} {
         set sum_x [expr {$sum_x + $part * ($x1 + $x2) / 2.0}]
         set sum_y [expr {$sum_y + $part * ($y1 + $y2) / 2.0}]
     }
+    set left [tcl::mathfunc::min {*}[lmap shape $found {lindex $shape 0}]]
     set low [tcl::mathfunc::min {*}[lmap shape $found {lindex $shape 1}]]
+    set right [tcl::mathfunc::max {*}[lmap shape $found {lindex $shape 2}]]
     set high [tcl::mathfunc::max {*}[lmap shape $found {lindex $shape 3}]]
-    return [list [expr {$sum_x / $area}] [expr {$sum_y / $area}] $low $high]
+    return [list [expr {$sum_x / $area}] [expr {$sum_y / $area}] $low $high $left $right]
 }
 
 # Two rectangles share an edge or overlap
@@ -777,7 +779,7 @@ proc vt::layoutcheck::check_ring {rects layout errors} {
         lappend found "open ring: the guard ring encloses [llength $holes] separate areas"
     }
 
-    # Every device inside the loop, judged once the loop is whole
+    # Every device body wholly inside the loop, judged once the loop is whole
     if {[llength $holes] != 1} {
         set devices {}
     } else {
@@ -793,9 +795,16 @@ proc vt::layoutcheck::check_ring {rects layout errors} {
         if {$device eq ""} {
             break
         }
-        lassign $centre x y
-        set cell [list [locate $xs $x] [locate $ys $y]]
-        if {![dict exists $inside $cell]} {
+        lassign $centre x y low high left right
+        set enclosed 1
+        for {set i [locate $xs $left]} {$i <= [locate $xs [expr {$right - 0.5}]]} {incr i} {
+            for {set j [locate $ys $low]} {$j <= [locate $ys [expr {$high - 0.5}]]} {incr j} {
+                if {![dict exists $inside [list $i $j]]} {
+                    set enclosed 0
+                }
+            }
+        }
+        if {!$enclosed} {
             lappend found "outside ring: the device at ([um $x], [um $y]) um on\
                 [join [lsort -unique [nets $device]] { and }] is not enclosed by the guard ring"
         }

@@ -89,7 +89,7 @@ signoff's LVS merges parallel fingers and does not judge placement, so `make lay
 | finger count, device size | A group of devices (all fingers, units or segments that reach the same ports) differs from the netlist in count, W or L. |
 | off-centre | The centroid of a matched group lies more than one grid step (5 nm) from the common centroid of all matched devices, in x or in y. |
 | missing dummy, dummy on drain, dummy net | A row that holds a matched device does not end in a dummy at both sides, an end device is tied off on a drain strip, or a dummy sits on a net other than the netlist's dummy net. |
-| open ring, outside ring | The tap of the guard ring is not one closed loop, or a device lies outside it. |
+| open ring, outside ring | The tap of the guard ring is not one closed loop, or the body of a device does not lie wholly inside it. |
 | ring metal, ring contacts | Part of the ring has no metal1, or contacts lie more than 5 um apart along it. |
 | ports | The layout's ports differ from the netlist's. |
 

@@ -115,7 +115,7 @@ No requirement or limit was eased to close any of them.
        The other supply crossings move to the crossings run outside CI, and transient stretch rows run at 27 C for 400 ns.
      - .ci/run prints the time of each step, so you can read the budget from any CI log.
        CI must end within 60 minutes on 8 cores and on 2 cores.
-       With the tile library alone, ``make -j2`` took 3 s and ``make test`` 23 s under ``taskset -c 0,1`` (two cores), so the budget is not yet under pressure.
+       With the tile library and its benches, ``make -j2`` took 9 s and ``make test`` 116 s under ``taskset -c 0,1`` (two cores), of which ``signoff run signoff/tiles.toml`` took 92 s, so the budget is not yet under pressure.
        The op-amp benches are not built yet, and the 2-core timing must be run again when they are.
 
 Extraction of cells with no MOS

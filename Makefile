@@ -7,6 +7,9 @@ TCLSH := tclsh
 SHELL := /bin/bash
 
 CELLS := $(shell $(TCLSH) tile/generate.tcl names)
+ifeq ($(strip $(CELLS)),)
+$(error tile/generate.tcl names gave no catalogue cell; PDK must be sky130A)
+endif
 RINGS := $(filter vt_ring_%,$(CELLS))
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)

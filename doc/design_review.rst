@@ -31,8 +31,9 @@ No requirement or limit was eased to close any of them.
        It accepts W and L exactly at the minimum.
        tests/netlist.test compares the finger count, W and L of written pair netlists with values worked out in the test.
        tests/generate.test checks that the command-line generators refuse a bad size with one line and write neither a netlist nor a Magic layout.
-       ``make test`` runs ``signoff run signoff/tiles.toml``, whose lvs check compares every catalogue pair with its generated netlist, end dummies included.
+       ``make test`` runs ``signoff run signoff/tiles.toml``, whose lvs check compares the devices of every catalogue pair with its generated netlist.
        These pairs are the smallest nMOS and pMOS pairs of 4 fingers a device and the 16-finger pairs.
+       LVS drops the end dummies as shorted devices, so their count and their net are checked by the layout check instead.
        A mirror of a:b units is drawn as 2a:2b fingers, each row a palindrome of two-finger units with the odd-count device in the centre.
        tests/mirror.test refuses a one-finger (half-unit) diode, two odd unit counts in one row, an odd count in two rows, a ratio that is not whole, and W and L just under the kit minimum, and compares the finger counts of the 1:4 and 8:8 mirror netlists with counts worked out in the test.
        The lvs check of ``signoff run signoff/tiles.toml`` covers the 1:4 nMOS mirror (2:8 fingers) and the other catalogue mirrors.
@@ -174,7 +175,7 @@ It flattens each ring in Magic, extracts it, and has tools/ringnet.tcl read the 
 A p-tap ring must be the substrate node B with no other node, and an n-tap ring must be exactly one node B, apart from the substrate.
 Any device, unknown record, missing substrate record or other kit name fails.
 tests/ringnet.test covers each of these failures with a case in tests/cases/ringnet, and builds an n-tap ring with tests/faults/ring_without_label.patch applied to a copy of tile/, which the check must refuse.
-Whether the ring is one closed loop is judged by the layout check, which is not built yet (tiles/layout-check).
+Whether the ring is one closed loop, with metal1 and contacts at most 5 um apart, is judged by the layout check (``make layout-check``), which tests/layoutcheck.test covers with a ring cut by one grid step and with contact gaps just over and just under 5 um.
 
 Cases from a second reading of the plan
 ---------------------------------------

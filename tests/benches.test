@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 namespace import ::tcltest::*
+vt::test::use place catalogue
 puts "benches.test: matching benches on schematic and extracted netlists"
 
 set benches [file join $vt::test::root benches tiles]
@@ -96,12 +97,15 @@ proc vt::test::near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
-# Predicted offset sigma
-test benches-1.1 {the pair bench predicts sqrt(2) 12 mV um / sqrt(5 x 2 x 16) within 1 %} -body {
-    set values [vt::test::bench pair [vt::test::schematic vt_pair_p_w5_l2_f16_r2]]
-    set hand [expr {sqrt(2.0) * 12e-3 / sqrt(5.0 * 2.0 * 16.0) * 1e6}]
-    list [format %.2f $hand] [vt::test::near [dict get $values sigma_pred_uv] $hand 0.01]
-} -result {1341.64 1}
+# Predicted offset sigma, by hand from the placement of the cell under test
+test benches-1.1 {the pair bench predicts sqrt(2) 12 mV um / sqrt(W L NF) of its own cell within 1 %} -body {
+    regexp -line {^XDUT .* (vt_pair_\S+)$} [vt::test::slurp [file join $benches pair.sp]] -> cell
+    set placement [vt::place::entry [vt::catalogue::spec $cell]]
+    set area [expr {[dict get $placement w] * [dict get $placement l] * [dict get $placement nf]}]
+    set hand [expr {sqrt(2.0) * 12e-3 / sqrt($area) * 1e6}]
+    set values [vt::test::bench pair [vt::test::schematic $cell]]
+    list $cell [format %.2f $hand] [vt::test::near [dict get $values sigma_pred_uv] $hand 0.01]
+} -result {vt_pair_p_w5_l2_f16_r2 1341.64 1}
 
 test benches-1.2 {the pair bench finds no offset on the symmetric schematic} -body {
     set values [vt::test::bench pair [vt::test::schematic vt_pair_p_w5_l2_f16_r2]]

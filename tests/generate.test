@@ -105,9 +105,14 @@ test generate-4.[incr number] {names with PDK=nokit in the environment fails} -b
 # Magic refusals
 set number 0
 foreach {spec param} {
+    {pair n 0.42 0.5 1 1} nf
+    {pair n 0.42 0.5 3 1} nf
     {pair n 0.42 0.5 6 1} nf
     {pair n 0.415 0.5 4 1} w
+    {pair p 0.42 0.495 4 1} l
+    {pair n abc 0.5 4 1} w
     {ring p 0 1} width
+    {ring n 1 -2} height
 } {
     test generate-5.[incr number] "Magic refuses [list $spec] and writes no layout" -setup {
         set out [vt::test::scratch magic]
@@ -142,9 +147,9 @@ test generate-6.1 {Magic builds the smallest ring into mag/ and gds/} -setup {
     file delete -force $out
 } -result {0 1 1}
 
-# An L that is an odd number of grid steps puts the gate centre half a step
-# off the grid, so both generators are tried on one to see that they agree.
-test generate-6.2 {the netlist and layout generators agree on L = 0.505 um} -setup {
+# An L that is an odd number of grid steps would put the gate centre half a
+# step off the grid, so both generators must build one.
+test generate-6.2 {the netlist and layout generators both build L = 0.505 um} -setup {
     set out [vt::test::scratch magic]
 } -body {
     set spec {pair n 0.42 0.505 4 1}
@@ -165,6 +170,6 @@ test generate-6.2 {the netlist and layout generators agree on L = 0.505 um} -set
     set result
 } -cleanup {
     file delete -force $out
-} -match regexp -result {^(built|refused)$}
+} -result built
 
 cleanupTests

@@ -179,6 +179,26 @@ set fingers_a {256 434 1324 1502}
 set key_a [list device $vt::test::model DA GA S]
 set key_b [list device $vt::test::model DB GB S]
 
+# Make the edits that move fingers of the 1:4 mirror case by dx units in x
+#
+# Its gates are 2 um by 5 um, so 400 by 1000 units.
+proc vt::test::move_mirror_fingers {xs dx} {
+    variable layout_cases
+    set text [slurp [file join $layout_cases vt_mirror_n_w5_l2_u1x4_r1.ext]]
+    set edits {}
+    foreach x $xs {
+        if {![regexp -line "^device msubckt \\S+ $x 0 .*\$" $text line]} {
+            error "edit: no mirror device at x = $x"
+        }
+        set x1 [expr {$x + $dx}]
+        regsub " $x 0 [expr {$x + 1}] 1 " $line " $x1 0 [expr {$x1 + 1}] 1 " moved
+        lappend edits [list ext $line $moved] \
+            [list mag mvnmos "rect $x 0 [expr {$x + 400}] 1000" \
+                "rect $x1 0 [expr {$x1 + 400}] 1000"]
+    }
+    return $edits
+}
+
 # Committed cases and the catalogue
 test layoutcheck-1.1 {the base pair passes with two groups of four} -body {
     set result [vt::layoutcheck::analyse {*}[vt::test::layout_paths $vt::test::pair]]
@@ -287,6 +307,40 @@ test layoutcheck-2.6 {device A moved up by 4 units is two steps off and fails} -
 } -cleanup {
     file delete -force $work
 } -match glob -result {{off-centre: device of * 0.00 and 2.00 grid steps *} {off-centre: device of * 0.00 and -2.00 grid steps *}}
+
+# Moving the two diode fingers of the 1:4 mirror by d moves the common
+# centroid by d/5, so A lies 4d/5 and B d/5 from it.
+test layoutcheck-2.9 {the 1:4 mirror case passes} -body {
+    dict get [vt::layoutcheck::analyse {*}[vt::test::layout_paths vt_mirror_n_w5_l2_u1x4_r1]] errors
+} -result {}
+
+test layoutcheck-2.10 {mirror A moved by 5 units is 4 steps off and B 1 step, so only A fails} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    set result [vt::test::layout_check $work [vt::test::move_mirror_fingers {2468 2946} 5] \
+        vt_mirror_n_w5_l2_u1x4_r1]
+    lmap message [vt::test::layout_messages $result off-centre] {
+        regexp -inline {of \S+ (\S+) G S has its centroid .* (\S+) and (\S+) grid steps} $message
+    }
+} -cleanup {
+    file delete -force $work
+} -match glob -result {{* DA 4.00 0.00}}
+
+test layoutcheck-2.11 {unequal errors of 8 and 2 steps are both reported, in either record order} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    set edits [vt::test::move_mirror_fingers {2468 2946} 10]
+    set result {}
+    foreach order [list {} {{reverse device}}] {
+        set check [vt::test::layout_check $work [concat $edits $order] vt_mirror_n_w5_l2_u1x4_r1]
+        lappend result [lsort [lmap message [vt::test::layout_messages $check off-centre] {
+            regexp -inline {(D[AB]) G S has its centroid .* (\S+) and \S+ grid steps} $message
+        }]]
+    }
+    set result
+} -cleanup {
+    file delete -force $work
+} -match glob -result {{{* DA 8.00} {* DB -2.00}} {{* DA 8.00} {* DB -2.00}}}
 
 test layoutcheck-2.7 {A and B off centre both ways are reported in either record order} -setup {
     set work [vt::test::scratch layoutcheck]
@@ -433,7 +487,29 @@ test layoutcheck-4.5 {the contact gap error names the worst point} -setup {
     dict get $result errors
 } -cleanup {
     file delete -force $work
-} -result {{ring contacts: the point (6.005, 0.000) um of the guard ring is 2.505 um from the nearest contact, so contacts are more than 5.0 um apart}}
+} -result {{ring contacts: the point (6.005, 0.083) um of the guard ring is 2.505 um from the nearest contact, so contacts are more than 5.0 um apart}}
+
+# Two unequal gaps of 6.0 um and 5.5 um, the larger one on either side
+foreach {name top bottom side} {
+    top 600 700 top
+    bottom 700 600 bottom
+} {
+    test layoutcheck-4.5.$name "of two unequal contact gaps the larger one, on the $side, is reported" -setup {
+        set work [vt::test::scratch layoutcheck]
+    } -body {
+        set result [vt::test::layout_check $work [list \
+            [list mag mvpsubdiffcont {rect 33 1533 2367 1567} \
+                "rect 33 1533 $top 1567\nrect 1800 1533 2367 1567"] \
+            [list mag mvpsubdiffcont {rect 33 33 2367 67} \
+                "rect 33 33 $bottom 67\nrect 1800 33 2367 67"]] \
+            $vt::test::ring]
+        set errors [dict get $result errors]
+        list [llength $errors] [regexp -inline {is \S+ um} [lindex $errors 0]] \
+            [expr {[regexp {\(\S+, (\S+)\) um} [lindex $errors 0] -> y] && $y > 4.0 ? "top" : "bottom"}]
+    } -cleanup {
+        file delete -force $work
+    } -result [list 1 {{is 3.000 um}} $side]
+}
 
 test layoutcheck-4.6 {the ring read in lambda without magscale has twice the gap} -setup {
     set work [vt::test::scratch layoutcheck]

@@ -40,11 +40,11 @@ proc ringnet_magic {script environment} {
 }
 
 # Accepted rings
-test ringnet-1.1 {n-tap ring extracted from the built cell passes} -body {
+test ringnet-1.1 {an extracted n-tap ring passes} -body {
     ringnet_result n n_ring.ext
 } -result {ring n: one net B, no device}
 
-test ringnet-1.2 {p-tap ring extracted from the built cell passes} -body {
+test ringnet-1.2 {an extracted p-tap ring passes} -body {
     ringnet_result p p_ring.ext
 } -result {ring p: one net B, no device}
 

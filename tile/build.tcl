@@ -1,7 +1,4 @@
-# Layout generator, run by Magic in batch mode
-#
-# Environment: VT_SPEC (a catalogue entry such as "pair n 5 2 16 2"),
-# VT_OUT (build folder), PDK (kit name).
+# Layout generator
 
 set here [file dirname [file normalize [info script]]]
 foreach part {place geom leaf ring pair cap_layout res_layout} {
@@ -42,6 +39,7 @@ proc vt::build {spec out kit} {
     puts "built $name"
 }
 
+# Build the catalogue entry in VT_SPEC into VT_OUT for the kit in PDK
 set kit sky130A
 if {[info exists env(PDK)]} {
     set kit $env(PDK)

@@ -1,15 +1,13 @@
 # Netlist generator and catalogue queries
-#
-# Usage: tclsh tile/generate.tcl [--kit KIT] netlist OUTDIR PRIMITIVE ARGS...
-#        tclsh tile/generate.tcl [--kit KIT] names
-#        tclsh tile/generate.tcl [--kit KIT] spec CELL
 
 set here [file dirname [file normalize [info script]]]
 foreach part {place netlist catalogue} {
     source [file join $here $part.tcl]
 }
 
-# Default kit from the environment
+# Take the kit from --kit or the environment
+#
+# Commands: netlist OUTDIR PRIMITIVE ARGS, names, and spec CELL.
 set kit sky130A
 if {[info exists env(PDK)]} {
     set kit $env(PDK)

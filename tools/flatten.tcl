@@ -1,8 +1,6 @@
-# Flat layout and extraction of one built cell, run by Magic
-#
-# Environment: VT_CELL (cell name), VT_MAG (folder of the built .mag files),
-# VT_OUT (folder for CELL.mag and CELL.ext).
+# Flat layout and extraction of one cell
 
+# Read the cell name, the folder of built .mag files and the output folder
 if {[catch {
     set cell $env(VT_CELL)
     set out [file normalize $env(VT_OUT)]

@@ -1,10 +1,4 @@
 # Layout check of a tiled primitive
-#
-# Usage: tclsh tools/layoutcheck.tcl CELL.mag CELL.ext CELL.spice
-#
-# Reads the flat .mag and .ext that tools/flatten.tcl writes for one cell and
-# the netlist that the generator wrote, and checks device counts and sizes,
-# centroids, end dummies and the guard ring.
 
 namespace eval vt::layoutcheck {
     # tap and tap contact layers of a guard ring, long and short names
@@ -821,25 +815,74 @@ proc vt::layoutcheck::check_ring {rects layout errors} {
     }
 
     # A contact within half the largest gap of every point of the ring
+    #
+    # The points within a distance d of a contact, taken as the larger of
+    # the x and y distance, form the contact grown by d on every side, so
+    # the tap must lie wholly inside the contacts grown by half the gap.
+    # The distance printed is the smallest growth that covers the tap.
     if {![llength $contacts]} {
         lappend found "ring contacts: the guard ring has no contact"
         return
     }
-    set limit [expr {$contact_gap / 2.0 / $grid}]
-    set worst 0.0
-    set worst_place ""
-    foreach shape $taps {
-        lassign [farthest $shape $contacts] distance x y
-        if {$distance > $worst} {
-            set worst $distance
-            set worst_place [list $x $y]
+    set reach [expr {round($contact_gap / 2.0 / $grid)}]
+    if {![llength [uncovered $ring $contacts [expr {2 * $reach}]]]} {
+        return
+    }
+
+    # Find the smallest growth, in half grid steps, that covers the ring
+    set low [expr {2 * $reach}]
+    set high $low
+    while {[llength [uncovered $ring $contacts $high]]} {
+        set low $high
+        set high [expr {2 * $high}]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[llength [uncovered $ring $contacts $middle]]} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    if {$worst > $limit + 1e-6} {
-        lappend found "ring contacts: the point ([um [lindex $worst_place 0]],\
-            [um [lindex $worst_place 1]]) um of the guard ring is [um $worst] um from\
-            the nearest contact, so contacts are more than $contact_gap um apart"
+    lassign [lindex [uncovered $ring $contacts $low] 0] x y
+    lappend found "ring contacts: the point ([um $x], [um $y]) um of the guard ring is\
+        [um [expr {$high / 2.0}]] um from the nearest contact, so contacts are more than\
+        $contact_gap um apart"
+}
+
+# Centres of the parts of the ring outside every contact grown by reach
+#
+# Coordinates are doubled, so reach is in half grid steps, and the centres
+# are returned in grid steps.
+proc vt::layoutcheck::uncovered {ring contacts reach} {
+    set grown {}
+    foreach contact $contacts {
+        lassign $contact x1 y1 x2 y2
+        lappend grown [list [expr {2 * $x1 - $reach}] [expr {2 * $y1 - $reach}] \
+            [expr {2 * $x2 + $reach}] [expr {2 * $y2 + $reach}]]
     }
+    set doubled [lmap shape $ring {lmap value $shape {expr {2 * $value}}}]
+    set xs {}
+    set ys {}
+    foreach shape [concat $doubled $grown] {
+        lassign $shape x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set covered [mark $grown $xs $ys]
+    set result {}
+    dict for {cell value} [mark $doubled $xs $ys] {
+        if {[dict exists $covered $cell]} {
+            continue
+        }
+        lassign $cell i j
+        lappend result [list \
+            [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 4.0}] \
+            [expr {([lindex $ys $j] + [lindex $ys [expr {$j + 1}]]) / 4.0}]]
+    }
+    return $result
 }
 
 # Rectangles that share area
@@ -925,56 +968,6 @@ proc vt::layoutcheck::components {covered columns lines state {start ""}} {
         lappend result $members
     }
     return $result
-}
-
-# Largest distance from a point of a tap shape to the nearest contact
-#
-# Distances are taken as the larger of the x and y distance. The points
-# tried lie on a grid of the shape's edges, the contact edges inside it and
-# the midpoints between them, in x and in y.
-proc vt::layoutcheck::farthest {shape contacts} {
-    lassign $shape x1 y1 x2 y2
-    set grid_x [candidates $x1 $x2 $contacts 0]
-    set grid_y [candidates $y1 $y2 $contacts 1]
-    set worst -1.0
-    set place {}
-    foreach x $grid_x {
-        foreach y $grid_y {
-            set nearest ""
-            foreach contact $contacts {
-                lassign $contact cx1 cy1 cx2 cy2
-                set dx [expr {max(0, $cx1 - $x, $x - $cx2)}]
-                set dy [expr {max(0, $cy1 - $y, $y - $cy2)}]
-                set distance [expr {max($dx, $dy)}]
-                if {$nearest eq "" || $distance < $nearest} {
-                    set nearest $distance
-                }
-            }
-            if {$nearest > $worst} {
-                set worst $nearest
-                set place [list $x $y]
-            }
-        }
-    }
-    return [list $worst {*}$place]
-}
-
-# Edges and midpoints along one axis of a shape, contact edges included
-proc vt::layoutcheck::candidates {low high contacts axis} {
-    set edges [list $low $high]
-    foreach contact $contacts {
-        foreach value [list [lindex $contact $axis] [lindex $contact [expr {$axis + 2}]]] {
-            if {$value > $low && $value < $high} {
-                lappend edges $value
-            }
-        }
-    }
-    set edges [lsort -real -unique $edges]
-    set points $edges
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        lappend points [expr {($a + $b) / 2.0}]
-    }
-    return $points
 }
 
 # Run every check on one cell, returning its errors and what it found

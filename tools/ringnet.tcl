@@ -1,11 +1,4 @@
 # Net check of a bare guard ring
-#
-# Usage: tclsh tools/ringnet.tcl KIND FILE.ext
-#
-# A ring holds no device, so signoff's LVS refuses it. This check reads the
-# flat .ext that Magic writes for the ring and stands in for it: no device,
-# and the tap net B is one net (the substrate for a p-tap ring, one well node
-# for an n-tap ring).
 
 namespace eval vt::ringnet {
     # keywords of a flat .ext that carry no device
@@ -48,6 +41,10 @@ proc vt::ringnet::read_ext {path} {
 }
 
 # Check one ring's extraction and return a one-line summary
+#
+# A ring holds no device, so signoff's LVS refuses it, and this check stands
+# in: no device, and the tap net B is one net (the substrate for a p-tap
+# ring, one well node for an n-tap ring).
 proc vt::ringnet::check {kind path} {
     variable devices
     if {$kind ni {n p}} {

@@ -22,7 +22,7 @@ make test
 | Magic 8.3 | draws the leaf cells and primitives, writes GDS and extracts |
 | netgen | LVS, run by signoff |
 | ngspice 45 | testbenches |
-| tclsh 8.6 with tcllib | the Tcl tests (tcltest) and the scripts that run outside Magic |
+| tclsh 8.6 | the Tcl tests (tcltest) and the scripts that run outside Magic |
 | KLayout | the kit's DRC deck, run by signoff |
 | sky130A PDK | device models and rules, under $PDK_ROOT |
 | `signoff` | the project's sign-off command |

@@ -52,11 +52,11 @@ The kit's model of pfet_g5v0d10v5 puts its mismatch on the oxide thickness, voff
 | `signoff sim signoff/tiles.toml pair --corner tt --samples 300` | extracted | 300 | 1.06 |
 | `signoff sim signoff/tiles.toml pair --corner tt --samples 300 --schematic` | schematic | 300 | 0.96 |
 
-A sigma taken over 40 samples spreads by about 11 %, so the 40-sample figure of 1.18 lies within that spread of the 300-sample figure of 1.06. Note that a change to the layout draws new samples, and a figure near 1.06 can then come out as high as about 1.3 at two standard deviations.
+A sigma taken over 40 samples spreads by about 11 %, so the 40-sample figure of 1.18 lies within that spread of the 300-sample figure of 1.06. The extracted and schematic netlists draw different samples, and their 300-sample figures differ by 10 %, about twice the 4 % spread of a 300-sample sigma. The cause was not studied. Note that a change to the layout draws new samples, and a figure near 1.06 can then come out as high as about 1.3 at two standard deviations.
 
 ### Capacitance and resistance
 
-The capacitor bench reads 412 fF for capacitor A (two 10 um units) on the schematic at tt and 27 C (`signoff sim signoff/tiles.toml caparray --corner tt --schematic`). The kit's 2.00 fF/um2 and 0.19 fF/um give 415 fF, and tests/benches.test checks the extracted netlist against that figure within 10 %. Each segment of the reference resistor array is about 1.17 kOhm at tt and 27 C (254.8 Ohm of heads and 230.05 Ohm a um of body in the kit's res_high_po_1p41 model), which the same test checks within 5 %.
+The capacitor bench reads 412 fF for capacitor A (two 10 um units) on the schematic at tt and 27 C (`signoff sim signoff/tiles.toml caparray --corner tt --schematic`). The kit's 2.00 fF/um2 and 0.19 fF/um give 415 fF, and tests/benches.test checks the extracted netlist against that figure within 10 %. The resistor bench reads 2398 Ohm for RA (two segments) on the schematic at tt and 27 C, so 1199 Ohm a segment. The kit's res_high_po_1p41 model gives 254.77 Ohm of heads and 230.05 Ohm a um of body, 1175 Ohm by hand for a 4 um segment, and the same test checks the bench against that figure within 5 %. On the extracted netlist at tt and 27 C the bench reads 2438.6 Ohm for RA and 4866.2 Ohm for RB, 40.4 Ohm and 69.7 Ohm more than on the schematic. RB gains 11 Ohm less than twice the share of RA, which sets the ratio error of about -0.23 % (-0.26 % at ff and 0 C). The added resistance is the extracted contact heads, links and port leads, and which of them sets the difference was not studied.
 
 ## Catalogue
 
@@ -76,7 +76,7 @@ tile/catalogue.tcl lists every cell that `make` builds and that `signoff run sig
 | vt_caparray_s10_u2x8 | reference 1:4 MIM array, about 0.21 pF a unit | 7056.4 |
 | vt_caparray_s5_u16x16x32 | MIM array of 64 units | 8879.3 |
 | vt_resarray_w0p35_l0p51_u2x2 | smallest legal resistor array | 105.6 |
-| vt_resarray_w1p41_l4_u2x4 | reference 1:2 resistor array, about 1.17 kOhm a segment | 315.6 |
+| vt_resarray_w1p41_l4_u2x4 | reference 1:2 resistor array, about 1.2 kOhm a segment | 315.6 |
 | vt_resarray_w0p69_l6_u4x8x12 | resistor array of 24 segments | 891.7 |
 | vt_ring_p_x1_y1, vt_ring_n_x1_y1, vt_ring_p_x10_y6, vt_ring_n_x37p3_y12p55 | bare rings around four boxes | 5.1, 6.2, 81.6, 544.1 |
 
@@ -90,7 +90,7 @@ signoff's LVS merges parallel fingers and does not judge placement, so `make lay
 | off-centre | The centroid of a matched group lies more than one grid step (5 nm) from the common centroid of all matched devices, in x or in y. |
 | missing dummy, dummy on drain, dummy net | A row that holds a matched device does not end in a dummy at both sides, an end device is tied off on a drain strip, or a dummy sits on a net other than the netlist's dummy net. |
 | open ring, outside ring | The tap of the guard ring is not one closed loop, or the body of a device does not lie wholly inside it. |
-| ring metal, ring contacts | Part of the ring has no metal1, or contacts lie more than 5 um apart along it. |
+| ring metal, ring contacts | Part of the ring has no metal1, or a point of the ring lies more than 2.5 um from every contact, taking the larger of the x and y distances, so contacts are more than 5 um apart. |
 | ports | The layout's ports differ from the netlist's. |
 
 A missing, empty or garbled input is an error, never a pass. Four planted faults in tests/faults, listed in signoff/tiles.toml, must each make the check fail: off_centre_finger, deleted_dummy, broken_ring and unmirrored_res_array.

@@ -30,7 +30,7 @@ The resistor L is the length that Magic extracts, which is the drawn body plus 0
 
 ## Matching
 
-The tile specification holds one row for each reference instance, measured on its RC-extracted netlist at tt (3.3 V), ss (3.0 V, high R and C) and ff (3.6 V, low R and C), each at 0, 27 and 100 C. The benches are plain ngspice decks in benches/tiles. The worst values below are from `signoff run signoff/tiles.toml` (signoff 1.6c) on the layouts of this release, as written to build/signoff/tiles/spec/table.md.
+The tile specification holds one row for each reference instance, measured on its RC-extracted netlist at tt (3.3 V), ss (3.0 V, high R and C) and ff (3.6 V, low R and C), each at 0, 27 and 100 C. The benches are plain ngspice decks in benches/tiles. The worst values below are from `signoff run signoff/tiles.toml` (signoff 1.6c), run by .ci/run on a clean clone of commit 9de00bc on 2026-12-25, as written to build/signoff/tiles/spec/table.md.
 
 | Row | Reference instance | Bench condition | Limit | Worst | Where |
 |---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-# Matching benches against hand calculations
+# Matching benches against closed-form figures
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 namespace import ::tcltest::*
@@ -97,14 +97,14 @@ proc vt::test::near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
 }
 
-# Predicted offset sigma, by hand from the placement of the cell under test
+# Predicted offset sigma, from the placement of the cell under test
 test benches-1.1 {the pair bench predicts sqrt(2) 12 mV um / sqrt(W L NF) of its own cell within 1 %} -body {
     regexp -line {^XDUT .* (vt_pair_\S+)$} [vt::test::slurp [file join $benches pair.sp]] -> cell
     set placement [vt::place::entry [vt::catalogue::spec $cell]]
     set area [expr {[dict get $placement w] * [dict get $placement l] * [dict get $placement nf]}]
-    set hand [expr {sqrt(2.0) * 12e-3 / sqrt($area) * 1e6}]
+    set expected [expr {sqrt(2.0) * 12e-3 / sqrt($area) * 1e6}]
     set values [vt::test::bench pair [vt::test::schematic $cell]]
-    list $cell [format %.2f $hand] [vt::test::near [dict get $values sigma_pred_uv] $hand 0.01]
+    list $cell [format %.2f $expected] [vt::test::near [dict get $values sigma_pred_uv] $expected 0.01]
 } -result {vt_pair_p_w5_l2_f16_r2 1341.64 1}
 
 test benches-1.2 {the pair bench finds no offset on the symmetric schematic} -body {
@@ -150,7 +150,7 @@ test benches-3.1 {the resistor bench gives the drawn ratio of 2 on the schematic
         [expr {[dict get $values ratio_err_pct] < 0.01}]
 } -result {1 1}
 
-test benches-3.2 {segment resistance matches the kit's res_high_po_1p41 model by hand} -body {
+test benches-3.2 {segment resistance matches the coefficients of the kit's res_high_po_1p41 model} -body {
     # the model gives 254.77 Ohm of heads and 230.05 Ohm a um of body at tt and 27 C
     set values [vt::test::bench resarray [vt::test::schematic vt_resarray_w1p41_l4_u2x4]]
     set segment [expr {254.77 + 230.05 * 4}]
@@ -202,11 +202,11 @@ test benches-4.3 {capacitor A on the extracted netlist is within 10 % of the kit
         signoff extract signoff/tiles.toml vt_caparray_s10_u2x8"]
 } -body {
     # 2.00 fF/um2 and 0.19 fF/um at tt, two units of 10 um by 10 um
-    set hand [expr {2 * (2.00 * 10 * 10 + 0.19 * 2 * (10 + 10))}]
+    set expected [expr {2 * (2.00 * 10 * 10 + 0.19 * 2 * (10 + 10))}]
     set values [vt::test::bench caparray [vt::test::slurp $extracted]]
-    list [dict get $run status] [format %.1f $hand] \
-        [vt::test::near [dict get $values c_a_ff] $hand 0.10] \
-        [vt::test::near [dict get $values c_b_ff] [expr {4 * $hand}] 0.10]
+    list [dict get $run status] [format %.1f $expected] \
+        [vt::test::near [dict get $values c_a_ff] $expected 0.10] \
+        [vt::test::near [dict get $values c_b_ff] [expr {4 * $expected}] 0.10]
 } -result {0 415.2 1 1}
 
 # A bench without its cell prints no figure

@@ -60,7 +60,7 @@ proc vt::test::cap_letters {rows} {
     return [lsort -stride 2 -index 0 $counts]
 }
 
-# Arrangements with their sizes worked out by hand: the inner grid is the
+# Arrangements with their sizes written out in the test: the inner grid is the
 # smallest square that holds every unit, and the ring adds 2 to its side
 set arrangements {
     {2 2:2}       {side 4 letters {A 2 B 2 D 12}}
@@ -77,7 +77,7 @@ set arrangements {
 
 set number 0
 foreach {spec expected} $arrangements {
-    test cap-1.[incr number] "caparray $spec has the grid and unit counts worked out by hand" -body {
+    test cap-1.[incr number] "caparray $spec has the grid and unit counts written out in the test" -body {
         set rows [vt::test::cap_rows $spec]
         list [llength $rows] [vt::test::cap_letters $rows]
     } -result [list [dict get $expected side] [dict get $expected letters]]
@@ -166,7 +166,7 @@ proc vt::test::cap_devices {devices model side} {
     return [list $faults [lsort -stride 2 -index 0 $counts]]
 }
 
-# Three sizes, with the numbers worked out by hand: a 4 x 4 grid in a ring
+# Three sizes, with the numbers written out in the test: a 4 x 4 grid in a ring
 # makes 36 units, 10 or 16 of them capacitors, and an 8 x 8 grid in a ring
 # makes 100 units, 64 of them capacitors. The fourth capacitor is named E,
 # because D marks a dummy.
@@ -201,7 +201,7 @@ foreach {spec expected} $netlists {
     } -result [list [list $name.spice] "* $name, written by tile/cap.tcl" \
         [list ".subckt $name [dict get $expected ports]"] [list ".ends $name"] {}]
 
-    test cap-2.[incr number] "$name has the unit and dummy lines, w and l worked out by hand" -setup {
+    test cap-2.[incr number] "$name has the unit and dummy lines, w and l written out in the test" -setup {
         set folder [vt::test::scratch cap]
     } -body {
         set path [vt::netlist::write [vt::place::entry [concat caparray $spec]] $folder]

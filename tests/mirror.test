@@ -40,7 +40,7 @@ proc vt::test::device_lines {text} {
     return $counts
 }
 
-# Rows written out by hand
+# Rows written out in the test
 test mirror-1.1 {a 1:4 mirror in one row puts the diode unit in the centre} -body {
     dict get [vt::place::mirror n 5 2 1:4 1] units
 } -result {{D B B A B B D}}
@@ -143,7 +143,7 @@ test mirror-3.14 {an entry with a missing argument is refused} -body {
     vt::place::entry {mirror n 5 2 1:4}
 } -returnCodes error -match glob -result {mirror: takes kind w l units rows*}
 
-# Netlist, counts worked out by hand
+# Netlist, counts written out in the test
 test mirror-4.1 {the 1:4 mirror netlist holds 2 diode fingers, 8 output fingers and 2 dummies} -body {
     set text [vt::netlist::text [vt::place::mirror n 5 2 1:4 1]]
     vt::test::device_lines $text

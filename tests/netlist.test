@@ -85,7 +85,7 @@ proc vt::test::device_counts {devices} {
     return $counts
 }
 
-# Two pair sizes, with the numbers worked out by hand:
+# Two pair sizes, with the numbers written out in the test:
 # nf lines a device, two end dummies a row
 set pairs {
     {pair n 0.42 0.5 4 1} {
@@ -117,7 +117,7 @@ foreach {spec expected} $pairs {
         file delete -force [dict get $written folder]
     } -result [list [list ".subckt $name DA DB GA GB S B"] [list ".ends $name"] {}]
 
-    test netlist-1.[incr number] "$name has the device lines worked out by hand" -body {
+    test netlist-1.[incr number] "$name has the device lines written out in the test" -body {
         set written [vt::test::write_netlist $spec]
         vt::test::device_counts [dict get $written netlist devices]
     } -cleanup {

@@ -115,7 +115,7 @@ proc vt::test::res_sizes {devices} {
     return [lsort $result]
 }
 
-# Two sizes with the numbers worked out by hand
+# Two sizes with the numbers written out in the test
 set sizes {
     {resarray 0.35 0.51 2:2} {
         name vt_resarray_w0p35_l0p51_u2x2 segment vt_rhpo_w0p35_l0p51
@@ -136,7 +136,7 @@ set number 0
 foreach {spec expected} $sizes {
     set name [dict get $expected name]
 
-    test res-1.[incr number] "$name is named and ordered as worked out by hand" -body {
+    test res-1.[incr number] "$name is named and ordered as written out in the test" -body {
         set placement [vt::place::entry $spec]
         list [dict get $placement name] [dict get $placement model] \
             [dict get $placement units] [dict get $placement ports]
@@ -210,13 +210,13 @@ foreach {spec expected} $sizes {
     } -result [list "* $name, written by tile/res.tcl" \
         [list [list .subckt $name {*}[dict get $expected ports]]] [list ".ends $name"] {} 0]
 
-    test res-2.[incr number] "$name has the segments and dummies worked out by hand" -body {
+    test res-2.[incr number] "$name has the segments and dummies written out in the test" -body {
         set netlist [vt::test::res_parse [vt::netlist::text [vt::place::entry $spec]]]
         set devices [dict get $netlist devices]
         list [llength $devices] [vt::test::res_chains $devices [dict get $expected ports]]
     } -result [list [dict get $expected lines] [dict get $expected counts]]
 
-    test res-2.[incr number] "every line of $name has the model, W and L worked out by hand" -body {
+    test res-2.[incr number] "every line of $name has the model, W and L written out in the test" -body {
         set netlist [vt::test::res_parse [vt::netlist::text [vt::place::entry $spec]]]
         lsort -unique [vt::test::res_sizes [dict get $netlist devices]]
     } -result [list [list [dict get $expected model] [dict get $expected w] [dict get $expected l]]]

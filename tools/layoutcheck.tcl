@@ -737,15 +737,7 @@ proc vt::layoutcheck::check_ring {rects layout errors} {
     }
 
     # Compress the plane onto the edges of the ring and its metal
-    set xs {}
-    set ys {}
-    foreach shape [concat $ring $metals] {
-        lassign $shape x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
+    lassign [edges [concat $ring $metals]] xs ys
     set xs [concat [expr {[lindex $xs 0] - 1}] $xs [expr {[lindex $xs end] + 1}]]
     set ys [concat [expr {[lindex $ys 0] - 1}] $ys [expr {[lindex $ys end] + 1}]]
     set columns [expr {[llength $xs] - 1}]
@@ -862,15 +854,7 @@ proc vt::layoutcheck::uncovered {ring contacts reach} {
             [expr {2 * $x2 + $reach}] [expr {2 * $y2 + $reach}]]
     }
     set doubled [lmap shape $ring {lmap value $shape {expr {2 * $value}}}]
-    set xs {}
-    set ys {}
-    foreach shape [concat $doubled $grown] {
-        lassign $shape x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
+    lassign [edges [concat $doubled $grown]] xs ys
     set covered [mark $grown $xs $ys]
     set result {}
     dict for {cell value} [mark $doubled $xs $ys] {
@@ -890,6 +874,18 @@ proc vt::layoutcheck::overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [expr {min($ax2, $bx2) > max($ax1, $bx1) && min($ay2, $by2) > max($ay1, $by1)}]
+}
+
+# Sorted x and y edges of a set of rectangles
+proc vt::layoutcheck::edges {shapes} {
+    set xs {}
+    set ys {}
+    foreach shape $shapes {
+        lassign $shape x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    return [list [lsort -integer -unique $xs] [lsort -integer -unique $ys]]
 }
 
 # Cells of the compressed plane that the shapes cover

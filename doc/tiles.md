@@ -56,7 +56,7 @@ A sigma taken over 40 samples spreads by about 11 %, so the 40-sample figure of 
 
 ### Capacitance and resistance
 
-The capacitor bench reads 412 fF for capacitor A (two 10 um units) on the schematic at tt and 27 C (`signoff sim signoff/tiles.toml caparray --corner tt --schematic`). The kit's 2.00 fF/um2 and 0.19 fF/um give 415 fF, and tests/benches.test checks the extracted netlist against that figure within 10 %. The resistor bench reads 2398 Ohm for RA (two segments) on the schematic at tt and 27 C, so 1199 Ohm a segment. The kit's res_high_po_1p41 model gives 254.77 Ohm of heads and 230.05 Ohm a um of body, 1175 Ohm by hand for a 4 um segment, and the same test checks the bench against that figure within 5 %. On the extracted netlist at tt and 27 C the bench reads 2438.6 Ohm for RA and 4866.2 Ohm for RB, 40.4 Ohm and 69.7 Ohm more than on the schematic. RB gains 11 Ohm less than twice the share of RA, which sets the ratio error of about -0.23 % (-0.26 % at ff and 0 C). The added resistance is the extracted contact heads, links and port leads, and which of them sets the difference was not studied.
+The capacitor bench reads 412 fF for capacitor A (two 10 um units) on the schematic at tt and 27 C (`signoff sim signoff/tiles.toml caparray --corner tt --schematic`). The kit's 2.00 fF/um2 and 0.19 fF/um give 415 fF, and tests/benches.test checks the extracted netlist against that figure within 10 %. The resistor bench reads 2398 Ohm for RA (two segments) on the schematic at tt and 27 C (`signoff sim signoff/tiles.toml resarray --corner tt --schematic`), so 1199 Ohm a segment. The kit's res_high_po_1p41 model gives 254.77 Ohm of heads and 230.05 Ohm a um of body, 1175 Ohm for a 4 um segment from those coefficients, and the same test checks the bench against that figure within 5 %. On the extracted netlist at tt and 27 C, in the run that made the table above, the bench reads 2438.6 Ohm for RA and 4866.2 Ohm for RB, 40.4 Ohm and 69.7 Ohm more than on the schematic. RB gains 11 Ohm less than twice the share of RA, which sets the ratio error of about -0.23 % (-0.26 % at ff and 0 C). The added resistance is the extracted contact heads, links and port leads, and which of them sets the difference was not studied.
 
 ## Catalogue
 

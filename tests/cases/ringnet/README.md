@@ -1,6 +1,6 @@
 # Ring net check cases
 
-n_ring.ext and p_ring.ext were written by Magic 8.3.629, with the extraction commands of tools/flatten.tcl, from the catalogue cells vt_ring_n_x1_y1 and vt_ring_p_x1_y1 as they were before their B label was made a port. A current build also writes a port record for B and places the node on metal1, which the check reads the same way. The other files are copies of them edited by hand, one fault each.
+n_ring.ext and p_ring.ext were written by Magic 8.3.629, with the extraction commands of tools/flatten.tcl, from the catalogue cells vt_ring_n_x1_y1 and vt_ring_p_x1_y1 as they were before their B label was made a port. A current build also writes a port record for B and places the node on metal1, which the check reads the same way. The other files are copies of them with one fault each, made by the text edits in the table.
 
 | File | Edit | Expected |
 |---|---|---|

@@ -60,6 +60,7 @@ layout-check: $(FLAT) $(SPICE)
 # Check that every bare ring is one net with no device
 ring-check: $(RINGS:%=build/flat/%.ext)
 	@start=$$(date +%s); status=0; \
+	if [ -z "$(RINGS)" ]; then echo "error: the catalogue holds no bare ring"; status=1; fi; \
 	for cell in $(RINGS); do \
 		kind=$${cell#vt_ring_}; kind=$${kind%%_*}; \
 		$(TCLSH) tools/ringnet.tcl $$kind build/flat/$$cell.ext || status=1; \

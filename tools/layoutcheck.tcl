@@ -1,5 +1,7 @@
 # Layout check of a tiled primitive
 
+source [file join [file dirname [file normalize [info script]]] extrecords.tcl]
+
 namespace eval vt::layoutcheck {
     # tap and tap contact layers of a guard ring, long and short names
     variable tap_layers {mvpsubdiff mvnsubdiff psubdiff nsubdiff mvpsd mvnsd psd nsd}
@@ -133,27 +135,15 @@ proc vt::layoutcheck::read_mag {path} {
 proc vt::layoutcheck::read_ext {path} {
     variable ext_keywords
     variable grid
-    set text [slurp $path extraction]
     set nets {}
     set devices {}
     set aliases [dict create]
     set tech ""
     set unit ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[catch {llength $line}]} {
-            error "garbled: line $number of '$path' is not a list of fields"
-        }
+    foreach {number line} [vt::ext::records $path [concat $ext_keywords use]] {
         set keyword [lindex $line 0]
         if {$keyword eq "use"} {
             error "not flat: line $number of '$path' places a subcell"
-        }
-        if {$keyword ni $ext_keywords} {
-            error "garbled: line $number of '$path' starts with unknown '$keyword'"
         }
         switch -- $keyword {
             tech { set tech [lindex $line 1] }

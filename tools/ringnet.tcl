@@ -1,43 +1,12 @@
 # Net check of a bare guard ring
 
+source [file join [file dirname [file normalize [info script]]] extrecords.tcl]
+
 namespace eval vt::ringnet {
     # keywords of a flat .ext that carry no device
     variable plain {timestamp version tech style scale resistclasses parameters
         node substrate cap attr equiv merge killnode port}
     variable devices {device fet}
-}
-
-# Read a flat .ext into a list of records, refusing what it cannot parse
-proc vt::ringnet::read_ext {path} {
-    variable plain
-    variable devices
-    if {![file isfile $path]} {
-        error "missing: no extraction file '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set records {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[catch {llength $line}]} {
-            error "garbled: line $number of '$path' is not a list of fields"
-        }
-        set keyword [lindex $line 0]
-        if {$keyword ni $plain && $keyword ni $devices} {
-            error "garbled: line $number of '$path' starts with unknown '$keyword'"
-        }
-        lappend records $number $line
-    }
-    if {[llength $records] == 0} {
-        error "empty: '$path' holds no record"
-    }
-    return $records
 }
 
 # Check one ring's extraction and return a one-line summary
@@ -46,11 +15,12 @@ proc vt::ringnet::read_ext {path} {
 # in: no device, and the tap net B is one net (the substrate for a p-tap
 # ring, one well node for an n-tap ring).
 proc vt::ringnet::check {kind path} {
+    variable plain
     variable devices
     if {$kind ni {n p}} {
         error "kind: must be n or p, got '$kind'"
     }
-    set records [read_ext $path]
+    set records [vt::ext::records $path [concat $plain $devices]]
 
     # Collect the technology, nodes and substrate
     set tech ""

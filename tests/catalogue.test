@@ -262,6 +262,30 @@ test catalogue-3.9 {the smallest legal resistor array, the reference 1:2 array a
     list [expr {$smallest >= 1}] [expr {$reference >= 1}] [expr {$large >= 1}]
 } -result {1 1 1}
 
+test catalogue-3.10 {the largest legal W and L of each MOS primitive are in the catalogue, nMOS and pMOS} -body {
+    set found {}
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] in {pair mirror}
+            && [dict get $placement w] == $vt::place::max_w
+            && [dict get $placement l] == $vt::place::max_l} {
+            lappend found [list [dict get $placement primitive] [dict get $placement kind]]
+        }
+    }
+    lsort -unique $found
+} -result {{mirror n} {mirror p} {pair n} {pair p}}
+
+test catalogue-3.11 {each MOS primitive is in the catalogue at the largest W in two rows} -body {
+    set found {}
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] in {pair mirror}
+            && [dict get $placement w] == $vt::place::max_w
+            && [dict get $placement rows] == 2} {
+            lappend found [dict get $placement primitive]
+        }
+    }
+    lsort -unique $found
+} -result {mirror pair}
+
 test catalogue-3.4 {every catalogue cell has its own name} -body {
     set names [vt::catalogue::names]
     expr {[llength $names] == [llength [lsort -unique $names]]}

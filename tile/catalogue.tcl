@@ -9,11 +9,17 @@ namespace eval vt::catalogue {
         {pair n 5 2 16 2}
         {pair p 5 2 16 2}
         {pair p 2.005 1.005 8 1}
+        {pair n 11.12 0.5 4 2}
+        {pair n 20 20 4 2}
+        {pair p 20 20 4 1}
         {mirror n 0.42 0.5 1:2 1}
         {mirror p 0.42 0.5 1:2 1}
         {mirror n 5 2 1:4 1}
         {mirror n 5 2 8:8 2}
         {mirror p 2 1 2:4:4 2}
+        {mirror n 20 20 2:2:2:2:2:2 1}
+        {mirror p 8.32 0.5 4:4:4:4:4:4 2}
+        {mirror p 20 20 2:4 2}
         {caparray 2 2:2}
         {caparray 10 2:8}
         {caparray 5 16:16:32}

@@ -8,6 +8,14 @@ namespace eval vt::pair {
     variable band_gap 0.6
     variable ring_clearance 1.0
     variable strap_clearance 0.8
+
+    # Magic's full rules grow every tap contact by 14.915 um and flag the
+    # diffusion left outside (LU.2 and LU.3 in sky130A.tech). A tap strip
+    # goes between two rows when a point of diffusion would lie farther than
+    # this from every tap contact, which keeps 0.1 um in hand.
+    variable tap_reach 14.8
+    # the end of a tap strip short of the metal1 straps
+    variable strip_end 0.3
 }
 
 # Place one leaf instance with its origin at x y (um)
@@ -136,6 +144,35 @@ proc vt::pair::mirror_cell {placement} {
     return [array_cell $placement {G} [concat S $drains] G]
 }
 
+# Distances from a row's diffusion to the tap contacts above and below it
+#
+# Above lie the gate pads and gate buses, below the strip buses, and then a
+# ring side or a tap strip, whose contact runs along the middle of the tap.
+proc vt::pair::tap_gaps {w gate_count strip_count} {
+    variable bus_pitch
+    variable bus_clearance
+    variable ring_clearance
+    set inset [expr {($vt::ring::width - $vt::ring::cut) / 2.0}]
+    set edge [expr {$bus_clearance + 0.16 + $ring_clearance + $inset}]
+    set above [expr {[vt::leaf::gate_pad_top $w] - $w + ($gate_count - 1) * $bus_pitch + $edge}]
+    set below [expr {($strip_count - 1) * $bus_pitch + $edge}]
+    return [list $above $below]
+}
+
+# Refuse a row whose middle lies beyond the reach of the taps on both sides
+#
+# The size bounds of tile/place.tcl keep every legal size inside, so this
+# only guards the drawing against a change of its spacings.
+proc vt::pair::check_reach {cell kind w above below} {
+    variable tap_reach
+    set farthest [expr {($w + $above + $below) / 2.0}]
+    if {$farthest > $tap_reach + 1e-9} {
+        set rule [expr {$kind eq "n" ? "LU.2" : "LU.3"}]
+        error "$rule: the diffusion of $cell reaches [format %.3f $farthest] um from\
+            the nearest tap contact, over the $tap_reach um that the rule allows"
+    }
+}
+
 # Rows of two-finger units with buses, straps and a guard ring
 proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
     variable bus_pitch
@@ -143,6 +180,8 @@ proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
     variable band_gap
     variable ring_clearance
     variable strap_clearance
+    variable tap_reach
+    variable strip_end
     set cell [dict get $placement name]
     set kind [dict get $placement kind]
     set w [dict get $placement w]
@@ -172,16 +211,30 @@ proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
     }
 
     set cells [list [vt::leaf::mos_unit $kind $w $l] [vt::leaf::dummy $kind $w $l]]
+    set tap_kind [expr {$kind eq "n" ? "p" : "n"}]
+    lassign [tap_gaps $w [llength $gate_nets] [llength $strip_nets]] above below
+    set tap_strips [expr {[llength $rows] > 1 && $w + max($above, $below) > $tap_reach + 1e-9}]
+    check_reach $cell $kind $w $above $below
+    set gap $band_gap
+    if {$tap_strips} {
+        set strip_piece [vt::ring::piece $tap_kind h \
+            [vt::ring::um [expr {$ring_clearance + $row_right + $strip_end}]]]
+        set gap [expr {2 * $ring_clearance + $vt::ring::width}]
+    }
     vt::leaf::open_cell $cell
 
     # rows from the top down, each with its own buses
     set bus_steps [expr {[llength $gate_nets] + [llength $strip_nets] - 2}]
     set band_height [expr {[vt::leaf::gate_pad_top $w] + 2 * $bus_clearance \
-        + $bus_steps * $bus_pitch + 0.32 + $band_gap}]
+        + $bus_steps * $bus_pitch + 0.32 + $gap}]
     set y 0
     set all_buses {}
     set top ""
     foreach row $rows {
+        if {$top ne "" && $tap_strips} {
+            vt::ring::place_piece $strip_piece [expr {-$ring_clearance}] \
+                [vt::ring::um [expr {$bottom - $ring_clearance - $vt::ring::width}]]
+        }
         lassign [row $cells $w $l $row $y $right $gate_nets $strip_nets $gate_net] \
             buses row_top bottom
         if {$top eq ""} {

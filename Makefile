@@ -21,18 +21,19 @@ SOURCES := $(wildcard tile/*.tcl)
 
 all: $(GDS) $(SPICE) $(FLAT)
 
-# Draw one catalogue cell in Magic
+# Draw one cell of any legal name in Magic
 build/gds/%.gds: $(SOURCES)
-	@mkdir -p build/log
-	@echo "layout $*"
-	@VT_SPEC="$$($(TCLSH) tile/generate.tcl spec $*)" VT_OUT=build PDK=$(PDK) \
+	@spec="$$($(TCLSH) tile/generate.tcl spec $*)" || exit 1; \
+		mkdir -p build/log; echo "layout $*"; \
+		VT_SPEC="$$spec" VT_OUT=build PDK=$(PDK) \
 		$(MAGIC) tile/build.tcl > build/log/$*.layout.log 2>&1 \
 		|| { tail -5 build/log/$*.layout.log; exit 1; }
 
-# Write one catalogue netlist
+# Write the netlist of one cell of any legal name
 build/spice/%.spice: $(SOURCES)
-	@echo "netlist $*"
-	@$(TCLSH) tile/generate.tcl netlist build/spice $$($(TCLSH) tile/generate.tcl spec $*) > /dev/null
+	@spec="$$($(TCLSH) tile/generate.tcl spec $*)" || exit 1; \
+		echo "netlist $*"; \
+		$(TCLSH) tile/generate.tcl netlist build/spice $$spec > /dev/null
 
 # Flatten and extract one cell for the project's own checks
 build/flat/%.ext: build/gds/%.gds tools/flatten.tcl

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 namespace import ::tcltest::*
-vt::test::use place catalogue
+vt::test::use place catalogue cellname
 puts "generate.test: netlist and layout generators from the command line"
 
 # Status, stdout and whether stderr is one error line naming the parameter
@@ -28,8 +28,13 @@ foreach name [vt::catalogue::names] {
     } -result [list 0 1 $name]
 }
 
-test generate-2.[incr number] {spec of a cell outside the catalogue is refused} -body {
-    vt::test::refusal [vt::test::generate spec vt_ring_p_x2_y2] cell
+test generate-2.[incr number] {spec of a cell outside the catalogue is read from its name} -body {
+    set run [vt::test::generate spec vt_ring_p_x2_y2]
+    list [dict get $run status] [dict get $run stdout] [dict get $run stderr]
+} -result [list 0 "ring p 2 2\n" {}]
+
+test generate-2.[incr number] {spec of a garbled name is refused} -body {
+    vt::test::refusal [vt::test::generate spec vt_ring_p_x2] cell
 } -result {1 {} 1}
 
 # Accepted netlist
@@ -171,5 +176,95 @@ test generate-6.2 {the netlist and layout generators both build L = 0.505 um} -s
 } -cleanup {
     file delete -force $out
 } -result built
+
+# Cell names read back into specs
+test generate-7.1 {every catalogue name is read back into its catalogue entry} -body {
+    set faults {}
+    foreach name [vt::catalogue::names] {
+        set spec [vt::cellname::spec $name]
+        if {$spec ne [vt::catalogue::spec $name]} {
+            lappend faults "$name gives [list $spec]"
+        }
+    }
+    set faults
+} -result {}
+
+set number 1
+foreach {name spec} {
+    vt_pair_p_w3_l1_f8_r2 {pair p 3 1 8 2}
+    vt_mirror_n_w1_l1_u2x6_r1 {mirror n 1 1 2:6 1}
+    vt_caparray_s4p5_u4x4 {caparray 4.5 4:4}
+    vt_resarray_w2p85_l1p5_u2x2x4 {resarray 2.85 1.5 2:2:4}
+    vt_ring_p_x2_y3p005 {ring p 2 3.005}
+} {
+    test generate-7.[incr number] "$name, outside the catalogue, is read as [list $spec]" -body {
+        set run [vt::test::generate spec $name]
+        set back [vt::test::generate name {*}$spec]
+        list [lsearch -exact [vt::catalogue::names] $name] [dict get $run status] \
+            [dict get $run stdout] [dict get $run stderr] [dict get $back stdout]
+    } -result [list -1 0 "$spec\n" {} "$name\n"]
+}
+
+# Names that are refused, each with one line
+foreach {label name} {
+    {a trailing zero (w0p420)} vt_pair_n_w0p420_l0p5_f4_r1
+    {a leading zero in a size} vt_pair_n_w05_l0p5_f4_r1
+    {a leading zero in a unit count} vt_mirror_n_w5_l2_u01x4_r1
+    {a leading zero read as octal} vt_ring_p_x010_y2
+    {a whole size written with p0} vt_caparray_s10p0_u2x8
+    {fields out of order} vt_pair_n_l0p5_w0p42_f4_r1
+    {an unknown primitive} vt_fet_n_w0p42_l0p5_f4_r1
+    {no primitive} vt__w0p42_l0p5_f4_r1
+    {an illegal finger count (f6)} vt_pair_n_w0p42_l0p5_f6_r1
+    {an illegal kind} vt_pair_x_w0p42_l0p5_f4_r1
+    {an illegal mirror ratio (u1x3)} vt_mirror_n_w5_l2_u1x3_r1
+    {a side under the kit minimum} vt_caparray_s1p995_u2x2
+    {a resistor width the kit does not offer} vt_resarray_w1_l4_u2x4
+    {a ring box under 1 um} vt_ring_p_x0p995_y1
+    {a missing field} vt_pair_n_w0p42_l0p5_f4
+    {an extra field} vt_pair_n_w0p42_l0p5_f4_r1_r1
+    {a decimal point} vt_pair_n_w0.42_l0p5_f4_r1
+    {a p with no decimals} vt_pair_n_w0p_l0p5_f4_r1
+    {a single count} vt_caparray_s10_u8
+    {a trailing space} "vt_ring_p_x1_y1 "
+    {capitals} VT_RING_P_X1_Y1
+    {a garbled name} vt_ring_p_x1_y1%x
+    {an empty name} ""
+} {
+    test generate-7.[incr number] "a name with $label is refused with one line" -body {
+        vt::test::refusal [vt::test::generate spec $name] cell
+    } -result {1 {} 1}
+}
+
+test generate-7.[incr number] {spec with no name is refused with one line} -body {
+    vt::test::refusal [vt::test::generate spec] spec
+} -result {1 {} 1}
+
+test generate-7.[incr number] {spec with two names is refused with one line} -body {
+    vt::test::refusal [vt::test::generate spec vt_ring_p_x1_y1 vt_ring_n_x1_y1] spec
+} -result {1 {} 1}
+
+test generate-7.[incr number] {spec of a legal name for the kit nokit is refused} -body {
+    vt::test::refusal [vt::test::generate --kit nokit spec vt_ring_p_x2_y2] kit
+} -result {1 {} 1}
+
+# Cell names of specs
+test generate-8.1 {name prints the cell name of a legal spec} -body {
+    set run [vt::test::generate name mirror n 5 2 1:4 1]
+    list [dict get $run status] [dict get $run stdout] [dict get $run stderr]
+} -result [list 0 "vt_mirror_n_w5_l2_u1x4_r1\n" {}]
+
+set number 1
+foreach {spec param} {
+    {pair n 0.42 0.5 6 1} nf
+    {mirror n 5 2 1:3 1} units
+    {ring p 0.995 1} width
+    {transistor n 0.42 0.5 4 1} primitive
+    {} name
+} {
+    test generate-8.[incr number] "name [list $spec] is refused naming $param" -body {
+        vt::test::refusal [vt::test::generate name {*}$spec] $param
+    } -result {1 {} 1}
+}
 
 cleanupTests

@@ -1,13 +1,13 @@
 # Netlist generator and catalogue queries
 
 set here [file dirname [file normalize [info script]]]
-foreach part {place netlist catalogue} {
+foreach part {place netlist catalogue cellname} {
     source [file join $here $part.tcl]
 }
 
 # Take the kit from --kit or the environment
 #
-# Commands: netlist OUTDIR PRIMITIVE ARGS, names, and spec CELL.
+# Commands: netlist OUTDIR PRIMITIVE ARGS, names, spec CELL and name PRIMITIVE ARGS.
 set kit sky130A
 if {[info exists env(PDK)]} {
     set kit $env(PDK)
@@ -30,10 +30,19 @@ if {[catch {
             puts [join [vt::catalogue::names $kit] \n]
         }
         spec {
-            puts [vt::catalogue::spec [lindex $argv 1] $kit]
+            if {[llength $argv] != 2} {
+                error "spec: takes one cell name, got [expr {[llength $argv] - 1}] words"
+            }
+            puts [join [vt::cellname::spec [lindex $argv 1] $kit]]
+        }
+        name {
+            if {[llength $argv] < 2} {
+                error "name: takes PRIMITIVE ARGS, got nothing"
+            }
+            puts [vt::cellname::name [lrange $argv 1 end] $kit]
         }
         default {
-            error "command: must be netlist, names or spec, got '$command'"
+            error "command: must be netlist, names, spec or name, got '$command'"
         }
     }
 } message]} {

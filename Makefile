@@ -16,7 +16,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 FLAT := $(CELLS:%=build/flat/%.ext)
 SOURCES := $(wildcard tile/*.tcl)
 
-.PHONY: all test tcl-tests layout-check ring-check signoff-tiles clean
+.PHONY: all cell test tcl-tests layout-check ring-check signoff-tiles clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(SPICE) $(FLAT)
@@ -73,6 +73,28 @@ signoff-tiles: $(GDS) $(SPICE)
 	@start=$$(date +%s); signoff run signoff/tiles.toml | tee build/signoff-tiles.txt; \
 		status=$${PIPESTATUS[0]}; \
 		echo "time: signoff tiles $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Draw, check and sign off one cell of any legal size, given as SPEC
+#
+# Globbing is turned off because SPEC is split into words unquoted.
+cell:
+	@set -f; if [ -z "$(strip $(SPEC))" ]; then \
+		echo 'usage: make cell SPEC="PRIMITIVE ARGS", such as SPEC="pair p 3 1 8 2"' >&2; exit 2; \
+	fi; \
+	name=$$($(TCLSH) tile/generate.tcl name $(SPEC)) || exit 1; \
+	echo "cell $$name"; \
+	$(MAKE) -s --no-print-directory build/gds/$$name.gds build/flat/$$name.ext \
+		build/spice/$$name.spice || exit 1; \
+	failed=""; \
+	$(TCLSH) tools/layoutcheck.tcl build/flat/$$name.mag build/flat/$$name.ext \
+		build/spice/$$name.spice || failed="$$failed layout-check"; \
+	case $$name in vt_ring_*) \
+		$(TCLSH) tools/ringnet.tcl $$name build/flat/$$name.ext || failed="$$failed ring-check";; \
+	esac; \
+	signoff run signoff/cell/tiles.toml --only drc,lvs,pex -D cell=$$name \
+		|| failed="$$failed signoff"; \
+	if [ -n "$$failed" ]; then echo "error: $$name failed$$failed" >&2; exit 1; fi; \
+	echo $$name
 
 clean:
 	rm -rf build

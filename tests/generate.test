@@ -267,4 +267,81 @@ foreach {spec param} {
     } -result {1 {} 1}
 }
 
+# One cell drawn, checked and signed off with make cell
+#
+# The runs clear the make variables of any make that runs these tests, so
+# that its flags and job server do not reach the nested make.
+proc vt::test::make_cell {args} {
+    variable root
+    set home {}
+    if {![info exists ::env(HOME)] || $::env(HOME) eq ""} {
+        set home [scratch home]
+    }
+    try {
+        set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL]
+        if {$home ne ""} {
+            lappend command HOME=$home
+        }
+        return [run {*}$command make --no-print-directory -C $root cell {*}$args]
+    } finally {
+        if {$home ne ""} {
+            file delete -force $home
+        }
+    }
+}
+
+# Paths of built files, apart from the sign-off logs
+proc vt::test::built {} {
+    variable root
+    set result {}
+    foreach folder {gds mag spice flat log} {
+        set path [file join $root build $folder]
+        if {[file isdirectory $path]} {
+            foreach item [contents $path] {
+                lappend result [file join $folder $item]
+            }
+        }
+    }
+    return $result
+}
+
+test generate-9.1 {make cell draws, checks and signs off a cell outside the catalogue} -setup {
+    set name vt_pair_n_w0p5_l0p5_f4_r1
+    foreach path [list gds/$name.gds mag/$name.mag spice/$name.spice flat/$name.ext flat/$name.mag] {
+        file delete [file join $vt::test::root build $path]
+    }
+} -body {
+    puts "generate.test: make cell SPEC=\"pair n 0.5 0.5 4 1\""
+    set run [vt::test::make_cell {SPEC=pair n 0.5 0.5 4 1}]
+    set built {}
+    foreach path [list gds/$name.gds spice/$name.spice flat/$name.ext flat/$name.mag] {
+        lappend built [file isfile [file join $vt::test::root build $path]]
+    }
+    set last [lindex [split [string trimright [dict get $run stdout] \n] \n] end]
+    if {[dict get $run status] != 0} {
+        puts [dict get $run stdout]
+        puts [dict get $run stderr]
+    }
+    list [lsearch -exact [vt::catalogue::names] $name] [dict get $run status] $last $built
+} -result {-1 0 vt_pair_n_w0p5_l0p5_f4_r1 {1 1 1 1}}
+
+test generate-9.2 {make cell refuses an illegal spec with one line and builds nothing} -body {
+    set before [vt::test::built]
+    set run [vt::test::make_cell {SPEC=pair n 0.5 0.5 6 1}]
+    set lines {}
+    foreach line [split [string trimright [dict get $run stderr] \n] \n] {
+        if {![string match "make: \\*\\*\\* *" $line]} {
+            lappend lines $line
+        }
+    }
+    list [expr {[dict get $run status] != 0}] [dict get $run stdout] [llength $lines] \
+        [string match "error: nf: *" [lindex $lines 0]] [expr {[vt::test::built] eq $before}]
+} -result {1 {} 1 1 1}
+
+test generate-9.3 {make cell with no SPEC prints a usage line and fails} -body {
+    set run [vt::test::make_cell]
+    list [expr {[dict get $run status] != 0}] [dict get $run stdout] \
+        [string match "usage: make cell SPEC=*" [dict get $run stderr]]
+} -result {1 {} 1}
+
 cleanupTests

@@ -62,8 +62,7 @@ ring-check: $(RINGS:%=build/flat/%.ext)
 	@start=$$(date +%s); status=0; \
 	if [ -z "$(RINGS)" ]; then echo "error: the catalogue holds no bare ring"; status=1; fi; \
 	for cell in $(RINGS); do \
-		kind=$${cell#vt_ring_}; kind=$${kind%%_*}; \
-		$(TCLSH) tools/ringnet.tcl $$kind build/flat/$$cell.ext || status=1; \
+		$(TCLSH) tools/ringnet.tcl $$cell build/flat/$$cell.ext || status=1; \
 	done; \
 	echo "time: ring check $$(( $$(date +%s) - start )) s"; exit $$status
 

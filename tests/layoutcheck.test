@@ -64,10 +64,12 @@ proc vt::test::layout_reverse {text keyword} {
 
 # Write a committed case with edits into a folder, returning its three paths
 #
-# An edit is {mag LAYER OLD NEW}, {ext OLD NEW}, {spice OLD NEW} or
-# {reverse device}, which turns the device records of the .ext around. An
-# empty LAYER searches the whole .mag.
-proc vt::test::layout_variant {folder edits {cell ""}} {
+# An edit is {mag LAYER OLD NEW}, {ext OLD NEW}, {spice OLD NEW},
+# {reverse device}, which turns the device records of the .ext around, or
+# {cut EXTENSION COUNT}, which drops the last COUNT characters of a file. An
+# empty LAYER searches the whole .mag. The files are written under the name
+# cell, and sources can name another committed case for each extension.
+proc vt::test::layout_variant {folder edits {cell ""} {sources {}}} {
     variable layout_cases
     variable pair
     if {$cell eq ""} {
@@ -75,7 +77,11 @@ proc vt::test::layout_variant {folder edits {cell ""}} {
     }
     set texts [dict create]
     foreach extension {mag ext spice} {
-        dict set texts $extension [slurp [file join $layout_cases $cell.$extension]]
+        set source $cell
+        if {[dict exists $sources $extension]} {
+            set source [dict get $sources $extension]
+        }
+        dict set texts $extension [slurp [file join $layout_cases $source.$extension]]
     }
     foreach edit $edits {
         switch -- [lindex $edit 0] {
@@ -88,6 +94,11 @@ proc vt::test::layout_variant {folder edits {cell ""}} {
             }
             reverse {
                 dict set texts ext [layout_reverse [dict get $texts ext] [lindex $edit 1]]
+                continue
+            }
+            cut {
+                lassign $edit kind extension count
+                dict set texts $extension [string range [dict get $texts $extension] 0 end-$count]
                 continue
             }
             default {
@@ -113,16 +124,26 @@ proc vt::test::layout_paths {cell} {
 }
 
 # Run the check on a variant
-proc vt::test::layout_check {folder edits {cell ""}} {
-    return [vt::layoutcheck::analyse {*}[layout_variant $folder $edits $cell]]
+proc vt::test::layout_check {folder edits {cell ""} {sources {}}} {
+    return [vt::layoutcheck::analyse {*}[layout_variant $folder $edits $cell $sources]]
 }
 
 # Run the check on a variant, returning its error names or its refusal
-proc vt::test::layout_outcome {folder edits {cell ""}} {
-    if {[catch {layout_check $folder $edits $cell} result]} {
+proc vt::test::layout_outcome {folder edits {cell ""} {sources {}}} {
+    if {[catch {layout_check $folder $edits $cell $sources} result]} {
         return "error: $result"
     }
     return [layout_names $result]
+}
+
+# Find the timestamp line of a committed case
+proc vt::test::layout_stamp {cell extension} {
+    variable layout_cases
+    set text [slurp [file join $layout_cases $cell.$extension]]
+    if {![regexp -line {^timestamp \d+$} $text line]} {
+        error "edit: no timestamp in $cell.$extension"
+    }
+    return $line
 }
 
 # List the sorted error names of a result
@@ -747,6 +768,192 @@ test layoutcheck-6.11 {a device record without its gate rectangle is refused} -s
 } -cleanup {
     file delete -force $work
 } -result {error: no body: no fet body shape at (3.060, 0.000) um}
+
+# Inputs of another cell, stale or cut short
+namespace eval vt::test {
+    variable pmos_pair vt_pair_p_w0p42_l0p5_f4_r1
+    variable n_ring vt_ring_n_x1_y1
+    variable p_ring vt_ring_p_x1_y1
+}
+
+test layoutcheck-8.1 {the pMOS pair and the two bare rings built from the catalogue pass} -body {
+    lmap cell [list $vt::test::pmos_pair $vt::test::n_ring $vt::test::p_ring] {
+        dict get [vt::layoutcheck::analyse {*}[vt::test::layout_paths $cell]] errors
+    }
+} -result {{} {} {}}
+
+# The pair cases come from two builds, so the layout is given the timestamp
+# of the extraction, as two cells flattened in the same second have.
+test layoutcheck-8.2 {a pMOS pair layout with an nMOS pair extraction is another cell} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work [list [list mag {} \
+        [vt::test::layout_stamp $vt::test::pmos_pair mag] \
+        [vt::test::layout_stamp $vt::test::pair ext]]] \
+        $vt::test::pair [list mag $vt::test::pmos_pair]
+} -cleanup {
+    file delete -force $work
+} -result {error: another cell: the layout's guard ring is n-tap, but the extraction has B on the substrate, as a p-tap ring does}
+
+test layoutcheck-8.3 {an nMOS pair layout with a pMOS pair extraction is another cell} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work [list [list mag {} \
+        [vt::test::layout_stamp $vt::test::pair mag] \
+        [vt::test::layout_stamp $vt::test::pmos_pair ext]]] \
+        $vt::test::pmos_pair [list mag $vt::test::pair]
+} -cleanup {
+    file delete -force $work
+} -result {error: another cell: the layout's guard ring is p-tap, but the extraction has B as a node of its own, as an n-tap ring does}
+
+# The two rings were flattened in the same second, so no edit is needed.
+test layoutcheck-8.4 {an n-tap ring layout with a p-tap ring extraction is another cell} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work {} $vt::test::p_ring [list mag $vt::test::n_ring]
+} -cleanup {
+    file delete -force $work
+} -result {error: another cell: the layout's guard ring is n-tap, but the extraction has B on the substrate, as a p-tap ring does}
+
+test layoutcheck-8.5 {a p-tap ring layout with an n-tap ring extraction is another cell} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work {} $vt::test::n_ring [list mag $vt::test::p_ring]
+} -cleanup {
+    file delete -force $work
+} -result {error: another cell: the layout's guard ring is p-tap, but the extraction has B as a node of its own, as an n-tap ring does}
+
+test layoutcheck-8.6 {a netlist of the pair of the other kind is another cell, both ways} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    set result {}
+    foreach {cell other} [list $vt::test::pmos_pair $vt::test::pair \
+            $vt::test::pair $vt::test::pmos_pair] {
+        set header [lindex [split [vt::test::slurp \
+            [file join $vt::test::layout_cases $other.spice]] \n] 1]
+        lappend result [vt::test::layout_outcome $work \
+            [list [list spice $header [string map [list $other $cell] $header]]] \
+            $cell [list spice $other]]
+    }
+    set result
+} -cleanup {
+    file delete -force $work
+} -result {{error: another cell: the netlist holds sky130_fd_pr__nfet_g5v0d10v5, which sits in a p-tap ring, but the layout's guard ring is n-tap} {error: another cell: the netlist holds sky130_fd_pr__pfet_g5v0d10v5, which sits in an n-tap ring, but the layout's guard ring is p-tap}}
+
+test layoutcheck-8.7 {a layout with both p-tap and n-tap is refused} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work {
+        {mag {} {<< labels >>} "<< mvnsubdiff >>\nrect -600 -900 -580 -880\n<< labels >>"}
+    }
+} -cleanup {
+    file delete -force $work
+} -result {error: tap: the layout holds both p-tap and n-tap, so its guard ring has no one kind}
+
+foreach {name step} {newer 1 older -1} {
+    test layoutcheck-8.8.$name "an extraction timestamp one second $name than the layout's is stale" -setup {
+        set work [vt::test::scratch layoutcheck]
+    } -body {
+        set stamp [vt::test::layout_stamp $vt::test::pair ext]
+        set moved "timestamp [expr {[lindex $stamp 1] + $step}]"
+        vt::test::layout_outcome $work [list [list ext $stamp $moved]]
+    } -cleanup {
+        file delete -force $work
+    } -match glob -result "error: stale: the extraction has the timestamp * and the layout *, so it was not extracted from this layout"
+}
+
+test layoutcheck-8.9 {a layout without its end marker is truncated} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work {{mag {} {<< end >>} ""}}
+} -cleanup {
+    file delete -force $work
+} -match glob -result {error: truncated: '*' does not end in '<< end >>'}
+
+test layoutcheck-8.10 {a layout cut in the middle of a line is truncated} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work {{cut mag 200}}
+} -cleanup {
+    file delete -force $work
+} -match glob -result {error: truncated: the last line of '*' has no newline}
+
+test layoutcheck-8.11 {a layout cut before its labels is truncated, not a ports error} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    lassign [vt::test::layout_variant $work {}] mag ext spice
+    set text [vt::test::slurp $mag]
+    vt::test::layout_write $mag [string range $text 0 [string first "<< labels >>" $text]-1]
+    catch {vt::layoutcheck::analyse $mag $ext $spice} message
+    set message
+} -cleanup {
+    file delete -force $work
+} -match glob -result {truncated: '*' does not end in '<< end >>'}
+
+test layoutcheck-8.12 {an extraction cut in the middle of a line is truncated} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work {{cut ext 30}}
+} -cleanup {
+    file delete -force $work
+} -match glob -result {error: truncated: the last line of '*' has no newline}
+
+test layoutcheck-8.13 {an extraction without its substrate record is truncated} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    set text [vt::test::slurp [file join $vt::test::layout_cases $vt::test::ring.ext]]
+    regexp -line {^substrate .*$} $text line
+    vt::test::layout_outcome $work [list [list ext $line ""]] $vt::test::ring
+} -cleanup {
+    file delete -force $work
+} -match glob -result {error: truncated: '*' has no substrate record}
+
+test layoutcheck-8.14 {files that name two cells are refused} -body {
+    lassign [vt::test::layout_paths $vt::test::pair] mag
+    lassign [vt::test::layout_paths $vt::test::pmos_pair] other ext spice
+    catch {vt::layoutcheck::analyse $mag $ext $spice} message
+    set message
+} -result {cell: the files name the cells vt_pair_n_w0p42_l0p5_f4_r1, vt_pair_p_w0p42_l0p5_f4_r1, vt_pair_p_w0p42_l0p5_f4_r1, not one cell}
+
+test layoutcheck-8.15 {a netlist file that names another cell is refused} -body {
+    lassign [vt::test::layout_paths $vt::test::pair] mag ext
+    lassign [vt::test::layout_paths $vt::test::pmos_pair] other other spice
+    catch {vt::layoutcheck::analyse $mag $ext $spice} message
+    set message
+} -result {cell: the files name the cells vt_pair_n_w0p42_l0p5_f4_r1, vt_pair_n_w0p42_l0p5_f4_r1, vt_pair_p_w0p42_l0p5_f4_r1, not one cell}
+
+test layoutcheck-8.16 {files given in the wrong order are refused} -body {
+    lassign [vt::test::layout_paths $vt::test::pair] mag ext spice
+    catch {vt::layoutcheck::analyse $ext $mag $spice} message
+    set message
+} -match glob -result {cell: '*vt_pair_n_w0p42_l0p5_f4_r1.ext' is not a .mag file}
+
+test layoutcheck-8.17 {a netlist whose subcircuit has another name is refused} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    vt::test::layout_outcome $work {
+        {spice {.subckt vt_pair_n_w0p42_l0p5_f4_r1 DA DB GA GB S B}
+            {.subckt vt_pair_n_w0p42_l0p5_f4_r2 DA DB GA GB S B}}
+    }
+} -cleanup {
+    file delete -force $work
+} -result {error: cell: the netlist holds the subcircuit 'vt_pair_n_w0p42_l0p5_f4_r2', not vt_pair_n_w0p42_l0p5_f4_r1}
+
+# The ring keeps its tap kind, so the missing label is a ports error
+test layoutcheck-8.18 {a ring whose B label is gone gives a ports error, not another cell} -setup {
+    set work [vt::test::scratch layoutcheck]
+} -body {
+    set text [vt::test::slurp [file join $vt::test::layout_cases $vt::test::p_ring.ext]]
+    regexp -line {^substrate .*$} $text line
+    vt::test::layout_outcome $work [list \
+        {mag {} {flabel metal1 -41 -41 0 0 0 FreeSans 0 0 0 0 B} ""} \
+        {mag {} {port 1 nsew} ""} \
+        {ext {port "B" 1 -82 -82 0 0 m1} ""} \
+        [list ext $line [string map {{"B"} {"VSUBS"}} $line]]] \
+        $vt::test::p_ring
+} -cleanup {
+    file delete -force $work
+} -result {ports}
 
 # Command line
 

@@ -1,12 +1,17 @@
 # Layout check of a tiled primitive
 
-source [file join [file dirname [file normalize [info script]]] extrecords.tcl]
+source [file join [file dirname [file normalize [info script]]] readers.tcl]
 
 namespace eval vt::layoutcheck {
-    # tap and tap contact layers of a guard ring, long and short names
-    variable tap_layers {mvpsubdiff mvnsubdiff psubdiff nsubdiff mvpsd mvnsd psd nsd}
-    variable contact_layers {mvpsubdiffcont mvnsubdiffcont psubdiffcont nsubdiffcont
-        mvpsc mvnsc psc nsc}
+    # tap and tap contact layers of a guard ring by tap kind, long and short names
+    variable tap_layers {
+        p {mvpsubdiff psubdiff mvpsd psd}
+        n {mvnsubdiff nsubdiff mvnsd nsd}
+    }
+    variable contact_layers {
+        p {mvpsubdiffcont psubdiffcont mvpsc psc}
+        n {mvnsubdiffcont nsubdiffcont mvnsc nsc}
+    }
     # layers that hold metal1, contacts to and from it included
     variable metal_layers {metal1 m1 viali mcon via1 via m2contact}
 
@@ -17,300 +22,9 @@ namespace eval vt::layoutcheck {
         res {ppolyres xhrpoly}
     }
 
-    # Magic's sky130A extraction reports the res_high_po body length, and the
-    # device length adds the 0.08 um of resistor marker that reaches into
-    # each contact head (l=l+0.16 in the device rules of sky130A.tech).
-    variable res_length_offset 0.16
-
     # largest gap between ring contacts, and the grid step
     variable contact_gap 5.0
-    variable grid 0.005
-
-    # keywords of a flat .ext that the check reads or may skip
-    variable ext_keywords {timestamp version tech style scale resistclasses parameters
-        port node substrate device cap merge equiv killnode attr subcap}
-}
-
-# Read a whole file, refusing a missing or empty one
-proc vt::layoutcheck::slurp {path what} {
-    if {![file isfile $path]} {
-        error "missing: no $what file '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "empty: the $what file '$path' holds nothing"
-    }
-    return $text
-}
-
-# Device kind of a model name
-proc vt::layoutcheck::kind {model} {
-    switch -glob -- $model {
-        *fet_* { return fet }
-        *cap_mim_* { return cap }
-        *res_high_po* { return res }
-    }
-    error "unsupported: model '$model' is not a MOS, MIM or res_high_po device"
-}
-
-# Parse the flat .mag into layer rectangles, in internal units
-proc vt::layoutcheck::read_mag {path} {
-    set text [slurp $path layout]
-    set rects [dict create]
-    set ports {}
-    set raw {}
-    set layer ""
-    set tech ""
-    set scale {1 1}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            continue
-        }
-        if {[catch {llength $line}]} {
-            error "garbled: line $number of '$path' cannot be read"
-        }
-        set keyword [lindex $line 0]
-        switch -- $keyword {
-            magic {}
-            tech { set tech [lindex $line 1] }
-            magscale { set scale [lrange $line 1 end] }
-            timestamp {}
-            rect {
-                if {$layer eq "" || $layer in {labels end}
-                        || [llength $line] != 5
-                        || ![string is integer -strict [lindex $line 1]]
-                        || ![string is integer -strict [lindex $line 2]]
-                        || ![string is integer -strict [lindex $line 3]]
-                        || ![string is integer -strict [lindex $line 4]]} {
-                    error "garbled: line $number of '$path' is not a rectangle of a layer"
-                }
-                lappend raw [list $layer {*}[lrange $line 1 4]]
-            }
-            flabel - rlabel {
-                set label [lindex $line end]
-            }
-            port {
-                if {![info exists label]} {
-                    error "garbled: line $number of '$path' makes a port of no label"
-                }
-                lappend ports $label
-            }
-            string {}
-            use {
-                error "not flat: line $number of '$path' places a subcell"
-            }
-            default {
-                error "garbled: line $number of '$path' starts with unknown '$keyword'"
-            }
-        }
-    }
-    if {$tech ne "sky130A"} {
-        error "tech: the layout is for '$tech', not sky130A"
-    }
-
-    # Magic writes in lambda (10 nm) unless magscale says otherwise
-    lassign $scale numerator denominator
-    if {![string is integer -strict $numerator] || ![string is integer -strict $denominator]
-            || $denominator < 1 || (2 * $numerator) % $denominator != 0} {
-        error "scale: the layout has magscale '$scale', which is not a whole number of 5 nm steps"
-    }
-    set factor [expr {2 * $numerator / $denominator}]
-    foreach item $raw {
-        lassign $item layer x1 y1 x2 y2
-        dict lappend rects $layer [list [expr {$x1 * $factor}] [expr {$y1 * $factor}] \
-            [expr {$x2 * $factor}] [expr {$y2 * $factor}]]
-    }
-    return [dict create rects $rects ports $ports]
-}
-
-# Parse the flat .ext into ports, devices and net aliases
-proc vt::layoutcheck::read_ext {path} {
-    variable ext_keywords
-    variable grid
-    set nets {}
-    set devices {}
-    set aliases [dict create]
-    set tech ""
-    set unit ""
-    foreach {number line} [vt::ext::records $path [concat $ext_keywords use]] {
-        set keyword [lindex $line 0]
-        if {$keyword eq "use"} {
-            error "not flat: line $number of '$path' places a subcell"
-        }
-        switch -- $keyword {
-            tech { set tech [lindex $line 1] }
-            scale {
-                set unit [expr {[lindex $line 3] * 1e-8}]
-            }
-            port - node - substrate { lappend nets [lindex $line 1] }
-            merge - equiv {
-                dict lappend aliases [lindex $line 1] [lindex $line 2]
-            }
-            device {
-                lappend devices [ext_device $line $number $path]
-            }
-        }
-    }
-    if {$tech ne "sky130A"} {
-        error "tech: the extraction is for '$tech', not sky130A"
-    }
-    if {$unit eq "" || abs($unit - $grid) > 1e-12} {
-        error "scale: the extraction unit is '$unit' um, not $grid um"
-    }
-    return [dict create nets $nets devices $devices aliases $aliases]
-}
-
-# One device record of a .ext
-proc vt::layoutcheck::ext_device {line number path} {
-    variable grid
-    variable res_length_offset
-    lassign $line keyword type model x1 y1 x2 y2
-    if {![string is integer -strict $x1] || ![string is integer -strict $y1]} {
-        error "garbled: line $number of '$path' has no device position"
-    }
-    set rest [lrange $line 7 end]
-
-    # Read the parameters, then the substrate and the terminals
-    set params [dict create]
-    while {[llength $rest] && [regexp {^([a-z]+)=(.*)$} [lindex $rest 0] -> name value]} {
-        dict set params $name $value
-        set rest [lrange $rest 1 end]
-    }
-    set terminals {}
-    foreach {name length attributes} [lrange $rest 1 end] {
-        lappend terminals $name
-    }
-    if {[llength [lrange $rest 1 end]] % 3 != 0} {
-        error "garbled: line $number of '$path' has a broken terminal list"
-    }
-
-    set kind [kind $model]
-    set expected [dict get {msubckt {fet 3} csubckt {cap 2} rsubckt {res 3}} $type]
-    if {[lindex $expected 0] ne $kind || [llength $terminals] != [lindex $expected 1]} {
-        error "garbled: line $number of '$path' is a $type record of $model with\
-            [llength $terminals] terminals"
-    }
-    foreach name {w l} {
-        if {[dict exists $params $name] && ![string is double -strict [dict get $params $name]]} {
-            error "garbled: line $number of '$path' has $name='[dict get $params $name]'"
-        }
-    }
-    set device [dict create kind $kind model $model x $x1 y $y1]
-    switch -- $kind {
-        fet {
-            dict set device gate [lindex $terminals 0]
-            dict set device ends [lsort [lrange $terminals 1 2]]
-            dict set device w [expr {[dict get $params w] * $grid}]
-            dict set device l [expr {[dict get $params l] * $grid}]
-        }
-        cap {
-            dict set device gate [lindex $terminals 0]
-            dict set device ends [list [lindex $terminals 1]]
-            dict set device w [expr {[dict get $params w] * $grid}]
-            dict set device l [expr {[dict get $params l] * $grid}]
-        }
-        res {
-            # the first terminal is the resistor body, which no wire reaches
-            dict set device gate ""
-            dict set device ends [lsort [lrange $terminals 1 2]]
-            dict set device w ""
-            dict set device l [expr {[dict get $params l] * $grid + $res_length_offset}]
-        }
-    }
-    return $device
-}
-
-# Parse the generated netlist into ports and devices
-proc vt::layoutcheck::read_spice {path} {
-    set text [slurp $path netlist]
-    set ports ""
-    set devices {}
-    set number 0
-    set ended 0
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set keyword [string tolower [lindex $line 0]]
-        if {$keyword eq ".subckt"} {
-            if {$ports ne ""} {
-                error "garbled: line $number of '$path' opens a second subcircuit"
-            }
-            set ports [lrange $line 2 end]
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set ended 1
-            continue
-        }
-        if {[string index $keyword 0] ne "x" || $ports eq "" || $ended} {
-            error "garbled: line $number of '$path' is not a device of the subcircuit"
-        }
-        lappend devices [spice_device $line $number $path]
-    }
-    if {$ports eq "" || !$ended} {
-        error "garbled: '$path' holds no whole subcircuit"
-    }
-    return [dict create ports $ports devices $devices]
-}
-
-# One instance line of the netlist
-proc vt::layoutcheck::spice_device {line number path} {
-    set fields [lrange $line 1 end]
-    set params [dict create]
-    while {[llength $fields] && [regexp {^([a-z]+)=(.*)$} [lindex $fields end] -> name value]} {
-        dict set params $name $value
-        set fields [lrange $fields 0 end-1]
-    }
-    if {[dict exists $params m]} {
-        error "multiplier: line $number of '$path' carries m="
-    }
-    set model [lindex $fields end]
-    set nets [lrange $fields 0 end-1]
-    set kind [kind $model]
-    set counts {fet 4 cap 2 res 3}
-    if {[llength $nets] != [dict get $counts $kind]} {
-        error "garbled: line $number of '$path' gives [llength $nets] nets to $model"
-    }
-    foreach name {w l} {
-        if {[dict exists $params $name] && ![string is double -strict [dict get $params $name]]} {
-            error "garbled: line $number of '$path' has $name='[dict get $params $name]'"
-        }
-    }
-    set device [dict create kind $kind model $model]
-    switch -- $kind {
-        fet {
-            lassign $nets drain gate source
-            dict set device gate $gate
-            dict set device ends [lsort [list $drain $source]]
-            dict set device drain $drain
-            dict set device w [dict get $params w]
-            dict set device l [dict get $params l]
-        }
-        cap {
-            dict set device gate [lindex $nets 0]
-            dict set device ends [list [lindex $nets 1]]
-            dict set device w [dict get $params w]
-            dict set device l [dict get $params l]
-        }
-        res {
-            dict set device gate ""
-            dict set device ends [lsort [lrange $nets 0 1]]
-            dict set device w ""
-            dict set device l [dict get $params l]
-        }
-    }
-    return $device
+    variable grid $vt::read::grid
 }
 
 # Rename every net alias of the extraction to one name, a port where there is one
@@ -694,12 +408,12 @@ proc vt::layoutcheck::check_ring {rects layout errors} {
 
     set taps {}
     set contacts {}
-    foreach layer $tap_layers {
+    foreach layer [concat {*}[dict values $tap_layers]] {
         if {[dict exists $rects $layer]} {
             lappend taps {*}[dict get $rects $layer]
         }
     }
-    foreach layer $contact_layers {
+    foreach layer [concat {*}[dict values $contact_layers]] {
         if {[dict exists $rects $layer]} {
             lappend contacts {*}[dict get $rects $layer]
         }
@@ -956,13 +670,85 @@ proc vt::layoutcheck::components {covered columns lines state {start ""}} {
     return $result
 }
 
+# Name of the one cell that the three file names give
+proc vt::layoutcheck::cell_name {mag_path ext_path spice_path} {
+    set names {}
+    foreach path [list $mag_path $ext_path $spice_path] extension {.mag .ext .spice} {
+        if {[file extension $path] ne $extension} {
+            error "cell: '$path' is not a $extension file"
+        }
+        lappend names [file rootname [file tail $path]]
+    }
+    if {[llength [lsort -unique $names]] != 1} {
+        error "cell: the files name the cells [join $names {, }], not one cell"
+    }
+    return [lindex $names 0]
+}
+
+# Tap kind of the guard ring in the layout, p or n, or empty without a tap
+proc vt::layoutcheck::tap_kind {rects} {
+    variable tap_layers
+    variable contact_layers
+    set kinds {}
+    foreach kind {p n} {
+        foreach layer [concat [dict get $tap_layers $kind] [dict get $contact_layers $kind]] {
+            if {[dict exists $rects $layer]} {
+                lappend kinds $kind
+                break
+            }
+        }
+    }
+    if {[llength $kinds] > 1} {
+        error "tap: the layout holds both p-tap and n-tap, so its guard ring has no one kind"
+    }
+    return [lindex $kinds 0]
+}
+
+# Refuse an extraction or netlist whose tap kind is not the layout's
+#
+# Two cells flattened in the same second share a timestamp, so the ring's
+# kind is compared instead. A p-tap ring is the substrate node B, and an
+# n-tap ring is a node B of its own over its n-well. An extraction without
+# a net B is left to the ports check, because an unlabelled ring gives one.
+proc vt::layoutcheck::check_cell {rects layout netlist} {
+    set kind [tap_kind $rects]
+    if {$kind eq ""} {
+        return
+    }
+    if {$kind eq "p" && "B" in [dict get $layout nodes]} {
+        error "another cell: the layout's guard ring is p-tap, but the extraction has B\
+            as a node of its own, as an n-tap ring does"
+    }
+    if {$kind eq "n" && [dict get $layout substrate] eq "B"} {
+        error "another cell: the layout's guard ring is n-tap, but the extraction has B\
+            on the substrate, as a p-tap ring does"
+    }
+    foreach device [dict get $netlist devices] {
+        set model [dict get $device model]
+        set needed [expr {[string match *pfet_* $model] ? "an n-tap" : "a p-tap"}]
+        if {$needed ne [expr {$kind eq "n" ? "an n-tap" : "a p-tap"}]} {
+            error "another cell: the netlist holds $model, which sits in $needed ring,\
+                but the layout's guard ring is $kind-tap"
+        }
+    }
+}
+
 # Run every check on one cell, returning its errors and what it found
 proc vt::layoutcheck::analyse {mag_path ext_path spice_path} {
-    set mag [read_mag $mag_path]
+    set cell [cell_name $mag_path $ext_path $spice_path]
+    set mag [vt::read::mag $mag_path]
     set rects [dict get $mag rects]
-    set layout [read_ext $ext_path]
+    set layout [vt::read::ext $ext_path]
     dict set layout ports [dict get $mag ports]
-    set netlist [read_spice $spice_path]
+    if {[dict get $layout timestamp] != [dict get $mag timestamp]} {
+        error "stale: the extraction has the timestamp [dict get $layout timestamp] and the\
+            layout [dict get $mag timestamp], so it was not extracted from this layout"
+    }
+    set netlist [vt::read::spice $spice_path]
+    if {[dict get $netlist name] ne $cell} {
+        error "cell: the netlist holds the subcircuit '[dict get $netlist name]', not $cell"
+    }
+    check_cell $rects $layout $netlist
 
     # Ports must agree before nets can be compared
     set errors {}

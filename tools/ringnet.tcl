@@ -1,31 +1,66 @@
 # Net check of a bare guard ring
 
-source [file join [file dirname [file normalize [info script]]] extrecords.tcl]
+source [file join [file dirname [file normalize [info script]]] readers.tcl]
 
 namespace eval vt::ringnet {
     # keywords of a flat .ext that carry no device
     variable plain {timestamp version tech style scale resistclasses parameters
         node substrate cap attr equiv merge killnode port}
     variable devices {device fet}
+
+    # tap width of tile/ring.tcl (0.41 um) in 5 nm units
+    variable tap 82
+
+    # Resist class of the tap, counted from 0 in the order of the
+    # resistclasses record. The extract style ngspice of sky130A.tech lists
+    # 24 classes, (*mvndiff,mvnsd) seventh and (*mvpdiff,*mvpsd) eighth.
+    variable tap_class {n 6 p 7}
+    variable classes 24
+}
+
+# Kind and inner box of a ring name, the box in 5 nm units
+#
+# The name must be spelled as the generator spells it, such as
+# vt_ring_p_x10_y6 or vt_ring_n_x37p3_y12p55 (p for the decimal point).
+proc vt::ringnet::ring_size {cell} {
+    set usage "name: '$cell' is not a ring name such as vt_ring_p_x10_y6 or vt_ring_n_x37p3_y12p55"
+    if {![regexp {^vt_ring_([np])_x([0-9]+(?:p[0-9]+)?)_y([0-9]+(?:p[0-9]+)?)$} $cell \
+            -> kind width height]} {
+        error $usage
+    }
+    set box {}
+    foreach tag [list $width $height] {
+        scan [string map {p .} $tag] %f value
+        set units [expr {round($value * 200)}]
+        set text [string trimright [format %.3f [expr {$units / 200.0}]] 0]
+        if {[string map {. p} [string trimright $text .]] ne $tag} {
+            error $usage
+        }
+        lappend box $units
+    }
+    return [list $kind {*}$box]
 }
 
 # Check one ring's extraction and return a one-line summary
 #
 # A ring holds no device, so signoff's LVS refuses it, and this check stands
-# in: no device, and the tap net B is one net (the substrate for a p-tap
-# ring, one well node for an n-tap ring).
-proc vt::ringnet::check {kind path} {
+# in: no device, the tap net B is one net (the substrate for a p-tap ring,
+# one well node for an n-tap ring) with its port record, and the tap has the
+# area and perimeter of the ring that the cell name gives.
+proc vt::ringnet::check {cell path} {
     variable plain
     variable devices
-    if {$kind ni {n p}} {
-        error "kind: must be n or p, got '$kind'"
-    }
-    set records [vt::ext::records $path [concat $plain $devices]]
+    variable tap
+    variable tap_class
+    variable classes
+    lassign [ring_size $cell] kind width height
+    set records [vt::read::ext_records $path [concat $plain $devices]]
 
-    # Collect the technology, nodes and substrate
+    # Collect the technology, ports, nodes and substrate
     set tech ""
+    set ports {}
     set nodes {}
-    set substrate ""
+    set node_records [dict create]
     foreach {number line} $records {
         set keyword [lindex $line 0]
         if {$keyword in $devices} {
@@ -33,20 +68,25 @@ proc vt::ringnet::check {kind path} {
         }
         switch -- $keyword {
             tech { set tech [lindex $line 1] }
-            node { lappend nodes [lindex $line 1] }
-            substrate {
-                if {$substrate ne ""} {
-                    error "garbled: line $number is a second substrate record"
+            resistclasses {
+                if {[llength $line] != $classes + 1} {
+                    error "resistclasses: line $number names [expr {[llength $line] - 1}]\
+                        resist classes, not the $classes of sky130A, so the tap's class is unknown"
                 }
+            }
+            port { lappend ports [lindex $line 1] }
+            node {
+                lappend nodes [lindex $line 1]
+                dict set node_records [lindex $line 1] $line
+            }
+            substrate {
                 set substrate [lindex $line 1]
+                set substrate_record $line
             }
         }
     }
     if {$tech ne "sky130A"} {
         error "tech: the extraction is for '$tech', not sky130A"
-    }
-    if {$substrate eq ""} {
-        error "garbled: no substrate record in '$path'"
     }
 
     # Match the tap net
@@ -57,6 +97,7 @@ proc vt::ringnet::check {kind path} {
         if {[llength $nodes] != 0} {
             error "net: a p-tap ring holds no net but the substrate, got [join $nodes {, }]"
         }
+        set record $substrate_record
     } else {
         if {$nodes ne {B}} {
             error "net: an n-tap ring must be the single net B, got [llength $nodes]\
@@ -65,13 +106,40 @@ proc vt::ringnet::check {kind path} {
         if {$substrate eq "B"} {
             error "net: the n-tap ring B is shorted to the substrate"
         }
+        set record [dict get $node_records B]
     }
-    return "ring $kind: one net B, no device"
+    if {"B" ni $ports} {
+        error "port: the extraction has no port record of B"
+    }
+
+    # Compare the tap with the ring that the name gives
+    set index [expr {7 + 2 * [dict get $tap_class $kind]}]
+    lassign [lrange $record $index [expr {$index + 1}]] area perimeter
+    set outer_x [expr {$width + 2 * $tap}]
+    set outer_y [expr {$height + 2 * $tap}]
+    set want_area [expr {$outer_x * $outer_y - $width * $height}]
+    set want_perimeter [expr {2 * ($outer_x + $outer_y + $width + $height)}]
+    set size "[um $width] um by [um $height] um"
+    if {$area != $want_area || $perimeter != $want_perimeter} {
+        error "size: the tap of B is [um2 $area] um2 and [um $perimeter] um around, but a\
+            ring around $size has [um2 $want_area] um2 and [um $want_perimeter] um"
+    }
+    return "ring $kind around $size: one net B with its port, no device, tap of\
+        [um2 $area] um2 and [um $perimeter] um"
+}
+
+# Lengths and areas of 5 nm units in um and um2
+proc vt::ringnet::um {units} {
+    return [format %.3f [expr {$units * $vt::read::grid}]]
+}
+
+proc vt::ringnet::um2 {units} {
+    return [format %.5f [expr {$units * $vt::read::grid * $vt::read::grid}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "error: usage: tclsh tools/ringnet.tcl KIND FILE.ext"
+        puts stderr "error: usage: tclsh tools/ringnet.tcl CELL FILE.ext"
         exit 1
     }
     if {[catch {vt::ringnet::check {*}$argv} message]} {

@@ -850,6 +850,26 @@ test layoutcheck-8.7 {a layout with both p-tap and n-tap is refused} -setup {
     file delete -force $work
 } -result {error: tap: the layout holds both p-tap and n-tap, so its guard ring has no one kind}
 
+# A bare ring of one kind under the name of another size or kind
+set number 0
+foreach {name message} {
+    vt_ring_p_x10_y6 {another cell: the layout's ring closes around 1.000 um by 1.000 um, but vt_ring_p_x10_y6 names a ring around 10.000 um by 6.000 um}
+    vt_ring_p_x1p005_y1 {another cell: the layout's ring closes around 1.000 um by 1.000 um, but vt_ring_p_x1p005_y1 names a ring around 1.005 um by 1.000 um}
+    vt_ring_p_x1_y1p005 {another cell: the layout's ring closes around 1.000 um by 1.000 um, but vt_ring_p_x1_y1p005 names a ring around 1.000 um by 1.005 um}
+    vt_ring_n_x1_y1 {another cell: the layout holds no n-tap, but vt_ring_n_x1_y1 names an n-tap ring}
+} {
+    test layoutcheck-8.13.[incr number] "the 1 um p-tap ring named $name is another cell" -setup {
+        set work [vt::test::scratch layoutcheck]
+    } -body {
+        set ring $vt::test::p_ring
+        vt::test::layout_outcome $work \
+            [list [list spice ".subckt $ring B" ".subckt $name B"]] \
+            $name [list mag $ring ext $ring spice $ring]
+    } -cleanup {
+        file delete -force $work
+    } -result "error: $message"
+}
+
 foreach {name step} {newer 1 older -1} {
     test layoutcheck-8.8.$name "an extraction timestamp one second $name than the layout's is stale" -setup {
         set work [vt::test::scratch layoutcheck]

@@ -733,6 +733,35 @@ proc vt::layoutcheck::check_cell {rects layout netlist} {
     }
 }
 
+# Refuse a bare ring whose tap does not close around the box that its name gives
+#
+# Two rings of one kind flattened in the same second share a timestamp and
+# have the same port and net, so the ring's outer box is compared with the
+# cell name, against which tools/ringnet.tcl holds the extraction.
+proc vt::layoutcheck::check_ring_size {cell rects} {
+    variable tap_layers
+    variable contact_layers
+    lassign [vt::read::ring_size $cell] kind width height
+    set shapes {}
+    foreach layer [concat [dict get $tap_layers $kind] [dict get $contact_layers $kind]] {
+        if {[dict exists $rects $layer]} {
+            lappend shapes {*}[dict get $rects $layer]
+        }
+    }
+    if {![llength $shapes]} {
+        set article [expr {$kind eq "n" ? "an" : "a"}]
+        error "another cell: the layout holds no $kind-tap, but $cell names $article $kind-tap ring"
+    }
+    lassign [edges $shapes] xs ys
+    set tap [expr {round($vt::read::ring_tap / $vt::read::grid)}]
+    set drawn_x [expr {[lindex $xs end] - [lindex $xs 0] - 2 * $tap}]
+    set drawn_y [expr {[lindex $ys end] - [lindex $ys 0] - 2 * $tap}]
+    if {$drawn_x != $width || $drawn_y != $height} {
+        error "another cell: the layout's ring closes around [um $drawn_x] um by\
+            [um $drawn_y] um, but $cell names a ring around [um $width] um by [um $height] um"
+    }
+}
+
 # Run every check on one cell, returning its errors and what it found
 proc vt::layoutcheck::analyse {mag_path ext_path spice_path} {
     set cell [cell_name $mag_path $ext_path $spice_path]
@@ -749,6 +778,9 @@ proc vt::layoutcheck::analyse {mag_path ext_path spice_path} {
         error "cell: the netlist holds the subcircuit '[dict get $netlist name]', not $cell"
     }
     check_cell $rects $layout $netlist
+    if {[string match vt_ring_* $cell]} {
+        check_ring_size $cell $rects
+    }
 
     # Ports must agree before nets can be compared
     set errors {}

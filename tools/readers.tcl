@@ -12,6 +12,15 @@ namespace eval vt::read {
     # records that Magic writes into every .ext
     variable ext_required {timestamp version tech scale resistclasses substrate}
 
+    # Resist class of the tap, counted from 0 in the order of the
+    # resistclasses record. The extract style ngspice of sky130A.tech lists
+    # 24 classes, (*mvndiff,mvnsd) seventh and (*mvpdiff,*mvpsd) eighth.
+    variable tap_class {n 6 p 7}
+    variable classes 24
+
+    # tap width of a guard ring (tile/ring.tcl)
+    variable ring_tap 0.41
+
     # keywords of a flat .ext that the layout check reads or may skip
     variable ext_keywords {timestamp version tech style scale resistclasses parameters
         port node substrate device cap merge equiv killnode attr subcap}
@@ -259,6 +268,39 @@ proc vt::read::ext {path} {
     }
     return [dict create nets $nets nodes $nodes substrate $substrate devices $devices \
         aliases $aliases timestamp $timestamp]
+}
+
+# Kind and inner box of a ring name, the box in 5 nm units
+#
+# The name must be spelled as the generator spells it, such as
+# vt_ring_p_x10_y6 or vt_ring_n_x37p3_y12p55 (p for the decimal point).
+proc vt::read::ring_size {cell} {
+    set usage "name: '$cell' is not a ring name such as vt_ring_p_x10_y6 or vt_ring_n_x37p3_y12p55"
+    if {![regexp {^vt_ring_([np])_x([0-9]+(?:p[0-9]+)?)_y([0-9]+(?:p[0-9]+)?)$} $cell \
+            -> kind width height]} {
+        error $usage
+    }
+    set box {}
+    foreach tag [list $width $height] {
+        scan [string map {p .} $tag] %f value
+        set units [expr {round($value * 200)}]
+        set text [string trimright [format %.3f [expr {$units / 200.0}]] 0]
+        if {[string map {. p} [string trimright $text .]] ne $tag} {
+            error $usage
+        }
+        lappend box $units
+    }
+    return [list $kind {*}$box]
+}
+
+# Area and perimeter of the tap of one kind in a node or substrate record
+#
+# Both are in 5 nm units. The record's values follow the resist classes, a
+# pair for each, after the name, resistance, capacitance, point and type.
+proc vt::read::tap_size {record kind} {
+    variable tap_class
+    set index [expr {7 + 2 * [dict get $tap_class $kind]}]
+    return [lrange $record $index [expr {$index + 1}]]
 }
 
 # One device record of a .ext

@@ -8,37 +8,6 @@ namespace eval vt::ringnet {
         node substrate cap attr equiv merge killnode port}
     variable devices {device fet}
 
-    # tap width of tile/ring.tcl (0.41 um) in 5 nm units
-    variable tap 82
-
-    # Resist class of the tap, counted from 0 in the order of the
-    # resistclasses record. The extract style ngspice of sky130A.tech lists
-    # 24 classes, (*mvndiff,mvnsd) seventh and (*mvpdiff,*mvpsd) eighth.
-    variable tap_class {n 6 p 7}
-    variable classes 24
-}
-
-# Kind and inner box of a ring name, the box in 5 nm units
-#
-# The name must be spelled as the generator spells it, such as
-# vt_ring_p_x10_y6 or vt_ring_n_x37p3_y12p55 (p for the decimal point).
-proc vt::ringnet::ring_size {cell} {
-    set usage "name: '$cell' is not a ring name such as vt_ring_p_x10_y6 or vt_ring_n_x37p3_y12p55"
-    if {![regexp {^vt_ring_([np])_x([0-9]+(?:p[0-9]+)?)_y([0-9]+(?:p[0-9]+)?)$} $cell \
-            -> kind width height]} {
-        error $usage
-    }
-    set box {}
-    foreach tag [list $width $height] {
-        scan [string map {p .} $tag] %f value
-        set units [expr {round($value * 200)}]
-        set text [string trimright [format %.3f [expr {$units / 200.0}]] 0]
-        if {[string map {. p} [string trimright $text .]] ne $tag} {
-            error $usage
-        }
-        lappend box $units
-    }
-    return [list $kind {*}$box]
 }
 
 # Check one ring's extraction and return a one-line summary
@@ -50,10 +19,9 @@ proc vt::ringnet::ring_size {cell} {
 proc vt::ringnet::check {cell path} {
     variable plain
     variable devices
-    variable tap
-    variable tap_class
-    variable classes
-    lassign [ring_size $cell] kind width height
+    set classes $vt::read::classes
+    set tap [expr {round($vt::read::ring_tap / $vt::read::grid)}]
+    lassign [vt::read::ring_size $cell] kind width height
     set records [vt::read::ext_records $path [concat $plain $devices]]
 
     # Collect the technology, ports, nodes and substrate
@@ -113,8 +81,7 @@ proc vt::ringnet::check {cell path} {
     }
 
     # Compare the tap with the ring that the name gives
-    set index [expr {7 + 2 * [dict get $tap_class $kind]}]
-    lassign [lrange $record $index [expr {$index + 1}]] area perimeter
+    lassign [vt::read::tap_size $record $kind] area perimeter
     set outer_x [expr {$width + 2 * $tap}]
     set outer_y [expr {$height + 2 * $tap}]
     set want_area [expr {$outer_x * $outer_y - $width * $height}]

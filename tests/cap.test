@@ -243,10 +243,19 @@ set refusals [list \
     {caparray 5 2.5:2} counts \
     {caparray 5 2:2:} counts \
     {caparray 5 -2:2} counts \
+    {caparray 5 +2:2} counts \
+    {caparray 5 0x2:2} counts \
+    {caparray 5 2:1e1} counts \
+    {caparray 5 { 2:2}} counts \
+    {caparray 5 {}} counts \
     [list caparray $under 2:8] side \
     [list caparray $over 2:8] side \
     {caparray 5x 2:8} side \
     {caparray 0x10 2:8} side \
+    {caparray 1e1 2:8} side \
+    {caparray +5 2:8} side \
+    {caparray -5 2:8} side \
+    {caparray { 5} 2:8} side \
     {caparray 5.0001 2:8} side \
     {caparray {} 2:8} side \
     {caparray 5} caparray \
@@ -291,6 +300,22 @@ foreach {spec name} [list \
     {caparray 5 128:128} vt_caparray_s5_u128x128 \
 ] {
     test cap-4.[incr number] "netlist [list $spec] at a limit is written" -setup {
+        set out [vt::test::scratch cap]
+    } -body {
+        set run [vt::test::generate netlist $out {*}$spec]
+        list [dict get $run status] [dict get $run stderr] [vt::test::contents $out]
+    } -cleanup {
+        file delete -force $out
+    } -result [list 0 {} [list $name.spice]]
+}
+
+# Leading zeros and bare points are read as plain decimals
+foreach {spec name} {
+    {caparray 010 010:2} vt_caparray_s10_u10x2
+    {caparray 5. 2:2} vt_caparray_s5_u2x2
+    {caparray 02.50 002:2} vt_caparray_s2p5_u2x2
+} {
+    test cap-4.[incr number] "netlist [list $spec] is written as $name" -setup {
         set out [vt::test::scratch cap]
     } -body {
         set run [vt::test::generate netlist $out {*}$spec]

@@ -103,11 +103,11 @@ test mirror-3.5 {4:4 in two rows is accepted} -body {
 
 test mirror-3.6 {a ratio that is not whole is refused} -body {
     vt::place::mirror n 5 2 1:2.5 1
-} -returnCodes error -match glob -result {units: each device needs a whole number of units*'2.5'*}
+} -returnCodes error -match glob -result {units: each device needs a whole decimal number of units*'2.5'*}
 
 test mirror-3.6b {a one-finger diode, half a unit, is refused} -body {
     vt::place::mirror n 5 2 0.5:4 1
-} -returnCodes error -match glob -result {units: each device needs a whole number of units*'0.5'*}
+} -returnCodes error -match glob -result {units: each device needs a whole decimal number of units*'0.5'*}
 
 test mirror-3.7 {a zero unit count is refused} -body {
     vt::place::mirror n 5 2 0:4 1
@@ -142,6 +142,64 @@ test mirror-3.13 {the made-up kit nokit is refused} -body {
 test mirror-3.14 {an entry with a missing argument is refused} -body {
     vt::place::entry {mirror n 5 2 1:4}
 } -returnCodes error -match glob -result {mirror: takes kind w l units rows*}
+
+# Counts read as decimal, and malformed counts
+test mirror-6.1 {a unit count of 010 is ten, never octal eight} -body {
+    set placement [vt::place::mirror n 1 1 1:010 1]
+    list [dict get $placement name] [dict get $placement counts] [dict get $placement units]
+} -result {vt_mirror_n_w1_l1_u1x10_r1 {1 10} {{D B B B B B A B B B B B D}}}
+
+set number 1
+foreach units {0x2:2 2:0x2 1e1:2 +2:2 2:-2 { 2:2} 2:2. 2:: {}} {
+    test mirror-6.[incr number] "units '$units' are refused" -body [list \
+        vt::place::mirror n 5 2 $units 1
+    ] -returnCodes error -match glob -result {units: *}
+}
+
+foreach rows {0x1 1e0 +1 -1 01.0 {}} {
+    test mirror-6.[incr number] "rows '$rows' are refused" -body [list \
+        vt::place::mirror n 5 2 2:2 $rows
+    ] -returnCodes error -match glob -result {rows: *}
+}
+
+test mirror-6.[incr number] {rows of 02 are read as 2} -body {
+    dict get [vt::place::mirror n 5 2 4:4 02] rows
+} -result 2
+
+# At most 64 units a device and 128 in all
+set number 0
+foreach {units rows} {64:64 1 64:64 2 2:64:62 1 64:2 1} {
+    test mirror-7.[incr number] "$units in $rows row(s) is accepted" -body [list \
+        dict get [vt::place::mirror n 0.42 0.5 $units $rows] counts
+    ] -result [split $units :]
+}
+
+foreach {units rule} {
+    65:2 {units: a mirror device holds at most 64 units, got 65 in 65:2}
+    2:65 {units: a mirror device holds at most 64 units, got 65 in 2:65}
+    66:66 {units: a mirror device holds at most 64 units, got 66 in 66:66}
+    64:64:2 {units: a mirror holds at most 128 units in all, got 130 in 64:64:2}
+    2:64:64 {units: a mirror holds at most 128 units in all, got 130 in 2:64:64}
+    1:400000 {units: a mirror device holds at most 64 units, got 400000 in 1:400000}
+} {
+    test mirror-7.[incr number] "$units is refused" -body [list \
+        vt::place::mirror n 0.42 0.5 $units 1
+    ] -returnCodes error -result $rule
+}
+
+# A row of at most 1000 um: 48 units at L 9.81 um are 999.99 um long and 28
+# units at L 16.845 um are 1000.02 um long, worked out in place.test
+foreach {units rows} {24:24 1 48:48 2 2:44:2 1} {
+    test mirror-7.[incr number] "$units in $rows row(s) at L 9.81 um, a row of 999.99 um, is accepted" -body [list \
+        dict get [vt::place::mirror p 0.42 9.81 $units $rows] name
+    ] -match glob -result vt_mirror_p_w0p42_l9p81_*
+}
+
+foreach {units rows} {14:14 1 28:28 2 26:2 1} {
+    test mirror-7.[incr number] "$units in $rows row(s) at L 16.845 um, a row of 1000.02 um, is refused" -body [list \
+        vt::place::mirror n 0.42 16.845 $units $rows
+    ] -returnCodes error -result {units: a row of 28 units at L 16.845 um is 1000.02 um long with its dummies, over the limit of 1000 um}
+}
 
 # Netlist, counts written out in the test
 test mirror-4.1 {the 1:4 mirror netlist holds 2 diode fingers, 8 output fingers and 2 dummies} -body {

@@ -241,9 +241,9 @@ test res-2.[incr number] {the chain check finds a garbled netlist} -body {
 } -result {1 8}
 
 test res-2.[incr number] {a long L is written with every digit} -body {
-    set netlist [vt::test::res_parse [vt::netlist::text [vt::place::entry {resarray 0.69 1000.005 2:2}]]]
+    set netlist [vt::test::res_parse [vt::netlist::text [vt::place::entry {resarray 0.69 99.995 2:2}]]]
     lsort -unique [lmap device [dict get $netlist devices] {lindex $device 5}]
-} -result {1000.005}
+} -result {99.995}
 
 # Legal limits
 test res-3.1 {every width of the kit is accepted under its own model} -body {
@@ -261,6 +261,18 @@ test res-3.2 {L exactly at the minimum and six resistors are accepted} -body {
         [dict get [vt::place::entry {resarray 0.35 1 2:2:2:2:2:2}] ports]
 } -result {0.51 {RA_P RA_N RB_P RB_N RC_P RC_N RE_P RE_N RF_P RF_N RG_P RG_N B}}
 
+test res-3.3 {L of 100 um, 64 segments a resistor and 128 in all are accepted} -body {
+    list [dict get [vt::place::entry {resarray 0.35 100 2:2}] l] \
+        [dict get [vt::place::entry {resarray 0.35 1 64:64}] counts] \
+        [dict get [vt::place::entry {resarray 0.35 1 64:2}] counts] \
+        [dict get [vt::place::entry {resarray 0.35 1 2:64:62}] counts]
+} -result {100.0 {64 64} {64 2} {2 64 62}}
+
+test res-3.4 {sizes and counts with leading zeros are read as decimal} -body {
+    set placement [vt::place::entry {resarray 01.41 010 010:02}]
+    list [dict get $placement name] [dict get $placement counts]
+} -result {vt_resarray_w1p41_l10_u10x2 {10 2}}
+
 # Refused sizes, each with the parameter its error must name and a word of its rule
 set refusals {
     {resarray 0.35 4 3:4} counts even
@@ -269,19 +281,34 @@ set refusals {
     {resarray 0.35 4 2} counts {2 or more}
     {resarray 0.35 4 4} counts {2 or more}
     {resarray 0.35 4 2:2:2:2:2:2:2} counts {at most 6}
-    {resarray 0.35 4 0:2} counts {whole number}
-    {resarray 0.35 4 2:0} counts {whole number}
-    {resarray 0.35 4 -2:2} counts {whole number}
-    {resarray 0.35 4 2.0:2} counts {whole number}
-    {resarray 0.35 4 2:x} counts {whole number}
-    {resarray 0.35 4 2:} counts {whole number}
-    {resarray 0.35 4 :2} counts {whole number}
-    {resarray 0.35 4 2::2} counts {whole number}
+    {resarray 0.35 4 0:2} counts {1 or more segments}
+    {resarray 0.35 4 2:0} counts {1 or more segments}
+    {resarray 0.35 4 -2:2} counts {whole decimal number}
+    {resarray 0.35 4 +2:2} counts {whole decimal number}
+    {resarray 0.35 4 0x2:2} counts {whole decimal number}
+    {resarray 0.35 4 2:1e1} counts {whole decimal number}
+    {resarray 0.35 4 2.0:2} counts {whole decimal number}
+    {resarray 0.35 4 2:x} counts {whole decimal number}
+    {resarray 0.35 4 2:} counts {whole decimal number}
+    {resarray 0.35 4 :2} counts {whole decimal number}
+    {resarray 0.35 4 2::2} counts {whole decimal number}
+    {resarray 0.35 4 {2: 2}} counts {whole decimal number}
     {resarray 0.35 4 {}} counts {2 or more}
+    {resarray 0.35 4 66:2} counts {at most 64 segments, got 66 in 66:2}
+    {resarray 0.35 4 2:66} counts {at most 64 segments, got 66 in 2:66}
+    {resarray 0.35 4 64:64:2} counts {at most 128 segments in all, got 130 in 64:64:2}
+    {resarray 0.35 4 2:64:64} counts {at most 128 segments in all, got 130 in 2:64:64}
+    {resarray 0.35 4 2:400000} counts {at most 64 segments, got 400000}
     {resarray 0.35 0.505 2:2} l minimum
     {resarray 0.35 0.5 2:2} l minimum
     {resarray 0.35 0 2:2} l minimum
-    {resarray 0.35 -4 2:2} l minimum
+    {resarray 0.35 -4 2:2} l {plain decimal}
+    {resarray 0.35 +4 2:2} l {plain decimal}
+    {resarray 0.35 0x10 2:2} l {plain decimal}
+    {resarray 0.35 1e1 2:2} l {plain decimal}
+    {resarray 0.35 { 4} 2:2} l {plain decimal}
+    {resarray 0.35 100.005 2:2} l {over the maximum of 100 um}
+    {resarray 0.35 999999 2:2} l {over the maximum of 100 um}
     {resarray 0.35 4x 2:2} l number
     {resarray 0.35 {} 2:2} l number
     {resarray 0.35 4.0001 2:2} l grid
@@ -293,6 +320,9 @@ set refusals {
     {resarray 1 4 2:2} w widths
     {resarray 0.36 4 2:2} w widths
     {resarray abc 4 2:2} w number
+    {resarray 0x1 4 2:2} w {plain decimal}
+    {resarray 3.5e-1 4 2:2} w {plain decimal}
+    {resarray +0.35 4 2:2} w {plain decimal}
     {resarray 0.3501 4 2:2} w grid
     {resarray 0.35 4} resarray {w l counts}
     {resarray 0.35 4 2:2 2} resarray {w l counts}

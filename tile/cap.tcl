@@ -22,13 +22,7 @@ namespace eval vt::cap {
 proc vt::cap::counts {text} {
     variable letters
     variable max_units
-    set counts {}
-    foreach item [split $text :] {
-        if {![regexp {^[0-9]+$} $item]} {
-            error "counts: each capacitor needs a whole number of units, got '$item' in '$text'"
-        }
-        lappend counts [scan $item %d]
-    }
+    set counts [vt::place::count_list counts $text capacitor units 0]
     if {[llength $counts] < 2} {
         error "counts: a matched array needs 2 or more capacitors, got '$text'"
     }
@@ -57,19 +51,14 @@ proc vt::cap::counts {text} {
 proc vt::cap::side {value} {
     variable min_side
     variable max_side
-
-    # Take plain decimals only, because Tcl would also read 0x10 as 16
-    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
-        error "side: must be a plain decimal number of um, got '$value'"
-    }
-    set side [vt::place::number side $value]
+    set side [vt::place::size side $value]
     if {$side < $min_side - 1e-9} {
-        error "side: $side um is under the kit minimum of [format %g $min_side] um\
-            for cap_mim_m3_1"
+        error "side: [vt::place::um $side] um is under the kit minimum of\
+            [vt::place::um $min_side] um for cap_mim_m3_1"
     }
     if {$side > $max_side + 1e-9} {
-        error "side: $side um is over the kit maximum of [format %g $max_side] um\
-            for cap_mim_m3_1"
+        error "side: [vt::place::um $side] um is over the kit maximum of\
+            [vt::place::um $max_side] um for cap_mim_m3_1"
     }
     return $side
 }

@@ -1,8 +1,8 @@
 # Leaf cells of the tile library
 
 namespace eval vt::leaf {
-    # source and drain strip width, contact centred in it
-    variable strip 0.39
+    # source and drain strip width, shared with the row length check
+    variable strip $::vt::place::strip
     variable cut 0.17
     # contact margin from the diffusion ends
     variable cut_margin 0.06
@@ -23,8 +23,7 @@ proc vt::leaf::layers {kind} {
 
 # Pitch of one two-finger unit, from source strip to source strip
 proc vt::leaf::pitch {l} {
-    variable strip
-    return [expr {2 * $strip + 2 * $l}]
+    return [vt::place::pitch $l]
 }
 
 # Top of the gate contact's metal1 pad

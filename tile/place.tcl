@@ -2,13 +2,32 @@
 
 namespace eval vt::place {
     variable kit sky130A
+    variable primitives {pair mirror caparray resarray ring}
     # kit minimums of nfet_g5v0d10v5 and pfet_g5v0d10v5, from the model bins
     variable min_w 0.42
     variable min_l 0.5
-    variable max_w 100.0
     variable max_l 20.0
-    # smallest inner box that a ring closes around
+
+    # The kit's latch-up rules LU.2 and LU.3 keep every point of diffusion
+    # within 15 um of a tap, and W is limited to 20 um a finger for them.
+    variable max_w 20.0
+    variable latch_up {
+        n {rule LU.2 diffusion n-diffusion tap {a p-tap}}
+        p {rule LU.3 diffusion p-diffusion tap {an n-tap}}
+    }
+
+    # counts and lengths of the MOS primitives
+    variable max_nf 128
+    variable max_device_units 64
+    variable max_mirror_units 128
+    variable max_row 1000.0
+
+    # source and drain strip width of the MOS leaves, contact centred in it
+    variable strip 0.39
+
+    # inner box that a ring closes around
     variable min_box 1.0
+    variable max_box 1000.0
 }
 
 # Refuse any kit but the one installed
@@ -19,27 +38,65 @@ proc vt::place::check_kit {name} {
     }
 }
 
-# A size argument must be a number on the 5 nm grid
-proc vt::place::number {param value} {
-    if {![string is double -strict $value]} {
-        error "$param: must be a number, got '$value'"
+# Read a size in um, a plain decimal number on the 5 nm grid
+#
+# Tcl itself would read 010 as octal and accept 0x10, 1e1 and signs, so
+# only digits with one optional point are taken, and the grid is checked
+# on the digits, not on a rounded double.
+proc vt::place::size {param value} {
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
+        error "$param: must be a plain decimal number of um (such as 5, 0.42 or .5), got '$value'"
     }
-    if {[catch {expr {abs($value) < 1e6}} finite] || !$finite} {
-        error "$param: must be a finite size under 1000000 um, got '$value'"
-    }
-    set steps [expr {$value / 0.005}]
-    if {abs($steps - round($steps)) > 1e-6} {
+    set fraction "[lindex [split $value .] 1]000"
+    if {[string index $fraction 2] ni {0 5}
+            || [string trimright [string range $fraction 3 end] 0] ne ""} {
         error "$param: must lie on the 5 nm grid, got $value"
     }
-    return [expr {$value + 0.0}]
+    return [scan $value %f]
 }
 
-# A count argument must be a whole number
-proc vt::place::count {param value} {
-    if {![string is integer -strict $value] || $value < 1} {
-        error "$param: must be a whole number of 1 or more, got '$value'"
+# Value of a whole decimal number, or an empty string for anything else
+proc vt::place::whole {value} {
+    if {![regexp {^[0-9]+$} $value]} {
+        return ""
     }
-    return [expr {int($value)}]
+
+    # Strip leading zeros, so that 010 is read as ten and never as octal
+    set digits [string trimleft $value 0]
+    if {$digits eq ""} {
+        return 0
+    }
+    return [expr {$digits + 0}]
+}
+
+# Read a count, a whole decimal number of at least minimum
+proc vt::place::count {param value {minimum 1}} {
+    set number [whole $value]
+    if {$number eq "" || $number < $minimum} {
+        error "$param: must be a whole decimal number of $minimum or more, got '$value'"
+    }
+    return $number
+}
+
+# Read counts joined by colons, such as 1:4, one for each device
+proc vt::place::count_list {param text noun unit minimum} {
+    set counts {}
+    foreach item [split $text :] {
+        set number [whole $item]
+        if {$number eq ""} {
+            error "$param: each $noun needs a whole decimal number of $unit, got '$item' in '$text'"
+        }
+        if {$number < $minimum} {
+            error "$param: each $noun needs $minimum or more $unit, got '$item' in '$text'"
+        }
+        lappend counts $number
+    }
+    return $counts
+}
+
+# Format a size in um for a message, exact to the 5 nm grid
+proc vt::place::um {value} {
+    return [string trimright [string trimright [format %.3f $value] 0] .]
 }
 
 # Device polarity
@@ -50,27 +107,60 @@ proc vt::place::kind {value} {
     return $value
 }
 
-# W and L of one 5 V finger within the kit's model range
-proc vt::place::check_wl {w l} {
+# W and L of one 5 V finger within the kit's model range and the latch-up limit
+proc vt::place::check_wl {kind w l} {
     variable min_w
     variable min_l
     variable max_w
     variable max_l
-    set w [number w $w]
-    set l [number l $l]
+    variable latch_up
+    set w [size w $w]
+    set l [size l $l]
     if {$w < $min_w - 1e-9} {
-        error "w: $w um is under the kit minimum of $min_w um for the 5 V devices"
+        error "w: [um $w] um is under the kit minimum of $min_w um for the 5 V devices"
     }
     if {$w > $max_w + 1e-9} {
-        error "w: $w um is over the kit maximum of $max_w um for the 5 V devices"
+        set rule [dict get $latch_up $kind]
+        error "w: [um $w] um is over the limit of [um $max_w] um a finger, set by the kit's\
+            latch-up rule [dict get $rule rule] (every point of [dict get $rule diffusion]\
+            within 15 um of [dict get $rule tap]), so use more fingers of a smaller W"
     }
     if {$l < $min_l - 1e-9} {
-        error "l: $l um is under the kit minimum of $min_l um for the 5 V devices"
+        error "l: [um $l] um is under the kit minimum of $min_l um for the 5 V devices"
     }
     if {$l > $max_l + 1e-9} {
-        error "l: $l um is over the kit maximum of $max_l um for the 5 V devices"
+        error "l: [um $l] um is over the kit maximum of [um $max_l] um for the 5 V devices"
     }
     return [list $w $l]
+}
+
+# Pitch of one two-finger unit, from source strip to source strip
+proc vt::place::pitch {l} {
+    variable strip
+    return [expr {2 * $strip + 2 * $l}]
+}
+
+# Drawn length of one MOS row of two-finger units, end dummies included
+#
+# The first dummy, 2 strip + L wide, starts the row at x = 0. The units
+# follow from x = strip + L at the unit pitch, and the closing dummy ends
+# 2 strip + L past the point where one more unit would start.
+proc vt::place::row_length {units l} {
+    variable strip
+    return [expr {$strip + $l + $units * [pitch $l] + 2 * $strip + $l}]
+}
+
+# Refuse unit rows longer than the limit, naming the count that sets them
+proc vt::place::check_rows {param rows l} {
+    variable max_row
+    foreach row $rows {
+        set units [expr {[llength $row] - 2}]
+        set length [row_length $units $l]
+        if {$length > $max_row + 1e-9} {
+            error "$param: a row of $units units at L [um $l] um is [um $length] um long\
+                with its dummies, over the limit of [um $max_row] um"
+        }
+    }
 }
 
 # Model name of one polarity
@@ -106,37 +196,47 @@ proc vt::place::pair_rows {nf rows} {
 
 # Common-centroid pair of two equal devices A and B
 proc vt::place::pair {kind w l nf rows {kit sky130A}} {
+    variable max_nf
     check_kit $kit
     set kind [kind $kind]
-    lassign [check_wl $w $l] w l
+    lassign [check_wl $kind $w $l] w l
     set nf [count nf $nf]
     set rows [count rows $rows]
     if {$nf % 4 != 0} {
         error "nf: a pair device needs a multiple of 4 fingers for a common centroid, got $nf"
     }
+    if {$nf > $max_nf} {
+        error "nf: a pair device holds at most $max_nf fingers, got $nf"
+    }
     if {$rows ni {1 2}} {
         error "rows: a pair is drawn in 1 or 2 rows, got $rows"
     }
+    set units [pair_rows $nf $rows]
+    check_rows nf $units $l
     set name "vt_pair_${kind}_w[size_tag $w]_l[size_tag $l]_f${nf}_r${rows}"
     return [dict create primitive pair name $name kind $kind w $w l $l nf $nf \
-        rows $rows model [model $kind] ports {DA DB GA GB S B} \
-        units [pair_rows $nf $rows]]
+        rows $rows model [model $kind] ports {DA DB GA GB S B} units $units]
 }
 
 # Unit counts of a mirror, such as 1:4 (diode first)
 proc vt::place::unit_counts {text} {
-    set counts {}
-    foreach item [split $text :] {
-        if {![string is integer -strict $item] || $item < 1} {
-            error "units: each device needs a whole number of units of 1 or more, got '$item' in '$text'"
-        }
-        lappend counts [expr {int($item)}]
-    }
+    variable max_device_units
+    variable max_mirror_units
+    set counts [count_list units $text device units 1]
     if {[llength $counts] < 2} {
         error "units: a mirror needs a diode and at least one output, got '$text'"
     }
     if {[llength $counts] > 6} {
         error "units: a mirror has at most 5 outputs, got '$text'"
+    }
+    foreach count $counts {
+        if {$count > $max_device_units} {
+            error "units: a mirror device holds at most $max_device_units units, got $count in $text"
+        }
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total > $max_mirror_units} {
+        error "units: a mirror holds at most $max_mirror_units units in all, got $total in $text"
     }
     return $counts
 }
@@ -201,12 +301,14 @@ proc vt::place::mirror_rows {counts rows} {
 proc vt::place::mirror {kind w l units rows {kit sky130A}} {
     check_kit $kit
     set kind [kind $kind]
-    lassign [check_wl $w $l] w l
+    lassign [check_wl $kind $w $l] w l
     set counts [unit_counts $units]
     set rows [count rows $rows]
     if {$rows ni {1 2}} {
         error "rows: a mirror is drawn in 1 or 2 rows, got $rows"
     }
+    set unit_rows [mirror_rows $counts $rows]
+    check_rows units $unit_rows $l
     set devices [lrange {A B C E F G} 0 [expr {[llength $counts] - 1}]]
     set ports {}
     foreach device $devices {
@@ -216,19 +318,25 @@ proc vt::place::mirror {kind w l units rows {kit sky130A}} {
     set name "vt_mirror_${kind}_w[size_tag $w]_l[size_tag $l]_u[join $counts x]_r${rows}"
     return [dict create primitive mirror name $name kind $kind w $w l $l \
         counts $counts devices $devices rows $rows model [model $kind] ports $ports \
-        units [mirror_rows $counts $rows]]
+        units $unit_rows]
 }
 
 # Guard ring around an inner box of the given size
 proc vt::place::ring {kind width height {kit sky130A}} {
     variable min_box
+    variable max_box
     check_kit $kit
     set kind [kind $kind]
-    set width [number width $width]
-    set height [number height $height]
+    set width [size width $width]
+    set height [size height $height]
     foreach param {width height} {
         if {[set $param] < $min_box - 1e-9} {
-            error "$param: a ring needs an inner box of at least $min_box um, got [set $param]"
+            error "$param: a ring needs an inner box of at least [um $min_box] um,\
+                got [um [set $param]]"
+        }
+        if {[set $param] > $max_box + 1e-9} {
+            error "$param: a ring takes an inner box of at most [um $max_box] um,\
+                got [um [set $param]]"
         }
     }
     set name "vt_ring_${kind}_x[size_tag $width]_y[size_tag $height]"
@@ -273,7 +381,9 @@ proc vt::place::entry {spec {kit sky130A}} {
             return [ring {*}$args $kit]
         }
         default {
-            error "primitive: unknown primitive '$primitive'"
+            variable primitives
+            error "primitive: unknown primitive '$primitive', must be one of\
+                [join $primitives {, }]"
         }
     }
 }

@@ -14,6 +14,11 @@ namespace eval vt::res {
     # libs.tech/magic/sky130A.tech), so the shortest legal segment is 0.51 um.
     variable min_l 0.51
 
+    # longest segment, and the segment counts a resistor and in all
+    variable max_l 100.0
+    variable max_segments 64
+    variable max_total 128
+
     # resistor names A to G, D left out
     variable max_resistors 6
 }
@@ -26,14 +31,9 @@ proc vt::res::model {w} {
 # Segment counts such as 2:4, one resistor after another
 proc vt::res::counts {text} {
     variable max_resistors
-    set counts {}
-    foreach item [split $text :] {
-        if {![regexp {^[0-9]+$} $item] || [scan $item %d] < 1} {
-            error "counts: each resistor needs a whole number of segments of 1 or more,\
-                got '$item' in '$text'"
-        }
-        lappend counts [scan $item %d]
-    }
+    variable max_segments
+    variable max_total
+    set counts [vt::place::count_list counts $text resistor segments 1]
     if {[llength $counts] < 2} {
         error "counts: a matched array needs 2 or more resistors, got '$text'"
     }
@@ -46,6 +46,15 @@ proc vt::res::counts {text} {
                 got $text"
         }
     }
+    foreach count $counts {
+        if {$count > $max_segments} {
+            error "counts: a resistor holds at most $max_segments segments, got $count in $text"
+        }
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total > $max_total} {
+        error "counts: an array holds at most $max_total segments in all, got $total in $text"
+    }
     return $counts
 }
 
@@ -53,8 +62,9 @@ proc vt::res::counts {text} {
 proc vt::res::check_wl {w l} {
     variable widths
     variable min_l
-    set w [vt::place::number w $w]
-    set l [vt::place::number l $l]
+    variable max_l
+    set w [vt::place::size w $w]
+    set l [vt::place::size l $l]
     set offered 0
     foreach width $widths {
         if {abs($w - $width) < 1e-9} {
@@ -62,11 +72,16 @@ proc vt::res::check_wl {w l} {
         }
     }
     if {!$offered} {
-        error "w: res_high_po is offered only at widths of [join $widths {, }] um, got $w"
+        error "w: res_high_po is offered only at widths of [join $widths {, }] um,\
+            got [vt::place::um $w]"
     }
     if {$l < $min_l - 1e-9} {
-        error "l: $l um is under the minimum of $min_l um for a res_high_po segment\
-            that passes DRC"
+        error "l: [vt::place::um $l] um is under the minimum of $min_l um for a res_high_po\
+            segment that passes DRC"
+    }
+    if {$l > $max_l + 1e-9} {
+        error "l: [vt::place::um $l] um is over the maximum of [vt::place::um $max_l] um\
+            for a res_high_po segment"
     }
     return [list $w $l]
 }

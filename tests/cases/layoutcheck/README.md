@@ -9,6 +9,6 @@ The layout check is tested on three committed cases. Every other case is made in
 | vt_mirror_n_w5_l2_u1x4_r1.mag, .ext, .spice | the same tools from the reference 1:4 mirror | the flat layout, its extraction and its netlist |
 | contact_ring.mag, .ext, .spice | typed out directly, not made by a tool | a bare p-tap guard ring |
 
-The pair files were copied unchanged from build/flat and build/spice of an earlier build. A later build of the same cell differs from them only in its timestamps and in some coupling capacitance records, which Magic does not always write and the check does not read. If you change the pair generator, rebuild with `make` and copy the three files again, because the edits in the test name exact lines and coordinates of them.
+The pair files were copied unchanged from build/flat and build/spice of an earlier build. A later build of the same cell differs from them only in its timestamps and in some coupling capacitance records, which Magic does not always write and the check does not read. If you change the pair generator, rebuild with `make` and copy the three files again, because the edits in the test name exact lines and coordinates of them. tests/place.test also reads the x extent of the diffusion and gates in the pair and mirror .mag files, and checks it against the row length that the generators bound.
 
 The typed-out ring uses `magscale 1 2`, so its coordinates are in 5 nm units. It is 12 um by 8 um outside with a tap 0.5 um wide, and metal1 covers the whole tap. A contact 0.17 um wide runs along the middle of each side. The contacts are drawn over the tap rather than cut out of it as Magic would write them, which the check treats the same because it takes the union of both layers. The .ext holds only the header, the port B and the substrate record, and the netlist is an empty subcircuit with the single port B.

@@ -44,6 +44,48 @@ test generate-3.1 {an accepted pair writes its netlist and prints its path} -set
     file delete -force $out
 } -result {0 1 {} vt_pair_n_w0p42_l0p5_f4_r1.spice}
 
+# Leading zeros are decimal, never octal
+set number 1
+foreach {spec name size} {
+    {pair n 010 1 4 1} vt_pair_n_w10_l1_f4_r1 {w=10 l=1}
+    {pair n 5 0010.5 4 1} vt_pair_n_w5_l10p5_f4_r1 {w=5 l=10.5}
+    {pair n 5 1 004 01} vt_pair_n_w5_l1_f4_r1 {w=5 l=1}
+    {mirror n 1 1 1:010 1} vt_mirror_n_w1_l1_u1x10_r1 {w=1 l=1}
+    {ring p 010 2} vt_ring_p_x10_y2 {}
+    {caparray 010 2:010} vt_caparray_s10_u2x10 {w=10 l=10}
+    {resarray 1.41 010 02:4} vt_resarray_w1p41_l10_u2x4 {l=10}
+} {
+    test generate-3.[incr number] "netlist [list $spec] reads its leading zeros as decimal" -setup {
+        set out [vt::test::scratch generate]
+    } -body {
+        set run [vt::test::generate netlist $out {*}$spec]
+        set path [file join $out $name.spice]
+        set sizes {}
+        if {[file isfile $path]} {
+            foreach line [split [vt::test::slurp $path] \n] {
+                if {[string index $line 0] eq "X"} {
+                    lappend sizes [join [regexp -all -inline {\m[wl]=\S+} $line]]
+                }
+            }
+        }
+        list [dict get $run status] [dict get $run stderr] [vt::test::contents $out] \
+            [lsort -unique $sizes]
+    } -cleanup {
+        file delete -force $out
+    } -result [list 0 {} [list $name.spice] [expr {$size eq "" ? {} : [list $size]}]]
+}
+
+test generate-3.[incr number] {the mirror of 1:010 units holds 2 diode and 20 output fingers} -setup {
+    set out [vt::test::scratch generate]
+} -body {
+    vt::test::generate netlist $out mirror n 1 1 1:010 1
+    set text [vt::test::slurp [file join $out vt_mirror_n_w1_l1_u1x10_r1.spice]]
+    list [llength [regexp -all -inline -line {^XA[0-9]+ } $text]] \
+        [llength [regexp -all -inline -line {^XB[0-9]+ } $text]]
+} -cleanup {
+    file delete -force $out
+} -result {2 20}
+
 # Refused sizes and entries, with the parameter that each error must name
 set under [format %.3f [expr {$vt::place::min_box - 0.005}]]
 set refusals [list \
@@ -81,6 +123,97 @@ foreach {spec param} $refusals {
     } -result {1 {} 1 {}}
 }
 
+# Hexadecimal, exponents, signs, spaces and empty values in every size and count
+set malformed {}
+foreach {base positions} {
+    {pair n 5 2 16 2} {2 w 3 l 4 nf 5 rows}
+    {mirror n 5 2 2:2 1} {2 w 3 l 5 rows}
+    {ring p 10 6} {2 width 3 height}
+    {caparray 5 2:8} {1 side}
+    {resarray 1.41 4 2:4} {1 w 2 l}
+} {
+    foreach {position param} $positions {
+        foreach bad {0x10 1e1 +4 -4 { 4} {}} {
+            lappend malformed [lreplace $base $position $position $bad] $param
+        }
+    }
+}
+foreach {base position param} {
+    {mirror n 5 2 2:2 1} 4 units
+    {caparray 5 2:8} 2 counts
+    {resarray 1.41 4 2:4} 3 counts
+} {
+    foreach bad {0x2:2 2:0x2 1e1:2 +2:2 2:-2 { 2:2} {2: 2}} {
+        lappend malformed [lreplace $base $position $position $bad] $param
+    }
+}
+
+foreach {spec param} $malformed {
+    test generate-4.[incr number] "netlist [list $spec] is refused naming $param" -setup {
+        set out [vt::test::scratch generate]
+    } -body {
+        set run [vt::test::generate netlist $out {*}$spec]
+        list {*}[vt::test::refusal $run $param] [vt::test::contents $out]
+    } -cleanup {
+        file delete -force $out
+    } -result {1 {} 1 {}}
+}
+
+# Each bound exactly, and just past it
+set bounds {
+    {pair n 20 2 4 1} vt_pair_n_w20_l2_f4_r1 {}
+    {pair p 20 2 4 1} vt_pair_p_w20_l2_f4_r1 {}
+    {pair n 20.005 2 4 1} w {w: 20.005 um is over the limit of 20 um a finger, set by the kit's latch-up rule LU.2 (every point of n-diffusion within 15 um of a p-tap), so use more fingers of a smaller W}
+    {pair p 20.005 2 4 1} w {w: 20.005 um is over the limit of 20 um a finger, set by the kit's latch-up rule LU.3 (every point of p-diffusion within 15 um of an n-tap), so use more fingers of a smaller W}
+    {mirror p 20.005 2 1:2 1} w {w: 20.005 um is over the limit of 20 um a finger, set by the kit's latch-up rule LU.3 (every point of p-diffusion within 15 um of an n-tap), so use more fingers of a smaller W}
+    {pair n 1 20 4 1} vt_pair_n_w1_l20_f4_r1 {}
+    {pair n 1 20.005 4 1} l {l: 20.005 um is over the kit maximum of 20 um for the 5 V devices}
+    {pair n 0.42 0.5 128 1} vt_pair_n_w0p42_l0p5_f128_r1 {}
+    {pair n 0.42 0.5 132 1} nf {nf: a pair device holds at most 128 fingers, got 132}
+    {pair n 1 1 400000 1} nf {nf: a pair device holds at most 128 fingers, got 400000}
+    {pair n 0.42 9.81 48 1} vt_pair_n_w0p42_l9p81_f48_r1 {}
+    {pair n 0.42 16.845 28 1} nf {nf: a row of 28 units at L 16.845 um is 1000.02 um long with its dummies, over the limit of 1000 um}
+    {mirror n 1 1 64:64 1} vt_mirror_n_w1_l1_u64x64_r1 {}
+    {mirror n 1 1 65:2 1} units {units: a mirror device holds at most 64 units, got 65 in 65:2}
+    {mirror n 1 1 2:65 1} units {units: a mirror device holds at most 64 units, got 65 in 2:65}
+    {mirror n 1 1 64:64:2 1} units {units: a mirror holds at most 128 units in all, got 130 in 64:64:2}
+    {mirror n 0.42 9.81 24:24 1} vt_mirror_n_w0p42_l9p81_u24x24_r1 {}
+    {mirror n 0.42 16.845 14:14 1} units {units: a row of 28 units at L 16.845 um is 1000.02 um long with its dummies, over the limit of 1000 um}
+    {ring p 1000 1000} vt_ring_p_x1000_y1000 {}
+    {ring p 1000.005 1} width {width: a ring takes an inner box of at most 1000 um, got 1000.005}
+    {ring n 1 1000.005} height {height: a ring takes an inner box of at most 1000 um, got 1000.005}
+    {ring p 999999 1} width {width: a ring takes an inner box of at most 1000 um, got 999999}
+    {caparray 30 128:128} vt_caparray_s30_u128x128 {}
+    {caparray 30.005 2:2} side {side: 30.005 um is over the kit maximum of 30 um for cap_mim_m3_1}
+    {caparray 2 130:128} counts {counts: an array holds at most 256 units, got 258 in 130:128}
+    {resarray 0.35 100 64:64} vt_resarray_w0p35_l100_u64x64 {}
+    {resarray 0.35 100.005 2:2} l {l: 100.005 um is over the maximum of 100 um for a res_high_po segment}
+    {resarray 0.35 1 66:2} counts {counts: a resistor holds at most 64 segments, got 66 in 66:2}
+    {resarray 0.35 1 64:64:2} counts {counts: an array holds at most 128 segments in all, got 130 in 64:64:2}
+}
+foreach {spec outcome message} $bounds {
+    if {$message eq ""} {
+        test generate-4.[incr number] "netlist [list $spec] at a bound is written" -setup {
+            set out [vt::test::scratch generate]
+        } -body {
+            set run [vt::test::generate netlist $out {*}$spec]
+            list [dict get $run status] [dict get $run stderr] [vt::test::contents $out]
+        } -cleanup {
+            file delete -force $out
+        } -result [list 0 {} [list $outcome.spice]]
+    } else {
+        test generate-4.[incr number] "netlist [list $spec] past a bound is refused naming $outcome" -setup {
+            set out [vt::test::scratch generate]
+        } -body {
+            set run [vt::test::generate netlist $out {*}$spec]
+            list [dict get $run status] [dict get $run stdout] [dict get $run stderr] \
+                [vt::test::contents $out]
+        } -cleanup {
+            file delete -force $out
+        } -result [list 1 {} "error: $message\n" {}]
+    }
+}
+
 # Kit name
 test generate-4.[incr number] {a netlist for the kit nokit is refused} -setup {
     set out [vt::test::scratch generate]
@@ -102,6 +235,115 @@ test generate-4.[incr number] {names with PDK=nokit in the environment fails} -b
     vt::test::refusal $run kit
 } -result {1 {} 1}
 
+# Output folder, written whole or not at all
+set usage {(usage: tclsh tile/generate.tcl netlist OUTDIR PRIMITIVE ARGS)}
+set pair_name vt_pair_n_w5_l2_f16_r2
+
+test generate-7.1 {a netlist whose path is a folder is refused and leaves no partial file} -setup {
+    set out [vt::test::scratch generate]
+    file mkdir [file join $out $pair_name.spice]
+} -body {
+    set run [vt::test::generate netlist $out pair n 5 2 16 2]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "error: outdir: '*$pair_name.spice' is a folder, *\n" [dict get $run stderr]] \
+        [llength [split [string trimright [dict get $run stderr] \n] \n]] [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result [list 1 {} 1 1 [list $pair_name.spice]]
+
+test generate-7.2 {an OUTDIR that is a file is refused and nothing is written} -setup {
+    set out [vt::test::scratch generate]
+    close [open [file join $out taken] w]
+} -body {
+    set run [vt::test::generate netlist [file join $out taken] pair n 5 2 16 2]
+    list [dict get $run status] [dict get $run stdout] \
+        [string match "error: outdir: '*taken' is a file, not a folder\n" [dict get $run stderr]] \
+        [vt::test::contents $out] [file size [file join $out taken]]
+} -cleanup {
+    file delete -force $out
+} -result {1 {} 1 taken 0}
+
+test generate-7.3 {an OUTDIR below a file is refused and nothing is written} -setup {
+    set out [vt::test::scratch generate]
+    close [open [file join $out taken] w]
+} -body {
+    set run [vt::test::generate netlist [file join $out taken sub] pair n 5 2 16 2]
+    list [dict get $run status] \
+        [string match "error: outdir: '*taken' is a file, not a folder\n" [dict get $run stderr]] \
+        [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 1 taken}
+
+# A partial file that is a link to the full device makes the write itself fail
+test generate-7.4 {a write that fails for want of space leaves no partial file} -setup {
+    set out [vt::test::scratch generate]
+    if {![file exists /dev/full]} {
+        error "/dev/full: not present, so the failing write cannot be made"
+    }
+    file link -symbolic [file join $out $pair_name.spice.partial] /dev/full
+} -body {
+    set run [vt::test::generate netlist $out pair n 5 2 16 2]
+    set path [file join $out $pair_name.spice]
+    list [dict get $run status] [dict get $run stdout] \
+        [expr {[dict get $run stderr] eq "error: outdir: cannot write '$path': no space left on device\n"}] \
+        [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result {1 {} 1 {}}
+
+test generate-7.5 {an OUTDIR that does not exist yet is made} -setup {
+    set out [vt::test::scratch generate]
+} -body {
+    set run [vt::test::generate netlist [file join $out a b] pair n 5 2 16 2]
+    list [dict get $run status] [dict get $run stderr] [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result [list 0 {} [list a [file join a b] [file join a b $pair_name.spice]]]
+
+# A missing OUTDIR, found from a primitive name in its place
+set number 5
+foreach arguments {
+    {pair n 5 2 16 2}
+    {ring p 1 1}
+    {caparray 10 2:8}
+    {}
+} {
+    test generate-7.[incr number] "netlist [list $arguments] says that the output folder is missing" -setup {
+        set out [vt::test::scratch generate]
+        set here [pwd]
+        cd $out
+    } -body {
+        set run [vt::test::generate netlist {*}$arguments]
+        list [dict get $run status] [dict get $run stdout] [dict get $run stderr] \
+            [vt::test::contents $out]
+    } -cleanup {
+        cd $here
+        file delete -force $out
+    } -result [list 1 {} "error: outdir: the output folder is missing $usage\n" {}]
+}
+
+test generate-7.[incr number] {a folder named after a primitive can still be the OUTDIR} -setup {
+    set out [vt::test::scratch generate]
+    set here [pwd]
+    cd $out
+} -body {
+    set run [vt::test::generate netlist ring ring p 1 1]
+    list [dict get $run status] [dict get $run stderr] [vt::test::contents $out]
+} -cleanup {
+    cd $here
+    file delete -force $out
+} -result [list 0 {} [list ring [file join ring vt_ring_p_x1_y1.spice]]]
+
+test generate-7.[incr number] {netlist OUTDIR without a primitive gives the usage} -setup {
+    set out [vt::test::scratch generate]
+} -body {
+    set run [vt::test::generate netlist $out]
+    list [dict get $run status] [dict get $run stderr] [vt::test::contents $out]
+} -cleanup {
+    file delete -force $out
+} -result [list 1 "error: primitive: the primitive is missing $usage\n" {}]
+
 # Magic refusals
 set number 0
 foreach {spec param} {
@@ -113,6 +355,10 @@ foreach {spec param} {
     {pair n abc 0.5 4 1} w
     {ring p 0 1} width
     {ring n 1 -2} height
+    {ring p 0x10 2} width
+    {pair n 20.005 2 4 1} w
+    {pair p 0.42 0.5 132 1} nf
+    {mirror n 0.42 16.845 14:14 1} units
 } {
     test generate-5.[incr number] "Magic refuses [list $spec] and writes no layout" -setup {
         set out [vt::test::scratch magic]
@@ -134,6 +380,35 @@ test generate-5.[incr number] {Magic refuses the kit nokit and writes nothing} -
 } -cleanup {
     file delete -force $out
 } -result {1 1 {}}
+
+# Magic settings that are unset or empty
+foreach {name state message} {
+    VT_SPEC unset {VT_SPEC: must hold a primitive and its sizes, such as "pair n 5 2 16 2", but it is not set}
+    VT_SPEC empty {VT_SPEC: must hold a primitive and its sizes, such as "pair n 5 2 16 2", but it is empty}
+    VT_OUT unset {VT_OUT: must hold the output folder, such as build, but it is not set}
+    VT_OUT empty {VT_OUT: must hold the output folder, such as build, but it is empty}
+} {
+    test generate-5.[incr number] "Magic names $name when it is $state and writes nothing" -setup {
+        set out [vt::test::scratch magic]
+        set here [pwd]
+        cd $out
+    } -body {
+        set settings [dict create VT_SPEC {ring p 1 1} VT_OUT $out PDK sky130A]
+        set unset {}
+        if {$state eq "unset"} {
+            dict unset settings $name
+            lappend unset $name
+        } else {
+            dict set settings $name ""
+        }
+        lassign [vt::test::magic_with $settings $unset] status output
+        list [expr {$status != 0}] [regexp -line -- "^error: [string map {. \\.} $message]\$" $output] \
+            [vt::test::contents $out]
+    } -cleanup {
+        cd $here
+        file delete -force $out
+    } -result {1 1 {}}
+}
 
 # Magic build of the smallest ring
 test generate-6.1 {Magic builds the smallest ring into mag/ and gds/} -setup {

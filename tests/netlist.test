@@ -150,6 +150,9 @@ foreach spec {
     {pair n 0.415 0.5 4 1}
     {pair p 5 abc 16 2}
     {ring p 0 1}
+    {pair n 20.005 2 4 1}
+    {pair n 010 2 0x10 1}
+    {ring p 1000.005 1}
 } {
     test netlist-3.[incr number] "a refused size ($spec) writes no file" -setup {
         set folder [vt::test::scratch netlist]
@@ -160,5 +163,119 @@ foreach spec {
         file delete -force $folder
     } -result {1 {}}
 }
+
+# Output that cannot take the file
+test netlist-4.1 {a netlist whose path is a folder is refused, leaving the folder alone} -setup {
+    set folder [vt::test::scratch netlist]
+    file mkdir [file join $folder vt_ring_p_x10_y6.spice]
+} -body {
+    set status [catch {vt::netlist::write [vt::place::entry {ring p 10 6}] $folder} message]
+    list $status [string match "outdir: '*vt_ring_p_x10_y6.spice' is a folder, *" $message] \
+        [vt::test::contents $folder]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 vt_ring_p_x10_y6.spice}
+
+test netlist-4.2 {a netlist into a file is refused, leaving the file alone} -setup {
+    set folder [vt::test::scratch netlist]
+    close [open [file join $folder taken] w]
+} -body {
+    set status [catch {vt::netlist::write [vt::place::entry {ring p 10 6}] \
+        [file join $folder taken]} message]
+    list $status [string match "outdir: '*taken' is a file, not a folder" $message] \
+        [vt::test::contents $folder]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 taken}
+
+test netlist-4.3 {a stale partial file is replaced, and none is left after the write} -setup {
+    set folder [vt::test::scratch netlist]
+    set channel [open [file join $folder vt_ring_p_x10_y6.spice.partial] w]
+    puts $channel stale
+    close $channel
+} -body {
+    set path [vt::netlist::write [vt::place::entry {ring p 10 6}] $folder]
+    list [vt::test::contents $folder] [lindex [split [vt::test::slurp $path] \n] 1]
+} -cleanup {
+    file delete -force $folder
+} -result {vt_ring_p_x10_y6.spice {.subckt vt_ring_p_x10_y6 B}}
+
+# Interpreter with the netlist writer whose close fails as on a full disk
+proc vt::test::full_disk {} {
+    set child [interp create]
+    foreach part {place netlist} {
+        $child eval [list source [file join $vt::test::tile $part.tcl]]
+    }
+    $child eval {
+        rename close real_close
+        proc close {channel} {
+            real_close $channel
+            return -code error -errorcode {POSIX ENOSPC {no space left on device}} \
+                "error flushing \"$channel\": no space left on device"
+        }
+    }
+    return $child
+}
+
+test netlist-4.4 {a failed write removes its partial file and the folders it made} -setup {
+    set folder [vt::test::scratch netlist]
+    set child [vt::test::full_disk]
+} -body {
+    set target [file join $folder a b]
+    set status [catch {
+        $child eval [list vt::netlist::write [$child eval {vt::place::entry {ring p 10 6}}] $target]
+    } message]
+    list $status [expr {$message eq "outdir: cannot write '[file join $target vt_ring_p_x10_y6.spice]':\
+        no space left on device"}] [vt::test::contents $folder]
+} -cleanup {
+    interp delete $child
+    file delete -force $folder
+} -result {1 1 {}}
+
+test netlist-4.5 {the same failed write into a folder that exists leaves the folder} -setup {
+    set folder [vt::test::scratch netlist]
+    file mkdir [file join $folder kept]
+    set child [vt::test::full_disk]
+} -body {
+    set status [catch {
+        $child eval [list vt::netlist::write [$child eval {vt::place::entry {ring p 10 6}}] \
+            [file join $folder kept]]
+    }]
+    list $status [vt::test::contents $folder]
+} -cleanup {
+    interp delete $child
+    file delete -force $folder
+} -result {1 kept}
+
+# A folder that cannot be made, with its parent made first as mkdir -p would
+test netlist-4.6 {a folder that cannot be made leaves none of the folders made for it} -setup {
+    set folder [vt::test::scratch netlist]
+    set child [interp create]
+    foreach part {place netlist} {
+        $child eval [list source [file join $vt::test::tile $part.tcl]]
+    }
+    $child eval {
+        rename file real_file
+        proc file {command args} {
+            if {$command ne "mkdir"} {
+                return [real_file $command {*}$args]
+            }
+            set target [lindex $args 0]
+            real_file mkdir [real_file dirname $target]
+            return -code error -errorcode {POSIX EACCES {permission denied}} \
+                "can't create directory \"$target\": permission denied"
+        }
+    }
+} -body {
+    set target [file join $folder a b]
+    set status [catch {
+        $child eval [list vt::netlist::write [$child eval {vt::place::entry {ring p 10 6}}] $target]
+    } message]
+    list $status [expr {$message eq "outdir: cannot make the folder '$target': permission denied"}] \
+        [vt::test::contents $folder]
+} -cleanup {
+    interp delete $child
+    file delete -force $folder
+} -result {1 1 {}}
 
 cleanupTests

@@ -84,6 +84,24 @@ proc vt::test::with_env {settings script} {
     }
 }
 
+# Evaluate a script in the caller with some environment variables unset
+proc vt::test::without_env {names script} {
+    set saved {}
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        dict for {name value} $saved {
+            set ::env($name) $value
+        }
+    }
+}
+
 # Run a command, returning its exit status, standard output and standard error
 #
 # Both streams go to files, so a command that writes to standard error is
@@ -117,6 +135,11 @@ proc vt::test::generate {args} {
 
 # Run the layout generator in Magic, returning its exit status and output
 proc vt::test::magic {spec out kit} {
+    return [magic_with [list VT_SPEC $spec VT_OUT $out PDK $kit]]
+}
+
+# Run the layout generator in Magic with some variables set and others unset
+proc vt::test::magic_with {settings {unset {}}} {
     variable tile
     if {[auto_execok magic] eq ""} {
         error "magic: not found on PATH"
@@ -129,7 +152,6 @@ proc vt::test::magic {spec out kit} {
         error "PDK_ROOT: no sky130A.magicrc at $rcfile"
     }
     set command [list magic -dnull -noconsole -rcfile $rcfile [file join $tile build.tcl]]
-    set settings [list VT_SPEC $spec VT_OUT $out PDK $kit]
 
     # Magic 8.3 crashes at start-up when HOME is unset, so an unset HOME is
     # given an empty value for the run.
@@ -137,7 +159,9 @@ proc vt::test::magic {spec out kit} {
         lappend settings HOME ""
     }
     set status [with_env $settings {
-        catch {exec {*}$command < /dev/null 2>@1} output options
+        without_env $unset {
+            catch {exec {*}$command < /dev/null 2>@1} output options
+        }
     }]
     if {$status} {
         set code [dict get $options -errorcode]

@@ -22,8 +22,20 @@ if {[catch {
     set command [lindex $argv 0]
     switch -- $command {
         netlist {
+            set usage "usage: tclsh tile/generate.tcl netlist OUTDIR PRIMITIVE ARGS"
             set folder [lindex $argv 1]
-            set placement [vt::place::entry [lrange $argv 2 end] $kit]
+            set spec [lrange $argv 2 end]
+
+            # A primitive where OUTDIR belongs means that OUTDIR was left out
+            set primitives $vt::place::primitives
+            if {[llength $argv] < 2
+                    || ($folder in $primitives && [lindex $spec 0] ni $primitives)} {
+                error "outdir: the output folder is missing ($usage)"
+            }
+            if {![llength $spec]} {
+                error "primitive: the primitive is missing ($usage)"
+            }
+            set placement [vt::place::entry $spec $kit]
             puts [vt::netlist::write $placement $folder]
         }
         names {

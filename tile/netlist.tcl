@@ -61,14 +61,74 @@ proc vt::netlist::text {placement} {
 }
 
 # Write a netlist whole, or nothing
+#
+# The text goes to NAME.spice.partial and is renamed into place once it is
+# closed. On any failure the partial file and every folder made here are
+# deleted again, so a refused write leaves no new file behind.
 proc vt::netlist::write {placement folder} {
     set text [text $placement]
-    file mkdir $folder
     set path [file join $folder [dict get $placement name].spice]
     set partial $path.partial
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
+
+    # Refuse an output that cannot take the file
+    if {$folder eq ""} {
+        error "outdir: the output folder name is empty"
+    }
+    if {[file isdirectory $path]} {
+        error "outdir: '$path' is a folder, so the netlist cannot be written there"
+    }
+    if {[file isdirectory $partial]} {
+        error "outdir: '$partial' is a folder, so the netlist cannot be written"
+    }
+
+    # Note the folders that do not exist yet, then make them
+    set made {}
+    set parent $folder
+    while {![file exists $parent] && [file dirname $parent] ne $parent} {
+        set made [linsert $made 0 $parent]
+        set parent [file dirname $parent]
+    }
+    if {[file exists $parent] && ![file isdirectory $parent]} {
+        error "outdir: '$parent' is a file, not a folder"
+    }
+    if {[catch {file mkdir $folder} message options]} {
+        remove $made {}
+        error "outdir: cannot make the folder '$folder': [reason $message $options]"
+    }
+
+    # Write the partial file and move it into place
+    if {[catch {
+        set channel [open $partial w]
+        try {
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+        file rename -force $partial $path
+    } message options]} {
+        remove $made $partial
+        error "outdir: cannot write '$path': [reason $message $options]"
+    }
     return $path
+}
+
+# Cause of a failed file operation, without the Tcl wording around it
+proc vt::netlist::reason {message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "POSIX" && [llength $code] >= 3} {
+        return [lindex $code 2]
+    }
+    return $message
+}
+
+# Delete a partial file and the folders made for it, the deepest first
+proc vt::netlist::remove {folders partial} {
+    if {$partial ne ""} {
+        catch {file delete $partial}
+    }
+    foreach folder [lreverse $folders] {
+        if {[file isdirectory $folder] && [file type $folder] eq "directory"} {
+            catch {file delete $folder}
+        }
+    }
 }

@@ -173,11 +173,58 @@ LVS of a bare ring
 A guard ring on its own holds no device, and ``signoff run`` stops its lvs check on such a cell with "the schematic holds no device".
 The four catalogue rings stay open under the 'tool:' row tiles:lvs:vt_ring_* in signoff/pending.
 ``make ring-check`` stands in for that check.
-It flattens each ring in Magic, extracts it, and has tools/ringnet.tcl read the .ext file.
+It flattens each ring in Magic, extracts it, and runs ``tclsh tools/ringnet.tcl CELL FILE.ext``, which takes the kind and the inner box from the cell name.
 A p-tap ring must be the substrate node B with no other node, and an n-tap ring must be exactly one node B, apart from the substrate.
-Any device, unknown record, missing substrate record or other kit name fails.
+B must have its port record, and the tap must have the area (W + 2t)(H + 2t) - W H and the perimeter 2(W + 2t) + 2(H + 2t) + 2W + 2H of the named ring, with t = 0.41 um.
+The check reads them from the tap's resist class, the seventh (n-tap) or eighth (p-tap) of the 24 classes of the ngspice extract style of sky130A.tech.
+Any device, unknown record, name that is not a ring's, other kit name, other class count, or file cut short (a last line without newline, a missing header or substrate record, a node record with too few values) fails.
 tests/ringnet.test covers each of these failures with a case in tests/cases/ringnet, and builds an n-tap ring with tests/faults/ring_without_label.patch applied to a copy of tile/, which the check must refuse.
 Whether the ring is one closed loop, with metal1 and contacts at most 5 um apart, is judged by the layout check (``make layout-check``), which tests/layoutcheck.test covers with a ring cut by one grid step and with contact gaps just over and just under 5 um.
+
+Findings of the new-user trial
+------------------------------
+
+*Design review of the vinca-tiles plan*, section Corrections after the tile library, reports a new-user trial of the tile library.
+It found five faults, each a row of the locked open-items list.
+They are fixed as follows, and their rows are gone from signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - tiles/latch-up-spacing
+     - Sizes inside the documented range failed the kit's LU.2 and LU.3 rules (``pair n 30 20 4 1``, ``pair n 30 14 4 1``, ``pair n 100 10 4 1``, ``mirror n 30 20 1:2 1`` and ``pair p 30 20 4 1``), and only signoff's DRC saw it.
+     - W is bounded at 20 um a finger, and a larger W is refused with a line that names LU.2 or LU.3.
+       A tap strip is drawn between two rows where a row would lie beyond 14.8 um of every tap contact.
+     - The catalogue holds the largest W and L of each MOS primitive, nMOS and pMOS, in one and two rows, and the widest two-row pair and mirror without a strip, so signoff's drc holds the edges of the rule on every run.
+       tests/taps.test checks the gaps, the reach at W = 20 um and the strip on both sides of each threshold, tests/catalogue.test the edge sizes, and tests/place.test the bound of 20 um in both kinds.
+   * - tiles/size-parsing
+     - A leading zero was read as octal (``pair n 010 1 4 1`` gave w8), hexadecimal was taken by some primitives (``ring p 0x10 2`` gave x16), and no count or dimension had an upper bound.
+     - Every size and count is read as a decimal by one parser in tile/place.tcl, and anything else is refused with one line.
+       Counts and dimensions have the bounds of the datasheet, section Primitives.
+     - tests/generate.test, place.test, mirror.test, cap.test and res.test hold the octal, hexadecimal, exponent and signed cases for every primitive, and each bound exactly and just past it.
+   * - tiles/refused-output
+     - A netlist whose output path was a folder exited 0 and left a .partial file.
+     - The netlist is written whole or not at all, and every refusal prints one line and leaves no file.
+       A missing OUTDIR, VT_SPEC or VT_OUT is named as such.
+     - tests/netlist.test and tests/generate.test hold the folder, file and failed-write cases and check that nothing is left, and the unset and empty VT_SPEC and VT_OUT cases in Magic.
+   * - tiles/check-inputs
+     - The layout check passed a .mag of another cell than its .ext, a .mag cut short and a stale .ext.
+       The ring check passed a truncated .ext, an .ext without its port record and a ring of another size.
+     - The readers moved into tools/readers.tcl.
+       The layout check refuses files that name different cells, a truncated .mag or .ext, a stale .ext, and an .ext, netlist or bare ring of another cell.
+       The ring check takes the cell name and holds the tap to its size.
+     - tests/layoutcheck.test and tests/ringnet.test hold each case, with the pMOS pair and the rings of the catalogue as committed cases in tests/cases.
+       A .mag and .ext of two cells with the same kind of ring and devices that agree in position, count and size would still pass, and no test holds that case.
+   * - tiles/custom-cell-flow
+     - A custom size could not be drawn, checked and signed off without reading the Makefile, and ``make build/flat/NAME.ext`` failed for a name outside the catalogue.
+     - ``make cell SPEC="..."`` draws the cell, runs the layout check and, for a ring, the ring check, and runs signoff's drc, lvs and pex through signoff/cell/tiles.toml.
+       ``tclsh tile/generate.tcl spec`` reads any canonical cell name.
+     - tests/generate.test runs ``make cell`` on a cell outside the catalogue, on a refused spec and without SPEC, and reads every catalogue name and one other name of each primitive back into its spec.
 
 Cases from a second reading of the plan
 ---------------------------------------

@@ -17,6 +17,8 @@ make test
 
 `make` builds every leaf cell, catalogue cell, layout and netlist under build/. `make test` runs the Tcl tests, the layout check of every catalogue cell (`make layout-check`), the net check of the bare guard rings (`make ring-check`) and then `signoff run` on every configuration (now signoff/tiles.toml), and it fails when any of them fails. Use `make -j$(nproc)` to draw the cells in parallel.
 
+To draw, check and sign off a size that is not in the catalogue, give its spec to `make cell`, for example `make cell SPEC="pair p 3 1 8 2"`. doc/tiles.md describes the specs, their bounds and the cell names.
+
 | Tool | Use |
 |---|---|
 | Magic 8.3 | draws the leaf cells and primitives, writes GDS and extracts |
@@ -38,9 +40,9 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | Folder | Contents |
 |---|---|
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl) and the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl) and the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
-| signoff/ | signoff configurations, limits and the open-items list |
+| signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | doc/ | documents |
 | .ci/run | the CI script |
 | build/ | build output, not committed |

@@ -116,8 +116,8 @@ No requirement or limit was eased to close any of them.
        The other supply crossings move to the crossings run outside CI, and transient stretch rows run at 27 C for 400 ns.
      - .ci/run prints the time of each step, so you can read the budget from any CI log.
        CI must end within 60 minutes on 8 cores and on 2 cores.
-       With the tile library and its benches, .ci/run under ``taskset -c 0,1`` (two cores) on a clean clone of commit 6de708b took 7 s for ``make`` and 110 s for ``make test``, of which ``signoff run signoff/tiles.toml`` took 88 s.
-       On all 8 cores, .ci/run on a clean clone of the same commit took 2 s for ``make`` and 55 s for ``make test``, of which the sign-off took 32 s.
+       With the tile library of 27 catalogue cells and its benches, .ci/run under ``taskset -c 0,1`` (two cores) on a clean clone of commit 5c6773e took 12 s for ``make`` and 177 s for ``make test``, of which ``signoff run signoff/tiles.toml`` took 132 s.
+       On all 8 cores, .ci/run on a clean clone of the same commit took 4 s for ``make`` and 107 s for ``make test``, of which the sign-off took 51 s.
        The budget is not yet under pressure.
        The op-amp benches are not built yet, and the 2-core timing must be run again when they are.
 

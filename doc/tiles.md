@@ -90,7 +90,7 @@ W is therefore bounded at 20 um a finger, where the worst row still keeps 0.2 um
 
 In two rows, the lower edge of the top row's diffusion lies W plus the upper gap from the ring. Where that or the bottom row's distance to the lower ring would pass 14.8 um, a tap strip of the ring's kind is drawn between the two rows. It joins the ring's left side and stops 0.3 um short of the metal1 straps on the right, so the ring still encloses one area. The strip is drawn from W = 11.125 um in a pair, and from 14.8 um less the lower gap in a mirror (8.325 um for six devices). It changes the layout only, and the netlist is the same.
 
-The catalogue holds the edges of this rule: the largest W and L of each MOS primitive in nMOS and pMOS, in one and in two rows, and the widest two-row pair and six-device mirror drawn without a strip. signoff's drc passes on all of them in the run that the catalogue table names. Before the strip was drawn, Magic's full rules flagged LU.2 in `pair n 20 20 4 2` and in `pair n 30 20 4 1`. `signoff run` with drc and lvs also passed on `pair n 11.125 0.5 4 2` and `mirror n 8.325 0.5 4:4:4:4:4:4 2`, the first sizes that get a strip. tests/taps.test compares the gaps above with the spacings of tile/pair.tcl, checks that every row at W = 20 um lies within reach, and builds the sizes on both sides of each strip threshold.
+The catalogue holds the edges of this rule: the largest W and L of each MOS primitive in nMOS and pMOS, in one and in two rows, and the widest two-row pair and six-device mirror drawn without a strip. signoff's drc passes on all of them in the run that the catalogue table names. At commit 2801997, `make cell` passed drc, lvs and pex on both sides of each threshold (`pair n 11.12 0.5 4 2`, `pair n 11.125 0.5 4 2`, `mirror p 8.32 0.5 4:4:4:4:4:4 2` and `mirror n 8.325 0.5 4:4:4:4:4:4 2`). With the strip turned off in a copy of tile/ of the same commit, Magic's `drc style drc(full)` flagged LU.2 in `pair n 20 20 4 2`. tests/taps.test compares the gaps above with the spacings of tile/pair.tcl, checks that every row at W = 20 um lies within reach, and builds the sizes on both sides of each strip threshold.
 
 ## Matching
 

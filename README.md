@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets the rows of its ac bench at every corner. Its layout, its other benches and its other views are not built yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets the rows of its ac, offset and noise benches at every corner. Its layout, its other benches and its other views are not built yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -43,7 +43,19 @@ The op-amp is sized by hand analysis, in three steps that each have a committed 
 
 `make devices` runs ngspice for about four minutes, so `make test` leaves it out. Run the three in order whenever a size or the characterisation changes. The tests fail when sizes.tcl or opamp.spice differs from what its script writes, and when the R1, R2 and IREF of the loop benches differ from sizes.tcl.
 
-`make test` signs off the op-amp with `signoff run signoff/opamp.toml`. Until the layout exists, signoff holds the schematic to the rows of the ac bench (benches/opamp/ac.sp), and the rows themselves stay open for the layout. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
+`make test` signs off the op-amp with `signoff run signoff/opamp.toml`. Until the layout exists, signoff holds the schematic to the rows of its benches, and the rows themselves stay open for the layout. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
+
+Every op-amp bench runs the gain-of-2 inverting amplifier of the specification, with a 0 V source in series with each op-amp pin.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| ac | benches/opamp/ac.sp | gain_db, bw_mhz, pm_deg, vocm_err_mv and idd_ma, with the loop measured by a Tian probe at the pins |
+| offset | benches/opamp/offset.sp | vos_mv, within_6mv and loop_dc |
+| noise | benches/opamp/noise.sp, then benches/opamp/noise.tcl | vn_nv, corner_khz, floor_nv, floor_khz, r_share_nv, rl_share_nv, a share_INSTANCE_nv for each op-amp instance, and shares_ratio |
+
+The offset bench solves the operating point at zero input and again with a 1 mV differential step in the pin sources. vos_mv is the source at INP that gives the measured differential output, which is Vod / (1 + R2/R1) × (1 + 1/T), and loop_dc is the DC loop gain T. The bench refuses a loop gain under 10. signoff runs it on 40 mismatch samples at tt and 3.0 V, for example with `signoff sim signoff/opamp.toml offset --schematic --corner tt`.
+
+The noise bench refers the noise of v(outp,outn) to the pins by the transfer from a differential test voltage in the pin sources. Its deck writes spectrum.txt, a sweep from 10 Hz to 100 MHz at 20 points a decade with every testbench resistor noiseless, and details.txt, the noise of each device at 10 MHz with every resistor noisy. benches/opamp/noise.tcl then prints the figures. vn_nv is the op-amp's own noise at 10 MHz. The floor is the least density from 100 kHz to 10 MHz, and corner_khz is the highest frequency below the floor's where the density falls through sqrt(2) times the floor. Each share adds the noise power of every device under one instance of the op-amp (share_m1m2_nv for XM1M2), or of R1 and R2 (r_share_nv) or RL (rl_share_nv). shares_ratio is the root-sum-square of the op-amp's shares over vn_nv, and it must lie from 0.8 to 1.2. The script refuses a negative or nan entry, which is how the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 shows. signoff renumbers the devices of an extracted netlist, so the shares carry the instance names of the schematic only with `--schematic`. You can run the script again on a kept run folder with `tclsh benches/opamp/noise.tcl FOLDER`.
 
 ## Open items
 

@@ -65,8 +65,9 @@ No requirement or limit was eased to close any of them.
      - blocks/opamp/sizing.tcl predicts the offset sigma at tt with the share of each device, from the gate-voltage sigma of the input pair, the loads and the drivers in blocks/opamp/devices.tcl.
        Those sigmas come from 200 fixed-seed Monte Carlo samples of each pair at the drawn size and its own bias, so the voff share of the nMOS loads is in them.
        At the committed sizes the script predicts 1.03 mV (input pair 1.00, loads 0.24 and drivers 0.004 mV), and tests/opamp_sizing.test fails when any budget line of the script, this one included, is missed.
-       The offset bench is not built yet (opamp:spec:offset_sigma).
-       At tt and 3.0 V over 40 samples it must give 1.6 mV or less, within 20 % of the script.
+       benches/opamp/offset.sp prints the offset as the source at INP that gives the measured output, and signoff runs it on 40 mismatch samples at tt and 3.0 V.
+       On the schematic the 40 samples gave a sigma of 1.11 mV, 8 % above the script and under 1.6 mV (see Offset and noise below).
+       tests/opamp_offset.test runs the bench on behavioural op-amps with offsets of 6.0 and 6.01 mV of each sign, and with loop gains of 10.1 and 9.9, the second of which it must refuse.
        The cut_input_device fault is not built yet (opamp/fault-cut-input-device), and it must bring offset_yield to 0.5 or less.
    * - 4
      - The loop breaker opens the CMFB diode. Moving every gate on a control net also moves the gate of the diode-connected device that makes the net.
@@ -114,8 +115,10 @@ No requirement or limit was eased to close any of them.
      - gm1 is 509 uS at tt and 448 uS at ss and 100 C, and gm3/gm1 is 0.37 or less.
        blocks/opamp/sizing.tcl prints the input-referred noise at 10 MHz with the share of each device, and that of R1 and R2 apart.
        At ss and 100 C it predicts 11.9 nV/rtHz from the op-amp (M1 and M2 7.3, M3 and M4 6.7 nV/rtHz) and 16.6 nV/rtHz from R1 and R2.
-       The noise bench is not built yet (stretch row input_noise).
-       At tt and 100 C it must give 18 nV/rtHz or less, and the printed device shares must sum to the total within 20 %.
+       benches/opamp/noise.sp and benches/opamp/noise.tcl print the noise referred to the op-amp pins at 10 MHz, with the share of each op-amp instance and that of R1 and R2 apart.
+       On the schematic they gave 10.3 nV/rtHz at tt and 100 C, and 10.6 nV/rtHz at ss and 100 C, the highest of the nine conditions (see Offset and noise below).
+       The shares of the op-amp's instances add up to vn_nv within 0.1 % at every condition, and the script refuses a run in which they are more than 20 % apart.
+       tests/opamp_noise.test runs the script on spectra of known floor and corner, and the bench on behavioural op-amps whose noise is known in closed form.
    * - 9
      - CI over 60 minutes on 2 cores. Running every row at 27 conditions, with the planted faults, needs far more ngspice runs than the budget allows, and a 2-core machine runs past 60 minutes.
      - medium
@@ -127,8 +130,9 @@ No requirement or limit was eased to close any of them.
        On all 8 cores, .ci/run on a clean clone of the same commit took 4 s for ``make`` and 107 s for ``make test``, of which the sign-off took 51 s.
        With the op-amp's ac bench added, .ci/run under ``taskset -c 0,1`` on a clean clone of commit 579f431 took 11 s for ``make`` and 243 s for ``make test``, of which ``signoff run signoff/tiles.toml`` took 146 s and ``signoff run signoff/opamp.toml`` 23 s.
        On all 8 cores, .ci/run on a clean clone of commit b283fff took 3 s for ``make`` and 117 s for ``make test``, of which the two sign-offs took 41 s and 9 s.
+       With the offset bench (40 samples) and the noise bench (12 runs) added at commit 3bf8af7, ``signoff run signoff/opamp.toml`` took 24 s on 8 cores and 80 s under ``taskset -c 0,1``, run in the working tree rather than a clean clone.
        The budget is not yet under pressure.
-       The other op-amp benches (cmloop, offset, noise, step, cmstep and startup) are not built yet, and the 2-core timing must be run again when they are.
+       The other op-amp benches (cmloop, step, cmstep and startup) are not built yet, and the 2-core timing of .ci/run must be run again when they are.
 
 Extraction of cells with no MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -220,7 +224,7 @@ They follow here in its order, and no requirement or limit was eased to close th
      - blocks/opamp/characterise.tcl samples each matched pair of the design (input pair, loads, drivers) 200 times with fixed seeds at its drawn size and bias, and the sizing script takes each share from those sigmas.
        The loads (5 um by 8 um, 8 fingers a device, 320 um2) run at 0.40 V overdrive at tt, with gm3/gm1 of 0.37.
        Their gate-voltage sigma is 0.65 mV, which is 0.24 mV referred to the input, and the prediction in all is 1.03 mV.
-       The offset bench is not built yet (opamp:spec:offset_sigma), and it must give 1.6 mV or less, within 20 % of the script.
+       Over 40 mismatch samples at tt and 3.0 V the offset bench gave 1.11 mV on the schematic (finding 3).
    * - 12
      - A shrunk tail did not fail bandwidth. Once Cc is minimised, a quarter of the tail leaves the closed-loop bandwidth above 5 MHz.
      - high
@@ -393,3 +397,53 @@ Of the parts concerned, only the tile benches of case 1 are built so far.
      - The pad gets a rail clamp.
        It is tested with a human-body pulse of both polarities from the pad to each rail, with the other rail floating.
      - pad/esd-clamps
+
+Offset and noise
+~~~~~~~~~~~~~~~~
+
+These figures were read at commit 3bf8af7 with signoff 1.6c and ngspice 45, by ``signoff sim signoff/opamp.toml offset --schematic --corner tt`` and ``signoff sim signoff/opamp.toml noise --schematic``.
+
+The sizing script predicts an offset sigma of 1.025 mV at tt.
+Its gate-voltage sigmas were characterised at tt, 27 C and 3.0 V, and it refers the loads to the input by gm3/gm1 from its tt column at 3.3 V.
+The offset bench at tt and 3.0 V gave a sigma of 1.108 mV over the 40 samples, a mean of -0.089 mV and a largest offset of 2.56 mV, so offset_yield was 1.
+That sigma is 8 % above the prediction.
+Without mismatch the bench reads under 1e-9 mV at every corner and temperature, with loop_dc from 527 (ff, 100 C) to 848 (tt, 0 C).
+
+The sign of vos_mv was checked once on an uncommitted copy of the bench with a 5 mV source added in series with INP.
+Without mismatch it read 5.0000 mV, and on each of the 40 samples it read the sample's own offset plus 5 mV within 2e-5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Noise at 10 MHz, tt, 27 C, 3.3 V (nV/rtHz)
+     - sizing.tcl
+     - noise bench
+   * - Op-amp in all (vn_nv)
+     - 9.88
+     - 8.81
+   * - M1, M2 (share_m1m2_nv)
+     - 6.04
+     - 6.14
+   * - M3, M4 (share_m3m4_nv)
+     - 5.83
+     - 6.01
+   * - M5, M6 (share_m5m6_nv)
+     - 4.39
+     - 1.12
+   * - M7, M8 (share_m7m8_nv)
+     - 2.81
+     - 0.72
+   * - Rz1, Rz2 (share_rz_nv)
+     - not counted
+     - 1.40
+   * - R1 and R2 (r_share_nv)
+     - 14.87
+     - 14.87
+
+The script puts the second stage four times higher than the bench, and it leaves out the zero resistors.
+Every other instance of the op-amp gives under 0.05 nV/rtHz.
+
+The input pair's thermal noise was also worked by hand from the operating point of one finger, read with an uncommitted copy of the bench that prints ``@m.xdut.xm1m2.xa1.msky130_fd_pr__pfet_g5v0d10v5[gm]``.
+At tt and 27 C one finger carries 2.55 uA with a gm of 32.09 uS, a gm/ID of 12.6 per volt and an overdrive of 0.11 V, which is moderate inversion.
+With 16 fingers a side gm1 is 513 uS, and 2 × 4kT × (2/3) / gm1 gives 6.56 nV/rtHz for the pair referred to the differential input.
+The channel thermal noise alone of XM1M2 in the bench is 6.12 nV/rtHz, 7 % under the hand figure, which puts the effective gamma at 0.58.

@@ -103,7 +103,7 @@ devices:
 		echo "time: devices $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Size the op-amp from the device tables and write blocks/opamp/sizes.tcl
-.PHONY: sizes schematic signoff-opamp loop-compare
+.PHONY: sizes schematic signoff-opamp loop-compare cmloop-compare
 sizes:
 	@$(TCLSH) blocks/opamp/sizing.tcl
 
@@ -127,6 +127,17 @@ loop-compare:
 		printf '\n[[bench]]\nname = "loop_lc"\ndeck = "benches/opamp/loop_lc.sp"\n' >> build/compare/opamp_loops.toml; \
 		signoff sim build/compare/opamp_loops.toml ac --schematic --corner tt && \
 		signoff sim build/compare/opamp_loops.toml loop_lc --schematic --corner tt
+
+# Compare the loop breaker with probes placed by hand in the schematic at tt
+#
+# The cmloop_compare command bench runs both and fails when a margin or the
+# phase at 10 Hz differs by more than 3 degrees, or a gain by more than 1 dB.
+cmloop-compare:
+	@mkdir -p build/compare; \
+		cp signoff/opamp.toml build/compare/opamp_cmloop.toml; \
+		printf '\n[[bench]]\nname = "cmloop_compare"\ncell = "opamp"\ncommand = "tclsh benches/opamp/cmloop_compare.tcl"\n' \
+			>> build/compare/opamp_cmloop.toml; \
+		signoff sim build/compare/opamp_cmloop.toml cmloop_compare --schematic --corner tt
 
 clean:
 	rm -rf build

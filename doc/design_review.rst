@@ -74,9 +74,12 @@ No requirement or limit was eased to close any of them.
      - high
      - The second-stage loop is broken at the sense node, where the Rs and Cs midpoint meets the gate of the CMFB pair.
        tools/loopbreak.tcl moves only the gates of devices whose drain and source are both off the net and its extracted pieces (NET__*), and stops with a named error otherwise.
-     - The loop breaker is not built yet (opamp:spec:cm1_phase_margin, opamp:spec:cm2_phase_margin).
-       Its tests will hold a fixture with a diode-connected control net, where the diode must stay whole, and a garbled variant that must fail.
-       At tt the cmloop figures must agree with a Tian probe placed in the schematic within 3 degrees and 1 dB.
+     - tests/loopbreak.test breaks a control net made by a diode-connected device, where the diode and a follower stay whole while the loads move, and an extracted net in pieces, where a diode whose drain is on a piece stays whole.
+       Twenty garbled variants, a missing net and a net with no movable gate must each fail with their named error.
+       On the schematic the tool moves the 16 gates of M3 and M4 and keeps the 8 devices of M13 at CMFB1, and moves the 8 gates of M15 at SENSE.
+       ``make cmloop-compare`` runs the cmloop bench and Tian probes placed by hand in a copy of the schematic (benches/opamp/cmloop_hand.sed) at tt, and fails when a gain differs by more than 1 dB or a phase by more than 3 degrees.
+       Its run on the schematic gave equal figures from both to five digits.
+       The rows stay open (opamp:spec:cm1_phase_margin, opamp:spec:cm2_phase_margin), because the cmloop bench finds the first-stage loop not negative feedback at 10 Hz at 8 of the 9 conditions, and at tt the hand probes read the same.
    * - 5
      - Phase margin read on the phase wrap. With Rz1 open, the loop crosses 0 dB with its unwrapped phase just past -180 degrees.
        A margin read as 180 degrees plus the wrapped phase is then close to 360 degrees, and the open_zero_resistor fault, or a truly unstable corner, passes.

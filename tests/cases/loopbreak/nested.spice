@@ -1,0 +1,9 @@
+* A subcircuit opened inside another
+
+.subckt cmfb X1 VSS
+XMD CTRL CTRL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8
+.subckt load D G S
+XA D G S S sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8
+.ends load
+XML X1 CTRL VSS load
+.ends cmfb

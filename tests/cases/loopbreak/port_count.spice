@@ -1,0 +1,10 @@
+* An instance with one node fewer than its subcircuit's ports
+
+.subckt load D G S B
+XA D G S B sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8
+.ends load
+
+.subckt cmfb X1 VSS
+XMD CTRL CTRL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8
+XML X1 CTRL VSS load
+.ends cmfb

@@ -45,6 +45,8 @@ The op-amp is sized by hand analysis, in three steps that each have a committed 
 
 `make test` signs off the op-amp with `signoff run signoff/opamp.toml`. Until the layout exists, signoff holds the schematic to the rows of the ac bench (benches/opamp/ac.sp), and the rows themselves stay open for the layout. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
 
+The cmloop bench (benches/opamp/cmloop.tcl) measures the two common-mode loops. For each loop it breaks a copy of the op-amp netlist with tools/loopbreak.tcl, which moves the gates on the control net (CMFB1 for the first stage, SENSE for the second) to a node of their own, and places a Tian probe between the two in the deck benches/opamp/cmloop.sp. Run `signoff sim signoff/opamp.toml cmloop --schematic --corner tt` to print its figures at one corner. `make cmloop-compare` runs the bench and probes placed by hand in a copy of the schematic at tt, and fails when they differ by more than 3 degrees or 1 dB.
+
 ## Open items
 
 signoff/pending is the one list of what is not met or not built. .ci/run prints it on every run, and no release is cut while it holds a row. The findings raised on the plan, with the test or run that covers each, are in doc/design_review.rst.
@@ -56,7 +58,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing and schematic |
 | benches/ | ngspice testbenches of the tiles and the op-amp, and the phase-margin script that every loop bench includes (benches/lib/margin.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl) and the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl) the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), and the loop breaker of the common-mode loop bench (tools/loopbreak.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | doc/ | documents |

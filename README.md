@@ -57,6 +57,8 @@ The offset bench solves the operating point at zero input and again with a 1 mV 
 
 The noise bench refers the noise of v(outp,outn) to the pins by the transfer from a differential test voltage in the pin sources. Its deck writes spectrum.txt, a sweep from 10 Hz to 100 MHz at 20 points a decade with every testbench resistor noiseless, and details.txt, the noise of each device at 10 MHz with every resistor noisy. benches/opamp/noise.tcl then prints the figures. vn_nv is the op-amp's own noise at 10 MHz. The floor is the least density from 100 kHz to 10 MHz, and corner_khz is the highest frequency below the floor's where the density falls through sqrt(2) times the floor. Each share adds the noise power of every device under one instance of the op-amp (share_m1m2_nv for XM1M2), or of R1 and R2 (r_share_nv) or RL (rl_share_nv). shares_ratio is the root-sum-square of the op-amp's shares over vn_nv, and it must lie from 0.8 to 1.2. The script refuses a negative or nan entry, which is how the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 shows. signoff renumbers the devices of an extracted netlist, so the shares carry the instance names of the schematic only with `--schematic`. You can run the script again on a kept run folder with `tclsh benches/opamp/noise.tcl FOLDER`.
 
+The cmloop bench (benches/opamp/cmloop.tcl) measures the two common-mode loops. For each loop it breaks a copy of the op-amp netlist with tools/loopbreak.tcl, which moves the gates on the control net (CMFB1 for the first stage, SENSE for the second) to a node of their own, and places a Tian probe between the two in the deck benches/opamp/cmloop.sp. Run `signoff sim signoff/opamp.toml cmloop --schematic --corner tt` to print its figures at one corner. `make cmloop-compare` runs the bench and probes written directly into a copy of the schematic at tt, and fails when they differ by more than 3 degrees or 1 dB.
+
 ## Open items
 
 signoff/pending is the one list of what is not met or not built. .ci/run prints it on every run, and no release is cut while it holds a row. The findings raised on the plan, with the test or run that covers each, are in doc/design_review.rst.
@@ -68,7 +70,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing and schematic |
 | benches/ | ngspice testbenches of the tiles and the op-amp, and the phase-margin script that every loop bench includes (benches/lib/margin.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl) and the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl) the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), and the loop breaker of the common-mode loop bench (tools/loopbreak.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | doc/ | documents |

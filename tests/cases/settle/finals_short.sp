@@ -1,0 +1,20 @@
+* Fewer final values than waves
+*
+* settle_finals names one vector for two waves, so the script must refuse
+* the run.
+V1 w 0 pwl(0 0 10n 0 20n 1)
+R1 w 0 1k
+.control
+tran 0.1n 200n 0 0.1n
+let wave_a = v(w)
+let wave_b = v(w)
+let final_a = 1
+set settle_waves = ( wave_a wave_b )
+set settle_finals = ( final_a )
+set settle_name = settle_ns
+let settle_from = 10n
+let settle_band = 10m
+let settle_scale = 1e9
+source $ROOT/benches/lib/settle.spice
+.endc
+.end

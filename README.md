@@ -41,9 +41,9 @@ The op-amp is sized by hand analysis, in three steps that each have a committed 
 | `make sizes` | blocks/opamp/sizing.tcl | blocks/opamp/sizes.tcl, after printing the budget table of every corner |
 | `make schematic` | blocks/opamp/schematic.tcl | blocks/opamp/opamp.spice, the schematic of record, built from instances of the tile primitives |
 
-`make devices` runs ngspice for about four minutes, so `make test` leaves it out. Run the three in order whenever a size or the characterisation changes. The tests fail when sizes.tcl or opamp.spice differs from what its script writes, and when the R1, R2 and IREF of the loop benches differ from sizes.tcl.
+`make devices` runs ngspice for about four minutes, so `make test` leaves it out. Run the three in order whenever a size or the characterisation changes. The tests fail when sizes.tcl or opamp.spice differs from what its script writes, and when the R1, R2 and IREF of the loop, step and start-up benches differ from sizes.tcl.
 
-`make test` signs off the op-amp with `signoff run signoff/opamp.toml`. Until the layout exists, signoff holds the schematic to the rows of the ac bench (benches/opamp/ac.sp), and the rows themselves stay open for the layout. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
+`make test` signs off the op-amp with `signoff run signoff/opamp.toml`. Until the layout exists, signoff holds the schematic to the rows of the ac bench (benches/opamp/ac.sp) and the start-up bench (benches/opamp/startup.sp), and the rows themselves stay open for the layout. The differential and common-mode step benches (benches/opamp/step.sp and cmstep.sp) serve the stretch settling rows at 27 C. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
 
 ## Open items
 
@@ -55,7 +55,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 |---|---|
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing and schematic |
-| benches/ | ngspice testbenches of the tiles and the op-amp, and the phase-margin script that every loop bench includes (benches/lib/margin.spice) |
+| benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
 | tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl) and the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |

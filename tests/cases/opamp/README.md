@@ -1,6 +1,6 @@
 # Behavioural op-amp cases
 
-Each file holds a subcircuit `opamp` with the op-amp's ports (INP INN OUTP OUTN VOCM IREF VDD VSS), built from ideal controlled sources, resistors and capacitors. Such elements are allowed in tests only. tests/opamp_ac.test runs benches/opamp/ac.sp and benches/opamp/loop_lc.sp on each case and reads the numbers of the case's `.param` line for its closed forms.
+Each file holds a subcircuit `opamp` with the op-amp's ports (INP INN OUTP OUTN VOCM IREF VDD VSS), built from ideal controlled sources, resistors and capacitors. Such elements are allowed in tests only. tests/opamp_ac.test runs benches/opamp/ac.sp and benches/opamp/loop_lc.sp on each case of the first table and reads the numbers of the case's `.param` line for its closed forms.
 
 loop_a.spice was typed out. Its differential gain a0 has poles at f1 and f2, and each output is driven through ro about VOCM plus cmerr, with the N output scaled by kn. An ideal common-mode feedback of gcm holds the mean of the output pins at that target. Each input has cin to VSS, a current idd flows from VDD to VSS, and IREF sinks the reference current through 100 kOhm. Every other file was written from loop_a.spice by a one-off edit (in Python, and with sed for no_op.spice) of the title and of the lines that the table names.
 
@@ -20,3 +20,15 @@ loop_a.spice was typed out. Its differential gain a0 has poles at f1 and f2, and
 | cut_short.spice | cut after `ROUTP NOUTP`, so the element and `.ends` are missing | an ngspice error, without figures |
 
 With ro of 1 mOhm and no common-mode feedback, the output pins follow their sources, so the residue |v(OUTP) + v(OUTN)| / |v(OUTP) - v(OUTN)| is (1 - kn) / (1 + kn).
+
+## Transient cases
+
+tests/opamp_transient.test runs benches/opamp/step.sp, cmstep.sp and startup.sp on the cases below, with no kit models. transient_a.spice was written out in full. Its differential gain a0 has a unity-gain frequency of wt rad/s, its output common mode follows the input common mode off VOCM with a gain of kc after a lag of tauc, and its outputs and first-stage outputs (X1, X2, 0.9 V each after a lag of tauf) scale with VDD over {vdd}. Each other file is transient_a.spice with the edit that the table names, made by sed or a short Python edit.
+
+| File | Edit of transient_a.spice | Expected |
+|---|---|---|
+| transient_a.spice | none | settle_ns of 10 ns ln(100) for the differential step, 10 ns ln(25) and cm_peak_mv of 25 for the common-mode step |
+| startup_a.spice | kc=0 | settle_us of 1 - 1/120 us, set by the outputs |
+| slow_first_stage.spice | kc=0 tauf=1e-6 | settle_us of ln(90 (e - 1)) us, set by the first-stage outputs |
+| other_state.spice | kc=0, X2 raised by 50 mV for t > 0, so its operating point differs from its end of run | settle_us of 12, the whole run |
+| unnamed_first_stage.spice | kc=0, X1 and X2 renamed NSTAGEP and NSTAGEN | refused, without figures |

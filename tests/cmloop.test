@@ -156,8 +156,13 @@ proc cm_direct {text} {
 }
 
 test cmloop-4.1 {the sed script rewires the gates of M3, M4 and M15 of the schematic and adds four ports} -body {
-    cm_direct [vt::test::slurp [file join $root blocks opamp opamp.spice]]
-} -result {{.subckt opamp INP INN OUTP OUTN VOCM IREF VDD VSS GATES1 CMFB1 GATES2 SENSE} {XM3M4 X1 X2 GATES1 GATES1 VSS VSS vt_pair_n_w5_l8_f8_r2} {XM15M16 MIR2 VSS GATES2 VOCM TAIL2 TAIL2 vt_pair_p_w10_l1_f8_r1}}
+    set text [vt::test::slurp [file join $root blocks opamp opamp.spice]]
+    regexp -line {^XM3M4 X1 X2 CMFB1 CMFB1 VSS VSS (\S+)$} $text -> loads
+    regexp -line {^XM15M16 MIR2 VSS SENSE VOCM TAIL2 TAIL2 (\S+)$} $text -> pair
+    string equal [cm_direct $text] [list \
+        {.subckt opamp INP INN OUTP OUTN VOCM IREF VDD VSS GATES1 CMFB1 GATES2 SENSE} \
+        "XM3M4 X1 X2 GATES1 GATES1 VSS VSS $loads" "XM15M16 MIR2 VSS GATES2 VOCM TAIL2 TAIL2 $pair"]
+} -result 1
 
 test cmloop-4.2 {a schematic whose M15 gate is not on SENSE is refused} -body {
     cm_direct [string map {"XM15M16 MIR2 VSS SENSE" "XM15M16 MIR2 VSS SENSE2"} \

@@ -8,13 +8,13 @@ namespace eval characterise {
     variable lengths {0.5 1 1.5 2 3 4 5 8}
 
     # Lengths of the op-amp's own devices, printed in the summary (um)
-    variable design_lengths {nfet {1 2 8} pfet {1 1.5 2}}
+    variable design_lengths {nfet {1 2 5} pfet {1 1.5 8}}
 
     # Mismatch table: name, kind, finger W (um), L (um), fingers a device,
     # drain current a device (A), |VDS| (V)
     variable pairs {
-        {pair   pfet 10.5 1.5 16 40e-6  1.5}
-        {load   nfet 5    8   8  40e-6  0.95}
+        {pair   pfet 12.5 1.5 16 40e-6  1.5}
+        {load   nfet 3    5   8  40e-6  0.95}
         {driver nfet 3.5  1   64 350e-6 1.2}
     }
 

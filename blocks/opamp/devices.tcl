@@ -347,7 +347,7 @@ namespace eval devices {
     dict set flicker pfet 8 ff 1.00235e-13
     # NAME -> gate-voltage difference of a pair at tt, 27 C and 3.0 V (V, V um)
     variable mismatch [dict create]
-    dict set mismatch pair {kind pfet w 10.5 l 1.5 fingers 16 id 4e-05 vds 1.5 samples 200 sigma 0.000996843 mean 1.45416e-05 coefficient 0.0158244}
-    dict set mismatch load {kind nfet w 5 l 8 fingers 8 id 4e-05 vds 0.95 samples 200 sigma 0.000647454 mean 7.33194e-07 coefficient 0.011582}
+    dict set mismatch pair {kind pfet w 12.5 l 1.5 fingers 16 id 4e-05 vds 1.5 samples 200 sigma 0.000912555 mean 1.33109e-05 coefficient 0.0158059}
+    dict set mismatch load {kind nfet w 3 l 5 fingers 8 id 4e-05 vds 0.95 samples 200 sigma 0.00105386 mean 1.2619e-06 coefficient 0.0115445}
     dict set mismatch driver {kind nfet w 3.5 l 1 fingers 64 id 0.00035 vds 1.2 samples 200 sigma 0.00074121 mean -1.91078e-05 coefficient 0.0110934}
 }

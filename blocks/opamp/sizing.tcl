@@ -24,9 +24,22 @@ namespace eval sizing {
     variable start_vov 0.2
 
     # Targets that move the signal devices off the starting overdrive
-    variable pair_gm 450e-6
+    #
+    # The pair's gm is set a little above 450 uS to hold the first-stage
+    # gain at ss and 100 C, which the shorter loads would otherwise lose.
+    variable pair_gm 470e-6
     variable driver_gm 4e-3
     variable load_vov 0.4
+
+    # Channel lengths of the pair and the loads (um)
+    #
+    # The loads stay shorter than the tail. With the first-stage CMFB
+    # broken, the input common mode moves the tail current through the
+    # output conductance of M0, and that current returns to the outputs
+    # through R2 as positive feedback. Its gain stays under 1 only while
+    # M0 conducts less than the two loads together.
+    variable pair_length 1.5
+    variable load_length 5
 
     # Devices whose sizes follow from ratios, not from a target
     #
@@ -42,8 +55,12 @@ namespace eval sizing {
     }
 
     # Tail mirror units: MB3 diode, M0, M19
-    variable tail_units {2 16 8}
-    variable tail_finger {3 2}
+    #
+    # M0 is long for a low output conductance (see the lengths above), and
+    # M19 gives the second-stage CMFB pair all the current that its balance
+    # allows, which leaves MB4 at one unit.
+    variable tail_units {2 16 14}
+    variable tail_finger {12 8}
 
     # Bias mirror: MB1 diode of IREF, MB2 into MB3, MB4 into CMFB2
     variable bias_finger {1 2}
@@ -563,6 +580,8 @@ proc sizing::signal_devices {} {
     variable pair_gm
     variable driver_gm
     variable load_vov
+    variable pair_length
+    variable load_length
     variable iref
     variable vcm
     variable rload
@@ -573,7 +592,7 @@ proc sizing::signal_devices {} {
 
     say "start at Vov $start_vov V, tt"
     say [format "  %-12s %-5s %5s %8s %8s %10s" device kind L ID_uA gm/ID W_um]
-    foreach {name kind length vds id} [list pair pfet 1.5 1.3 $i1 load nfet 8 0.9 $i1 \
+    foreach {name kind length vds id} [list pair pfet $pair_length 1.3 $i1 load nfet $load_length 0.9 $i1 \
             driver nfet 1 1.2 $i5] {
         set gmid [devices::at $kind $length tt $vds $start_vov gm_id]
         say [format "  %-12s %-5s %5s %8.1f %8.2f %10.1f" $name $kind $length [expr {$id * 1e6}] \
@@ -581,13 +600,13 @@ proc sizing::signal_devices {} {
     }
 
     # Input pair on the gm target at ss and 100 C, 16 fingers a device
-    set vov1 [devices::vov_for pfet 1.5 ss 1.3 gm_id [expr {$pair_gm / $i1}]]
-    set w1 [width_at pfet 1.5 ss 1.3 $vov1 $i1]
-    set pair [list pair p [finger $w1 16] 1.5 16 2]
+    set vov1 [devices::vov_for pfet $pair_length ss 1.3 gm_id [expr {$pair_gm / $i1}]]
+    set w1 [width_at pfet $pair_length ss 1.3 $vov1 $i1]
+    set pair [list pair p [finger $w1 16] $pair_length 16 2]
 
     # Loads at their overdrive, 8 fingers a device
-    set w3 [width_at nfet 8 tt 0.9 $load_vov $i1]
-    set loads [list pair n [finger $w3 8] 8 8 2]
+    set w3 [width_at nfet $load_length tt 0.9 $load_vov $i1]
+    set loads [list pair n [finger $w3 8] $load_length 8 2]
 
     # Drivers on the gm target at the current the CMFB sets, 64 fingers
     #
@@ -601,7 +620,7 @@ proc sizing::signal_devices {} {
     set drivers [list pair n [finger $w5 64] 1 64 2]
 
     # M13 matches the loads and M9, M10 match the drivers, finger for finger
-    set cmfb1_load [list pair n [lindex $loads 2] 8 4 1]
+    set cmfb1_load [list pair n [lindex $loads 2] $load_length 4 1]
     set cmfb1_sense [list pair n [lindex $drivers 2] 1 4 1]
 
     say "moved for the budget"

@@ -3,7 +3,7 @@ Design review findings
 
 This document holds the findings raised on the vinca-tiles plan, and for each one the test or run that covers it.
 The tests named here run under ``make test`` unless a row says that they are not built yet.
-The op-amp figures quoted here were printed at commit 01b9e58, those of the sizing script by ``make sizes`` and those of the ac bench by ``signoff run signoff/opamp.toml``, unless a row names another run.
+The op-amp figures quoted here were printed at commit f954f6e, those of the sizing script by ``make sizes`` and those of the benches by ``signoff run signoff/opamp.toml``, unless a row names another run.
 
 Findings of the first review
 ----------------------------
@@ -64,9 +64,9 @@ No requirement or limit was eased to close any of them.
        The cut_input_device fault removes a quarter of the fingers of M1.
      - blocks/opamp/sizing.tcl predicts the offset sigma at tt with the share of each device, from the gate-voltage sigma of the input pair, the loads and the drivers in blocks/opamp/devices.tcl.
        Those sigmas come from 200 fixed-seed Monte Carlo samples of each pair at the drawn size and its own bias, so the voff share of the nMOS loads is in them.
-       At the committed sizes the script predicts 1.03 mV (input pair 1.00, loads 0.24 and drivers 0.004 mV), and tests/opamp_sizing.test fails when any budget line of the script, this one included, is missed.
+       At the committed sizes the script predicts 0.98 mV (input pair 0.91, loads 0.36 and drivers 0.005 mV), and tests/opamp_sizing.test fails when any budget line of the script, this one included, is missed.
        benches/opamp/offset.sp prints the offset as the source at INP that gives the measured output, and signoff runs it on 40 mismatch samples at tt and 3.0 V.
-       On the schematic the 40 samples gave a sigma of 1.11 mV, 8 % above the script and under 1.6 mV (see Offset and noise below).
+       On the schematic the 40 samples gave a sigma of 1.08 mV, 10 % above the script and under 1.6 mV (see Offset and noise below).
        tests/opamp_offset.test runs the bench on behavioural op-amps with offsets of 6.0 and 6.01 mV of each sign, and with loop gains of 10.1 and 9.9, the second of which it must refuse.
        The cut_input_device fault is not built yet (opamp/fault-cut-input-device), and it must bring offset_yield to 0.5 or less.
    * - 4
@@ -79,8 +79,9 @@ No requirement or limit was eased to close any of them.
        Twenty garbled variants, a missing net and a net with no movable gate must each fail with their named error.
        On the schematic the tool moves the 16 gates of M3 and M4 and keeps the 8 devices of M13 at CMFB1, and moves the 8 gates of M15 at SENSE.
        ``make cmloop-compare`` runs the cmloop bench and Tian probes written directly into a copy of the schematic (benches/opamp/cmloop_direct.sed) at tt, and fails when a gain differs by more than 1 dB or a phase by more than 3 degrees.
-       Its run on the schematic gave equal figures from both to five digits.
-       The rows stay open (opamp:spec:cm1_phase_margin, opamp:spec:cm2_phase_margin), because the cmloop bench finds the first-stage loop not negative feedback at 10 Hz at 8 of the 9 conditions, and at tt the hand probes read the same.
+       At tt and 27 C both gave 55.019 dB and 72.237 degrees for the first-stage loop, and 23.076 dB and 87.398 degrees for the second.
+       signoff holds cm1_phase_margin/schematic and cm2_phase_margin/schematic to 45 degrees at the nine conditions, and their lowest values are 65.7 and 81.2 degrees (both at ff).
+       The first cmloop runs found the first-stage loop's return ratio at -180 degrees at 10 Hz, which the sizes were changed to remove (see The first-stage loop and the input common mode below).
    * - 5
      - Phase margin read on the phase wrap. With Rz1 open, the loop crosses 0 dB with its unwrapped phase just past -180 degrees.
        A margin read as 180 degrees plus the wrapped phase is then close to 360 degrees, and the open_zero_resistor fault, or a truly unstable corner, passes.
@@ -108,18 +109,20 @@ No requirement or limit was eased to close any of them.
      - The sizing script counts RL, R1 + R2, Rs and the output resistances of M5 to M8 at ss, 100 C and 3.0 V.
        Each Rs is 50 kOhm or more, and the first stage gives 43 dB or more at that corner (finding 10).
      - blocks/opamp/sizing.tcl counts RL, R1 + R2, Rs (about 93 kOhm a side) and the output resistances of M5 to M8 in the second stage.
-       At ss, 100 C and 3.0 V it predicts 43.5 dB from the first stage, 21.0 dB from the second and 64.5 dB in all.
-       The ac bench on the schematic gave 64.3 dB there, within 1 dB of the script (see Comparisons with simulation below).
+       At ss, 100 C and 3.0 V it predicts 43.1 dB from the first stage, 21.0 dB from the second and 64.1 dB in all.
+       The ac bench on the schematic gave 62.8 dB there, which is 1.3 dB under the script, so the comparison within 1 dB is not met.
+       The difference lies in the loads, whose output conductance on the bench is 1.6 times the script's (see Comparisons with simulation below).
+       The lowest gain of the nine conditions is 62.4 dB (ff, 100 C), which meets the 62 dB of the budget and the 60 dB of the row.
    * - 8
      - Noise over 20 nV/rtHz from the first stage. With the first-stage current of the plan and nMOS loads the same size as the pair, the first stage alone exceeds the stretch limit at 10 MHz, and more so at 100 C.
      - medium (stretch row)
      - The gm of M1 and M2 is near 450 uS (tail near 80 uA, IREF near 8 uA), the load gm is at most half of it, and Cc is scaled to hold the bandwidth.
        Noise is referred to the op-amp pins, and the share of R1 and R2 is printed apart.
-     - gm1 is 509 uS at tt and 448 uS at ss and 100 C, and gm3/gm1 is 0.37 or less.
+     - gm1 is 537 uS at tt and 471 uS at ss and 100 C, and gm3/gm1 is 0.35 or less.
        blocks/opamp/sizing.tcl prints the input-referred noise at 10 MHz with the share of each device, and that of R1 and R2 apart.
-       At ss and 100 C it predicts 11.9 nV/rtHz from the op-amp (M1 and M2 7.3, M3 and M4 6.7 nV/rtHz) and 16.6 nV/rtHz from R1 and R2.
+       At ss and 100 C it predicts 11.7 nV/rtHz from the op-amp (M1 and M2 7.0, M3 and M4 6.4 nV/rtHz) and 16.6 nV/rtHz from R1 and R2.
        benches/opamp/noise.sp and benches/opamp/noise.tcl print the noise referred to the op-amp pins at 10 MHz, with the share of each op-amp instance and that of R1 and R2 apart.
-       On the schematic they gave 10.3 nV/rtHz at tt and 100 C, and 10.6 nV/rtHz at ss and 100 C, the highest of the nine conditions (see Offset and noise below).
+       On the schematic they gave 9.8 nV/rtHz at tt and 100 C, and 10.0 nV/rtHz at ss and 100 C, the highest of the nine conditions (see Offset and noise below).
        The shares of the op-amp's instances add up to vn_nv within 0.1 % at every condition, and the script refuses a run in which they are more than 20 % apart.
        tests/opamp_noise.test runs the script on spectra of known floor and corner, and the bench on behavioural op-amps whose noise is known in closed form.
    * - 9
@@ -134,8 +137,8 @@ No requirement or limit was eased to close any of them.
        With the op-amp's ac bench added, .ci/run under ``taskset -c 0,1`` on a clean clone of commit 579f431 took 11 s for ``make`` and 243 s for ``make test``, of which ``signoff run signoff/tiles.toml`` took 146 s and ``signoff run signoff/opamp.toml`` 23 s.
        On all 8 cores, .ci/run on a clean clone of commit b283fff took 3 s for ``make`` and 117 s for ``make test``, of which the two sign-offs took 41 s and 9 s.
        With the offset bench (40 samples) and the noise bench (12 runs) added at commit 3bf8af7, ``signoff run signoff/opamp.toml`` took 24 s on 8 cores and 80 s under ``taskset -c 0,1``, run in the working tree rather than a clean clone.
-       The budget is not yet under pressure.
-       The other op-amp benches (cmloop, step, cmstep and startup) are not built yet, and the 2-core timing of .ci/run must be run again when they are.
+       With every op-amp bench and the two faults of the sizes, .ci/run under ``taskset -c 0,1`` on a clean clone of commit f954f6e took 12 s for ``make`` and 506 s for ``make test``, of which the Tcl tests took 90 s, ``signoff run signoff/tiles.toml`` 161 s and ``signoff run signoff/opamp.toml`` 249 s.
+       The op-amp's sign-off thus takes about 4 minutes of its 30-minute share on 2 cores, before the layout, its extraction and the two faults of the layout exist.
 
 Extraction of cells with no MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -216,40 +219,50 @@ They follow here in its order, and no requirement or limit was eased to close th
      - The first-stage gain budget was out of reach. At 40 uA a side, ss, 100 C and 3.0 V, a first cut gave 42.0 dB in the first stage with the pair at L = 1 um and 43.7 dB at L = 2 um, against a budget of 44 dB.
      - medium
      - The stage budgets are 43 dB and 19 dB, 62 dB in all, with the pair at L = 1.5 um or more.
-     - The input pair is drawn at L = 1.5 um and the loads at L = 8 um.
-       At ss, 100 C and 3.0 V blocks/opamp/sizing.tcl predicts 43.5 dB from the first stage, 21.0 dB from the second and 64.5 dB in all, and the ac bench on the schematic gave 64.3 dB.
+     - The input pair is drawn at L = 1.5 um and the loads at L = 5 um.
+       The loads were at L = 8 um until the first-stage common-mode loop asked for more load conductance (see The first-stage loop and the input common mode below), and the pair's gm target was raised from 450 to 470 uS to hold the first-stage budget.
+       At ss, 100 C and 3.0 V blocks/opamp/sizing.tcl predicts 43.1 dB from the first stage, 21.0 dB from the second and 64.1 dB in all, and the ac bench on the schematic gave 62.8 dB.
+       The first-stage line is met in the script by 0.1 dB, while the bench's total there is 1.3 dB under the script's, so on the bench the first stage gives about 41.8 dB.
        tests/opamp_sizing.test fails when the script misses a budget line.
-       signoff holds dc_gain/schematic to 60 dB at every corner, and its lowest value is 64.0 dB (ff, 100 C).
+       signoff holds dc_gain/schematic to 60 dB at every corner, and its lowest value is 62.4 dB (ff, 100 C).
    * - 11
      - The nMOS load offset was understated. The kit puts the nfet_g5v0d10v5 mismatch mostly on voff, so a hand estimate from a vth0 coefficient does not hold for the loads.
      - high
      - Loads at 0.35 to 0.5 V overdrive with gm3 at most 0.4 of gm1, and each device's share taken from Monte Carlo characterisation at its bias.
      - blocks/opamp/characterise.tcl samples each matched pair of the design (input pair, loads, drivers) 200 times with fixed seeds at its drawn size and bias, and the sizing script takes each share from those sigmas.
-       The loads (5 um by 8 um, 8 fingers a device, 320 um2) run at 0.40 V overdrive at tt, with gm3/gm1 of 0.37.
-       Their gate-voltage sigma is 0.65 mV, which is 0.24 mV referred to the input, and the prediction in all is 1.03 mV.
-       Over 40 mismatch samples at tt and 3.0 V the offset bench gave 1.11 mV on the schematic (finding 3).
+       The loads (3 um by 5 um, 8 fingers a device, 120 um2) run at 0.40 V overdrive at tt, with gm3/gm1 of 0.34.
+       Their gate-voltage sigma is 1.05 mV, which is 0.36 mV referred to the input, and the prediction in all is 0.98 mV.
+       Over 40 mismatch samples at tt and 3.0 V the offset bench gave 1.08 mV on the schematic (finding 3).
    * - 12
      - A shrunk tail did not fail bandwidth. Once Cc is minimised, a quarter of the tail leaves the closed-loop bandwidth above 5 MHz.
      - high
      - The sizing script predicts the faulted bandwidth and sets the fault's strength so that it misses the row by 20 % or more at every corner.
      - The script lowers the tail output M0 one unit (2 fingers) at a time from its 16 units and keeps the largest size whose predicted bandwidth is 4 MHz or less at tt, ss and ff.
-       It chose 2 units, for which it predicts 1.8 to 3.4 MHz, and the ac bench gave 1.8 to 3.6 MHz at the nine conditions of the rows, run with ``signoff sim --schematic`` on an uncommitted copy of the schematic written from sizes.tcl with that tail.
+       It chose 2 units, for which it predicts 1.8 to 3.4 MHz.
        A first topology fed M3 and M4 from a fixed 10 uA source besides the CMFB mirror, so below a quarter of the tail the first stage lost its operating point and the bench stopped with no loop gain.
        The fixed source was removed, so every first-stage current now scales with the tail.
-       The fault itself is not written yet (opamp/fault-shrunk-tail-mirror), and signoff's faults check must catch it once the layout exists.
+       tests/faults/shrunk_tail_mirror.patch sets M0 to 2 units in sizes.tcl, and signoff's faults check rebuilds the schematic with ``make schematic`` and runs the bandwidth row on it.
+       It gave 1.7 to 3.4 MHz at the nine conditions, so the fault is caught at every one.
    * - 13
      - The planted sizes were illegal. A quarter cut of an 8-finger M1 leaves 6 fingers, and a 4-unit tail shrunk to a quarter is one unit, which the generator refuses.
      - medium
      - M1, M2 and the tail's output device have a multiple of 16 fingers, and Cc a multiple of 4 units.
-     - M1 and M2 have 16 fingers each, M0 has 32 (16 units) and Cc has 8 units a side.
+     - M1 and M2 have 16 fingers each, M0 has 32 (16 units) and Cc has 12 units a side.
        tests/opamp_sizing.test checks these multiples and that the halved Cc, a pair of three quarters of M1's fingers and the shrunk tail of sizes.tcl are legal primitives.
-       The fault builds themselves are not written yet (opamp/fault-halved-miller-cap, opamp/fault-cut-input-device, opamp/fault-shrunk-tail-mirror).
+       The builds of halved_miller_cap (6 units a side) and shrunk_tail_mirror complete in signoff's faults check, which catches both.
+       The halved capacitor brings the phase margin to 31.1 to 45.9 degrees at the nine conditions, under the row's 50.
+       The cut_input_device fault is not written yet (opamp/fault-cut-input-device), because it cuts fingers in the layout only.
    * - 14
      - The start-up row could not be listed and was not budgeted.
      - medium
      - The start-up row is in the locked limits with a locked pending row, its bench is bounded by a step count, and its six runs are in the CI budget.
-     - The locked limits and pending list hold the row, and signoff/pending keeps opamp:spec:startup.
-       The start-up bench is not written yet, so its step count and CI time are not measured.
+     - benches/opamp/startup.sp ramps VDD from 0 in 1 us with IREF flowing and takes the final values from an operating point at full supply.
+       Its transient is 12 us long with a largest step of 5 ns, and its output is 2401 points on a 5 ns grid.
+       On the schematic settle_us is 1.19 to 1.33 us at the six conditions of the row.
+       Copies of the bench that were not committed showed that a late start fails the row: settle_us rose to about 5.1 us when IREF started 5 us late, and when CMFB1 or CMFB2 was held low for 5 us.
+       With CMFB2 held for the whole run, the outputs ended away from the operating point and settle_us read 12, the length of the run.
+       One start-up run at ss and 0 C took 9.4 s of wall time under ``signoff sim``, model loading included, so the six runs take about a minute of CPU time.
+       signoff/pending keeps opamp:spec:startup only for the layout.
    * - 15
      - With ``layout = ""`` the locked pending rows of drc, lvs, pex, lef and the faults had nothing under them that failed, so signoff failed them.
      - low
@@ -260,9 +273,9 @@ They follow here in its order, and no requirement or limit was eased to close th
 Comparisons with simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each figure below was read at commit 01b9e58 with signoff 1.6c and ngspice 45.
+Each figure below was read at commit f954f6e with signoff 1.6c and ngspice 45.
 The script's figures are printed by ``make sizes``, and the simulated ones by ``signoff sim signoff/opamp.toml ac --schematic`` and ``make loop-compare``.
-The bench's gain at 1 MHz was read from a copy of the ac bench with measure lines added, which is not committed.
+The bench's loop gain at 1, 5 and 20 MHz was read from a copy of the ac bench with measure lines added, and the script's from its loop procedure called at those frequencies, neither of which is committed.
 The script works on a differential half circuit solved at each frequency, with gm, gds and Cgg from blocks/opamp/devices.tcl and the gate-drain overlap of the kit models.
 
 .. list-table::
@@ -273,37 +286,43 @@ The script works on a differential half circuit solved at each frequency, with g
      - ac bench
      - Difference
    * - DC gain
-     - 67.30 dB
-     - 67.10 dB
-     - 0.20 dB
+     - 66.98 dB
+     - 65.68 dB
+     - 1.30 dB
    * - GBW, the open-loop gain times frequency at 1 MHz
-     - 46.7 MHz (half circuit), 53.9 MHz (gm1 / 2 pi Cc)
-     - 46.7 MHz
-     - 0.1 % and 15 %
+     - 46.1 MHz (half circuit), 53.1 MHz (gm1 / 2 pi Cc)
+     - 46.4 MHz
+     - 0.5 % and 14 %
    * - Loop unity-gain frequency
-     - 14.82 MHz
-     - 14.87 MHz
-     - 0.3 %
+     - 14.41 MHz
+     - 14.54 MHz
+     - 0.9 %
    * - Phase margin
-     - 70.8 degrees
-     - 66.6 degrees
+     - 68.1 degrees
+     - 63.9 degrees
      - 4.2 degrees
    * - Supply current
-     - 1.464 mA
-     - 1.436 mA
-     - 1.9 %
+     - 1.494 mA
+     - 1.475 mA
+     - 1.3 %
    * - DC gain at ss, 100 C, 3.0 V
-     - 64.46 dB
-     - 64.34 dB
-     - 0.12 dB
+     - 64.09 dB
+     - 62.77 dB
+     - 1.32 dB
 
-The half circuit's margin reads high, because its loop phase falls behind the bench's from a few MHz up (by 1.4 degrees at 5 MHz and 5.3 degrees at 20 MHz).
+The DC gain is 1.3 dB under the script at both corners, over the 1 dB that finding 7 asks.
+The device table was characterised with a 10 um finger, and the loads are drawn with 3 um fingers at L = 5 um, which the kit models in another bin.
+At tt the operating point of the bench gives the loads 0.98 uS of output conductance a device (0.123 uS a finger), where the script takes 0.62 uS, while the input pair agrees within 2 % (2.64 against 2.69 uS).
+The gain at the loads' L of 8 um, before the change, agreed within 0.2 dB.
+The script was not given a correction for the finger width, so its first-stage budget line reads about 1.3 dB high.
+
+The half circuit's margin reads high, because its loop phase falls behind the bench's from a few MHz up (by 1.4 degrees at 5 MHz and 5.4 degrees at 20 MHz).
 It keeps only the overlap part of each gate-drain capacitance and leaves out the other transcapacitances of the devices.
 At the first sizes tried it gave 64.7 degrees where the ac bench gave 59.7, so the script chooses the Miller capacitor on its margin less 5 degrees, and it prints its own margin unchanged.
 
 The Tian probe of the ac bench was compared with the inductor-capacitor loop break of benches/opamp/loop_lc.sp at tt and 27 C.
-The probe gave 67.101 dB and 66.600 degrees at 14.870 MHz, and the break gave 67.101 dB and 66.573 degrees at 14.876 MHz, which is within the 2 degrees and 1 dB asked.
-The break's correction for the load of the op-amp input on the feedback junction was 16.2 degrees at the crossing, so a break that left the load out would have read about 83 degrees.
+The probe gave 65.685 dB and 63.852 degrees at 14.540 MHz, and the break gave 65.685 dB and 63.823 degrees at 14.546 MHz, which is within the 2 degrees and 1 dB asked.
+The break's correction for the load of the op-amp input on the feedback junction was 18.4 degrees at the crossing, so a break that left the load out would have read about 82 degrees.
 
 Findings of the new-user trial
 ------------------------------
@@ -404,15 +423,16 @@ Of the parts concerned, only the tile benches of case 1 are built so far.
 Offset and noise
 ~~~~~~~~~~~~~~~~
 
-These figures were read at commit 3bf8af7 with signoff 1.6c and ngspice 45, by ``signoff sim signoff/opamp.toml offset --schematic --corner tt`` and ``signoff sim signoff/opamp.toml noise --schematic``.
+These figures were read at commit f954f6e with signoff 1.6c and ngspice 45, from ``signoff run signoff/opamp.toml``, unless a paragraph names commit 3bf8af7.
 
-The sizing script predicts an offset sigma of 1.025 mV at tt.
-Its gate-voltage sigmas were characterised at tt, 27 C and 3.0 V, and it refers the loads to the input by gm3/gm1 from its tt column at 3.3 V.
-The offset bench at tt and 3.0 V gave a sigma of 1.108 mV over the 40 samples, a mean of -0.089 mV and a largest offset of 2.56 mV, so offset_yield was 1.
-That sigma is 8 % above the prediction.
-Without mismatch the bench reads under 1e-9 mV at every corner and temperature, with loop_dc from 527 (ff, 100 C) to 848 (tt, 0 C).
+The sizing script predicts an offset sigma of 0.982 mV at tt.
+Its gate-voltage sigmas were characterised at tt, 27 C and 3.0 V at the drawn sizes of the pair and the loads, and it refers the loads to the input by gm3/gm1 from its tt column at 3.3 V.
+The offset bench at tt and 3.0 V gave a sigma of 1.084 mV over the 40 samples, a mean of -0.095 mV and a largest offset of 2.81 mV, so offset_yield was 1.
+That sigma is 10 % above the prediction.
 
-The sign of vos_mv was checked once on an uncommitted copy of the bench with a 5 mV source added in series with INP.
+Two checks were run at commit 3bf8af7, on the sizes before the loads were shortened, and were not repeated.
+Without mismatch the bench read under 1e-9 mV at every corner and temperature, with loop_dc from 527 (ff, 100 C) to 848 (tt, 0 C).
+The sign of vos_mv was checked on an uncommitted copy of the bench with a 5 mV source added in series with INP.
 Without mismatch it read 5.0000 mV, and on each of the 40 samples it read the sample's own offset plus 5 mV within 2e-5 mV.
 
 .. list-table::
@@ -422,31 +442,81 @@ Without mismatch it read 5.0000 mV, and on each of the 40 samples it read the sa
      - sizing.tcl
      - noise bench
    * - Op-amp in all (vn_nv)
-     - 9.88
-     - 8.81
+     - 9.60
+     - 8.33
    * - M1, M2 (share_m1m2_nv)
-     - 6.04
-     - 6.14
+     - 5.82
+     - 5.94
    * - M3, M4 (share_m3m4_nv)
-     - 5.83
-     - 6.01
+     - 5.55
+     - 5.53
    * - M5, M6 (share_m5m6_nv)
-     - 4.39
-     - 1.12
+     - 4.41
+     - 1.13
    * - M7, M8 (share_m7m8_nv)
-     - 2.81
+     - 2.82
      - 0.72
    * - Rz1, Rz2 (share_rz_nv)
      - not counted
-     - 1.40
+     - 1.33
    * - R1 and R2 (r_share_nv)
      - 14.87
      - 14.87
 
 The script puts the second stage four times higher than the bench, and it leaves out the zero resistors.
 Every other instance of the op-amp gives under 0.05 nV/rtHz.
+At the nine conditions vn_nv lies from 7.6 to 10.0 nV/rtHz, and the 1/f corner from 48 kHz (ss) to 75 kHz (ff).
 
-The input pair's thermal noise was also worked by hand from the operating point of one finger, read with an uncommitted copy of the bench that prints ``@m.xdut.xm1m2.xa1.msky130_fd_pr__pfet_g5v0d10v5[gm]``.
-At tt and 27 C one finger carries 2.55 uA with a gm of 32.09 uS, a gm/ID of 12.6 per volt and an overdrive of 0.11 V, which is moderate inversion.
-With 16 fingers a side gm1 is 513 uS, and 2 × 4kT × (2/3) / gm1 gives 6.56 nV/rtHz for the pair referred to the differential input.
-The channel thermal noise alone of XM1M2 in the bench is 6.12 nV/rtHz, 7 % under the hand figure, which puts the effective gamma at 0.58.
+The input pair's thermal noise was also computed from the operating point of one finger, read with an uncommitted copy of the bench that prints ``@m.xdut.xm1m2.xa1.msky130_fd_pr__pfet_g5v0d10v5[gm]``.
+At tt and 27 C one finger carries 2.56 uA with a gm of 33.99 uS, a gm/ID of 13.3 per volt and a vdsat of 0.12 V, which is moderate inversion.
+With 16 fingers a side gm1 is 544 uS, and 2 × 4kT × (2/3) / gm1 gives 6.37 nV/rtHz for the pair referred to the differential input.
+The share of XM1M2 in the bench is 5.94 nV/rtHz, 7 % under that figure, which puts the effective gamma at 0.58.
+
+The first-stage loop and the input common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs of the cmloop bench, at commit 0e374e5, refused the first-stage loop at 8 of the 9 conditions, because its return ratio at CMFB1 sat at -180 degrees at 10 Hz with about 60 dB of magnitude.
+Tian probes written directly into the schematic read the same, so the loop breaker was not the cause.
+
+With the gates of M3 and M4 held, a second common-mode loop stays closed through the test circuit.
+A rise of the output common mode lifts the inputs through R2 by a third of it, and the tail node follows them.
+M0 then passes less current, because its source-drain voltage falls across its output conductance, and that current is missing at the first-stage outputs, whose common mode is held only by the output conductance of the loads.
+The first-stage outputs fall, M5 and M6 pass less current, and the output common mode rises further.
+This path is positive feedback, and while its gain is over 1 the circuit with CMFB1 broken has a pole in the right half-plane.
+The closed circuit was stable, and at tt the margin read at the crossing was 55 degrees, but a margin read from a return ratio that starts at -180 degrees is only valid when that pole is known to be there, so the bench refuses such a loop.
+
+The gain of the path was measured with an uncommitted deck that holds the gates of M3 and M4 at their operating point through a 1 GH inductor and a 1 F capacitor and drives the op-amp pins in common mode through a Tian probe.
+At the sizes of commit 0e374e5 it was 2.05 at tt and 27 C, 1.77 at ss and 100 C and 1.88 at ff and 0 C.
+It grows with the ratio of M0's output conductance to that of the loads, and with the output common-mode impedance that the second-stage CMFB leaves.
+
+The sizes were changed as follows, and no limit or budget line was eased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+     - Effect
+   * - Tail mirror MB3, M0, M19
+     - 3 um by 2 um, 2:16:8 units
+     - 12 um by 8 um, 2:16:14 units
+     - M0's output conductance falls to about 40 %
+   * - MB4
+     - 30 units
+     - 1 unit
+     - the second-stage CMFB pair takes all the current that its balance allows, so its DC loop gain rises from about 20 to 23 dB
+   * - Loads M3, M4 and M13
+     - 5 um by 8 um, 8 fingers a device
+     - 3 um by 5 um, 8 fingers a device
+     - the loads' output conductance rises to about three times
+   * - Input pair gm target
+     - 450 uS
+     - 470 uS
+     - the first stage keeps its budget in the script
+
+The loads at L = 5 um were needed as well as the long tail.
+With the long tail alone the gain of the path was still about 1 at ss and 0 C, and the bench refused that condition.
+After the change the gain of the path is 0.11 to 0.35 over the nine conditions (0.35 at ss and 0 C), and the first-stage loop has 49 to 58 dB of DC gain and 65.7 to 78.1 degrees of margin.
+The costs are a gain about 1.5 dB lower on the bench (62.4 dB at the worst corner), a phase margin at tt of 63.7 to 64.4 degrees against 66.6 before, and M0's larger area.
+The output common-mode error fell from 30.0 to 23.7 mV at its worst (ff, 100 C), and the start-up time rose from under 0.9 us to 1.33 us at its worst.

@@ -36,8 +36,8 @@ namespace eval sizing {
     # The loads stay shorter than the tail. With the first-stage CMFB
     # broken, the input common mode moves the tail current through the
     # output conductance of M0, and that current returns to the outputs
-    # through R2 as positive feedback. Its gain stays under 1 only while
-    # M0 conducts less than the two loads together.
+    # through R2 as positive feedback. Its gain stays well under 1 only
+    # while M0's output conductance is below that of the two loads together.
     variable pair_length 1.5
     variable load_length 5
 

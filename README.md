@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets the rows of its ac, offset and noise benches at every corner. Its layout, its other benches and its other views are not built yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout and its other views are not built yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -45,19 +45,24 @@ The op-amp is sized by hand analysis, in three steps that each have a committed 
 
 `make test` signs off the op-amp with `signoff run signoff/opamp.toml`. Until the layout exists, signoff holds the schematic to the rows of its benches, and the rows themselves stay open for the layout. The differential and common-mode step benches (benches/opamp/step.sp and cmstep.sp) serve the stretch settling rows at 27 C, and the start-up bench (benches/opamp/startup.sp) the binding start-up row at 0 and 100 C. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
 
-Every op-amp bench runs the gain-of-2 inverting amplifier of the specification, with a 0 V source in series with each op-amp pin.
+Every op-amp bench runs the gain-of-2 inverting amplifier of the specification, except the two step benches, which run the unity-gain inverting amplifier (R2 = R1 = 10 kOhm). The ac, offset and noise benches add a 0 V source in series with each op-amp pin.
 
 | Bench | Deck | Figures |
 |---|---|---|
 | ac | benches/opamp/ac.sp | gain_db, bw_mhz, pm_deg, vocm_err_mv and idd_ma, with the loop measured by a Tian probe at the pins |
 | offset | benches/opamp/offset.sp | vos_mv, within_6mv and loop_dc |
 | noise | benches/opamp/noise.sp, then benches/opamp/noise.tcl | vn_nv, corner_khz, floor_nv, floor_khz, r_share_nv, rl_share_nv, a share_INSTANCE_nv for each op-amp instance, and shares_ratio |
+| cmloop | benches/opamp/cmloop.tcl, with benches/opamp/cmloop.sp | pm1_deg, gain1_db, pm2_deg and gain2_db of the first- and second-stage common-mode loops |
+| step, cmstep | benches/opamp/step.sp, cmstep.sp | settle_ns of a 0.2 V differential and a 0.1 V common-mode input step, and cm_peak_mv |
+| startup | benches/opamp/startup.sp | settle_us from the start of a 1 us VDD ramp |
 
 The offset bench solves the operating point at zero input and again with a 1 mV differential step in the pin sources. vos_mv is the source at INP that gives the measured differential output, which is Vod / (1 + R2/R1) × (1 + 1/T), and loop_dc is the DC loop gain T. The bench refuses a loop gain under 10. signoff runs it on 40 mismatch samples at tt and 3.0 V, for example with `signoff sim signoff/opamp.toml offset --schematic --corner tt`.
 
 The noise bench refers the noise of v(outp,outn) to the pins by the transfer from a differential test voltage in the pin sources. Its deck writes spectrum.txt, a sweep from 10 Hz to 100 MHz at 20 points a decade with every testbench resistor noiseless, and details.txt, the noise of each device at 10 MHz with every resistor noisy. benches/opamp/noise.tcl then prints the figures. vn_nv is the op-amp's own noise at 10 MHz. The floor is the least density from 100 kHz to 10 MHz, and corner_khz is the highest frequency below the floor's where the density falls through sqrt(2) times the floor. Each share adds the noise power of every device under one instance of the op-amp (share_m1m2_nv for XM1M2), or of R1 and R2 (r_share_nv) or RL (rl_share_nv). shares_ratio is the root-sum-square of the op-amp's shares over vn_nv, and it must lie from 0.8 to 1.2. The script refuses a negative or nan entry, which is how the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 shows. signoff renumbers the devices of an extracted netlist, so the shares carry the instance names of the schematic only with `--schematic`. You can run the script again on a kept run folder with `tclsh benches/opamp/noise.tcl FOLDER`.
 
 The cmloop bench (benches/opamp/cmloop.tcl) measures the two common-mode loops. For each loop it breaks a copy of the op-amp netlist with tools/loopbreak.tcl, which moves the gates on the control net (CMFB1 for the first stage, SENSE for the second) to a node of their own, and places a Tian probe between the two in the deck benches/opamp/cmloop.sp. Run `signoff sim signoff/opamp.toml cmloop --schematic --corner tt` to print its figures at one corner. `make cmloop-compare` runs the bench and probes written directly into a copy of the schematic at tt, and fails when they differ by more than 3 degrees or 1 dB.
+
+signoff/opamp.toml also plants two faults in copies of the project, each a patch of sizes.tcl that says in its first lines that it is a deliberate test bug. tests/faults/halved_miller_cap.patch halves Cc1 and Cc2 and must fail the phase_margin row, and tests/faults/shrunk_tail_mirror.patch cuts M0 to the units that the sizing script sets and must fail the bandwidth row. signoff rebuilds the schematic of each copy with `make schematic`.
 
 ## Open items
 

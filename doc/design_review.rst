@@ -138,7 +138,8 @@ No requirement or limit was eased to close any of them.
        On all 8 cores, .ci/run on a clean clone of commit b283fff took 3 s for ``make`` and 117 s for ``make test``, of which the two sign-offs took 41 s and 9 s.
        With the offset bench (40 samples) and the noise bench (12 runs) added at commit 3bf8af7, ``signoff run signoff/opamp.toml`` took 24 s on 8 cores and 80 s under ``taskset -c 0,1``, run in the working tree rather than a clean clone.
        With every op-amp bench and the two faults of the sizes, .ci/run under ``taskset -c 0,1`` on a clean clone of commit f954f6e took 12 s for ``make`` and 506 s for ``make test``, of which the Tcl tests took 90 s, ``signoff run signoff/tiles.toml`` 161 s and ``signoff run signoff/opamp.toml`` 249 s.
-       The op-amp's sign-off thus takes about 4 minutes of its 30-minute share on 2 cores, before the layout, its extraction and the two faults of the layout exist.
+       On all 8 cores, .ci/run on a clean clone of commit eb16b6a, which differs from f954f6e only in documents and a comment, took 4 s for ``make`` and 221 s for ``make test``, of which the two sign-offs took 60 s and 69 s.
+       The op-amp's sign-off thus takes about 4 minutes of its 30-minute share on 2 cores and about 1 minute of its 12 minutes on 8, before the layout, its extraction and the two faults of the layout exist.
 
 Extraction of cells with no MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -160,6 +160,7 @@ proc vt::cap::cell {placement} {
     set unit_cell [unit $side]
     set dummy_cell [dummy $side]
     vt::leaf::open_cell $cell
+    vt::anchor::clear $cell
 
     # Place the units and link each one down to its buses
     set runs [dict create]
@@ -242,17 +243,19 @@ proc vt::cap::cell {placement} {
         set row_y [expr {$row_y - $pitch_y}]
     }
 
-    vt::ring::draw p {*}$inner
+    vt::ring::anchor $cell [vt::ring::draw p {*}$inner]
 
     # Label the ports in netlist order, straps first and B on the ring
     set index 1
     foreach name $names {
         lassign $top_strap($name) x y1 y2
         vt::rect m4 $x $y1 [expr {$x + $strap}] $y2
+        vt::anchor::add $cell C${name}T m4 $x $y1 [expr {$x + $strap}] $y2
         vt::pin C${name}T m4 $x [expr {$y2 - $strap}] [expr {$x + $strap}] $y2 $index
         incr index
         lassign $bottom_strap($name) x y1 y2
         vt::rect m2 $x $y1 [expr {$x + $strap}] $y2
+        vt::anchor::add $cell C${name}B m2 $x $y1 [expr {$x + $strap}] $y2
         vt::pin C${name}B m2 $x [expr {$y2 - $strap}] [expr {$x + $strap}] $y2 $index
         incr index
     }

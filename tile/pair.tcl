@@ -120,9 +120,12 @@ proc vt::pair::row {cells w l row y right gate_nets strip_nets gate_net} {
 
     # buses across the row and out to the straps
     set first_strip [lindex $strips 0 0]
+    set cell [cellname list self]
     dict for {net bus_y} $buses {
-        vt::rect m2 [expr {$first_strip - 0.16}] [expr {$bus_y - 0.16}] \
-            [expr {[dict get $right $net] + 0.16}] [expr {$bus_y + 0.16}]
+        set x1 [expr {$first_strip - 0.16}]
+        set x2 [expr {[dict get $right $net] + 0.16}]
+        vt::rect m2 $x1 [expr {$bus_y - 0.16}] $x2 [expr {$bus_y + 0.16}]
+        vt::anchor::add $cell $net m2 $x1 [expr {$bus_y - 0.16}] $x2 [expr {$bus_y + 0.16}]
     }
 
     set top [expr {[dict get $buses [lindex $gate_nets end]] + 0.16}]
@@ -222,6 +225,7 @@ proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
         set gap [expr {2 * $ring_clearance + $vt::ring::width}]
     }
     vt::leaf::open_cell $cell
+    vt::anchor::clear $cell
 
     # rows from the top down, each with its own buses
     set bus_steps [expr {[llength $gate_nets] + [llength $strip_nets] - 2}]
@@ -264,7 +268,8 @@ proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
     # guard ring around everything
     set inner [list [expr {-$ring_clearance}] [expr {$bottom - $ring_clearance}] \
         [expr {$content_right + $ring_clearance}] [expr {$top + $ring_clearance}]]
-    vt::ring::draw [expr {$kind eq "n" ? "p" : "n"}] {*}$inner
+    set outer [vt::ring::draw [expr {$kind eq "n" ? "p" : "n"}] {*}$inner]
+    vt::ring::anchor $cell $outer
 
     # ports in netlist order, on the first row's buses and the ring
     set first [lindex $all_buses 0]

@@ -84,6 +84,7 @@ proc vt::res::cell {placement} {
 
     set leaf [segment $w $l]
     vt::leaf::open_cell $cell
+    vt::anchor::clear $cell
 
     # Place every segment, dummies included
     set centres {}
@@ -143,6 +144,7 @@ proc vt::res::cell {placement} {
         via $x1 [expr {$port_y - $rail / 2.0}] $x2 [expr {$port_y + $rail / 2.0}]
         dict set pads $net [list $x1 [expr {$port_y - $rail / 2.0}] $x2 \
             [expr {$port_y + $rail / 2.0}]]
+        vt::anchor::add $cell $net m2 {*}[dict get $pads $net]
     }
 
     # Close a p-tap ring around everything
@@ -150,7 +152,7 @@ proc vt::res::cell {placement} {
         [expr {$content_bottom - $ring_clearance}] \
         [expr {$content_right + $ring_clearance}] [expr {$content_top + $ring_clearance}]]
     lassign $inner ring_x1 ring_y1 ring_x2 ring_y2
-    vt::ring::draw p {*}$inner
+    vt::ring::anchor $cell [vt::ring::draw p {*}$inner]
 
     # Tie both heads of each dummy to the ring
     foreach position [list 0 [expr {[llength $units] - 1}]] {

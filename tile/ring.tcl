@@ -170,3 +170,13 @@ proc vt::ring::cell {placement} {
     save $name
     return $name
 }
+
+# Record the four sides of a ring of the given outer box as anchors of B
+proc vt::ring::anchor {cell outer} {
+    variable width
+    lassign $outer x1 y1 x2 y2
+    vt::anchor::add $cell B m1 $x1 $y1 $x2 [um [expr {$y1 + $width}]]
+    vt::anchor::add $cell B m1 $x1 [um [expr {$y2 - $width}]] $x2 $y2
+    vt::anchor::add $cell B m1 $x1 $y1 [um [expr {$x1 + $width}]] $y2
+    vt::anchor::add $cell B m1 [um [expr {$x2 - $width}]] $y1 $x2 $y2
+}

@@ -102,7 +102,9 @@ proc vt::leaf::mos_unit {kind w l} {
     variable strip
     set name "vt_${kind}fet_w[vt::place::size_tag $w]_l[vt::place::size_tag $l]"
     set layers [layers $kind]
-    open_cell $name
+    if {![vt::ring::fresh $name]} {
+        return $name
+    }
     set width [expr {3 * $strip + 2 * $l}]
     vt::rect [dict get $layers diff] 0 0 $width $w
     foreach x [list 0 [expr {$strip + $l}] [expr {2 * ($strip + $l)}]] {
@@ -126,7 +128,9 @@ proc vt::leaf::dummy {kind w l} {
     variable cut
     set name "vt_${kind}dum_w[vt::place::size_tag $w]_l[vt::place::size_tag $l]"
     set layers [layers $kind]
-    open_cell $name
+    if {![vt::ring::fresh $name]} {
+        return $name
+    }
     set width [expr {2 * $strip + $l}]
     vt::rect [dict get $layers diff] 0 0 $width $w
     strip $kind 0 $w

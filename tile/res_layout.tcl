@@ -38,7 +38,9 @@ proc vt::res::body {l} {
 proc vt::res::segment {w l} {
     variable head
     set name "vt_rhpo_w[vt::place::size_tag $w]_l[vt::place::size_tag $l]"
-    vt::leaf::open_cell $name
+    if {![vt::ring::fresh $name]} {
+        return $name
+    }
     set length [body $l]
     set top [expr {$length + $head}]
 

@@ -42,10 +42,10 @@ proc vt::ring::paint_tap {kind x2 y2 cx1 cy1 cx2 cy2} {
     }
 }
 
-# Open a piece for drawing unless this session has drawn it already
+# Open a leaf or ring piece for drawing unless this session has drawn it already
 #
-# Redrawing a piece that an earlier ring already holds would leave that ring
-# with an out-of-date timestamp for it, so every piece is drawn once.
+# Redrawing a leaf that an earlier cell already holds would leave that cell
+# with an out-of-date timestamp for it, so every leaf is drawn once.
 proc vt::ring::fresh {name} {
     variable built
     if {$name in $built} {

@@ -239,6 +239,7 @@ They follow here in its order, and no requirement or limit was eased to close th
      - high
      - The sizing script predicts the faulted bandwidth and sets the fault's strength so that it misses the row by 20 % or more at every corner.
      - The script lowers the tail output M0 one unit (2 fingers) at a time from its 16 units and keeps the largest size whose predicted bandwidth is 4 MHz or less at tt, ss and ff.
+       Since the tail is drawn in four rows, where every device needs an even unit count, the script now steps two units at a time.
        It chose 2 units, for which it predicts 1.8 to 3.4 MHz.
        A first topology fed M3 and M4 from a fixed 10 uA source besides the CMFB mirror, so below a quarter of the tail the first stage lost its operating point and the bench stopped with no loop gain.
        The fixed source was removed, so every first-stage current now scales with the tail.

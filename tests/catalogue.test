@@ -286,6 +286,29 @@ test catalogue-3.11 {each MOS primitive is in the catalogue at the largest W in 
     lsort -unique $found
 } -result {mirror pair}
 
+test catalogue-3.12 {the op-amp tail in four rows, a four-row mirror of unequal rows and a point-symmetric two-row mirror are in the catalogue} -body {
+    set tail 0
+    set unequal 0
+    set point 0
+    foreach placement [vt::catalogue::placements] {
+        if {[dict get $placement primitive] ne "mirror"} {
+            continue
+        }
+        set rows [dict get $placement units]
+        set lengths [lsort -unique [lmap row $rows {llength $row}]]
+        if {[dict get $placement name] eq "vt_mirror_p_w12_l8_u2x16x14_r4"} {
+            incr tail
+        }
+        if {[llength $rows] == 4 && [llength $lengths] > 1} {
+            incr unequal
+        }
+        if {[llength $rows] == 2 && [lindex $rows 1] ne [lindex $rows 0]} {
+            incr point
+        }
+    }
+    list $tail [expr {$unequal >= 1}] [expr {$point >= 1}]
+} -result {1 1 1}
+
 test catalogue-3.4 {every catalogue cell has its own name} -body {
     set names [vt::catalogue::names]
     expr {[llength $names] == [llength [lsort -unique $names]]}

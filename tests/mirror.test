@@ -29,6 +29,40 @@ proc vt::test::row_centroids {rows} {
     return $result
 }
 
+# Sums of each device's unit positions over the whole array, from its centre
+#
+# Every row is centred on one axis, as the layout draws it. A unit's x is
+# counted in half pitches and its y in half rows, so the sums are whole
+# numbers and a device is centred exactly when both of its sums are 0.
+# Returns {device {count x_sum y_sum} ...} in device order.
+proc vt::test::array_sums {rows} {
+    set sums [dict create]
+    set row_count [llength $rows]
+    foreach row $rows row_index [lsearch -all $rows *] {
+        set units [lrange $row 1 end-1]
+        set length [llength $units]
+        foreach unit $units index [lsearch -all $units *] {
+            if {![dict exists $sums $unit]} {
+                dict set sums $unit {0 0 0}
+            }
+            lassign [dict get $sums $unit] count x y
+            dict set sums $unit [list [incr count] \
+                [expr {$x + 2 * $index - ($length - 1)}] \
+                [expr {$y + 2 * $row_index - ($row_count - 1)}]]
+        }
+    }
+    set result {}
+    foreach unit [lsort [dict keys $sums]] {
+        lappend result $unit [dict get $sums $unit]
+    }
+    return $result
+}
+
+# Unit count of each row, dummies left out
+proc vt::test::row_lengths {rows} {
+    return [lmap row $rows {expr {[llength $row] - 2}}]
+}
+
 # Count the lines of a netlist by their first field's device letter
 proc vt::test::device_lines {text} {
     set counts [dict create]
@@ -58,22 +92,21 @@ test mirror-1.4 {unequal counts give mirrored rows in both orders} -body {
         [dict get [vt::place::mirror n 5 2 4:2 1] units]
 } -result {{{D B A B B A B D}} {{D A B A A B A D}}}
 
-# Centroids, each device on the row centre
-foreach units {1:2 1:4 2:2 8:8 2:8 4:8 1:2:2 3:2:2 2:4:4} {
-    foreach rows {1 2} {
-        if {[catch {vt::place::mirror n 5 2 $units $rows} placement]} {
-            continue
-        }
-        test mirror-2.$units.r$rows "every device of $units in $rows row(s) is centred" -body {
-            set offsets {}
-            foreach row [vt::test::row_centroids [dict get $placement units]] {
-                foreach {unit offset} $row {
-                    lappend offsets $offset
-                }
+# Centroids, each device on the row centre in the palindrome rows
+foreach {units rows} {
+    1:2 1 1:4 1 2:2 1 8:8 1 2:8 1 4:8 1 1:2:2 1 3:2:2 1 2:4:4 1
+    8:8 2 2:8 2 4:8 2 2:4:4 2 4:4:4:4:4:4 2
+} {
+    set placement [vt::place::mirror n 5 2 $units $rows]
+    test mirror-2.$units.r$rows "every device of $units in $rows row(s) is centred" -body {
+        set offsets {}
+        foreach row [vt::test::row_centroids [dict get $placement units]] {
+            foreach {unit offset} $row {
+                lappend offsets $offset
             }
-            lsort -unique $offsets
-        } -result 0.0
-    }
+        }
+        lsort -unique $offsets
+    } -result 0.0
 }
 
 test mirror-2.x {the centroid test sees a row that is off centre} -body {
@@ -93,9 +126,9 @@ test mirror-3.3 {an odd count in two rows is refused} -body {
     vt::place::mirror n 5 2 1:4 2
 } -returnCodes error -match glob -result {units: a mirror in 2 rows needs an even unit count*1:4}
 
-test mirror-3.4 {2:2 in two rows is refused, since each row holds 1:1} -body {
-    vt::place::mirror n 5 2 2:2 2
-} -returnCodes error -match glob -result {units: *odd unit count*1:1 a row}
+test mirror-3.4 {2:2 in two rows, 1:1 a row, is drawn point-symmetric} -body {
+    dict get [vt::place::mirror n 5 2 2:2 2] units
+} -result {{D A B D} {D B A D}}
 
 test mirror-3.5 {4:4 in two rows is accepted} -body {
     dict get [vt::place::mirror n 5 2 4:4 2] units
@@ -133,7 +166,11 @@ test mirror-3.11 {L just under the kit minimum is refused, and accepted at it} -
 
 test mirror-3.12 {three rows are refused} -body {
     vt::place::mirror n 5 2 4:4 3
-} -returnCodes error -match glob -result {rows: *}
+} -returnCodes error -result {rows: a mirror is drawn in 1, 2 or 4 rows, got 3}
+
+test mirror-3.12b {five rows are refused} -body {
+    vt::place::mirror n 5 2 4:4 5
+} -returnCodes error -result {rows: a mirror is drawn in 1, 2 or 4 rows, got 5}
 
 test mirror-3.13 {the made-up kit nokit is refused} -body {
     vt::place::mirror n 5 2 1:4 1 nokit
@@ -201,6 +238,149 @@ foreach {units rows} {14:14 1 28:28 2 26:2 1} {
     ] -returnCodes error -result {units: a row of 28 units at L 16.845 um is 1000.02 um long with its dummies, over the limit of 1000 um}
 }
 
+# Point symmetry, rows written out in the test
+test mirror-8.1 {the op-amp tail 2:16:14 in four rows holds 8 units a row, A on the inner pair} -body {
+    dict get [vt::place::mirror p 12 8 2:16:14 4] units
+} -result {{D B C B C B C B C D} {D B C B A C B C B D} {D B C B C A B C B D} {D C B C B C B C B D}}
+
+test mirror-8.2 {2:2:6 in four rows gives rows of 2, 3, 3 and 2 units} -body {
+    dict get [vt::place::mirror n 20 2 2:2:6 4] units
+} -result {{D B C D} {D C A C D} {D C A C D} {D C B D}}
+
+test mirror-8.3 {2:6 in two rows, 1:3 a row, is drawn point-symmetric} -body {
+    dict get [vt::place::mirror n 1 2 2:6 2] units
+} -result {{D B A B B D} {D B B A B D}}
+
+test mirror-8.4 {2:2 in four rows, the smallest, puts one unit in each row} -body {
+    dict get [vt::place::mirror n 5 2 2:2 4] units
+} -result {{D B D} {D A D} {D A D} {D B D}}
+
+test mirror-8.5 {a two-row mirror that the palindrome takes is drawn as before} -body {
+    dict get [vt::place::mirror n 5 2 2:8 2] units
+} -result {{D B B A B B D} {D B B A B B D}}
+
+# Point symmetry over a sweep of counts
+set number 5
+foreach {units rows} {
+    2:2 2 2:6 2 6:10 2 2:2:2 2 2:6:10:14 2
+    2:2 4 2:4 4 2:6 4 4:4 4 2:16:14 4 2:2:14 4 8:10:2 4 2:2:6 4 6:6:6 4
+    2:4:6:8:10 4 2:2:2:2:2:2 4 4:4:4:4:4:4 4 64:64 4 2:64:62 4 2:64:60 4
+} {
+    set placement [vt::place::mirror n 1 1 $units $rows]
+    set unit_rows [dict get $placement units]
+    set expected {}
+    foreach device [dict get $placement devices] count [split $units :] {
+        lappend expected $device $count
+    }
+    test mirror-8.[incr number] "every device of $units in $rows rows is centred in x and y" -body {
+        set sums {}
+        foreach {unit sum} [vt::test::array_sums $unit_rows] {
+            lappend sums [lrange $sum 1 2]
+        }
+        lsort -unique $sums
+    } -result {{0 0}}
+
+    test mirror-8.[incr number] "$units in $rows rows holds every unit once, with dummies at the row ends" -body {
+        set counts {}
+        foreach {unit sum} [vt::test::array_sums $unit_rows] {
+            lappend counts $unit [lindex $sum 0]
+        }
+        set ends [lsort -unique [concat {*}[lmap row $unit_rows {list [lindex $row 0] [lindex $row end]}]]]
+        list $counts $ends
+    } -result [list $expected D]
+
+    test mirror-8.[incr number] "each row of $units in $rows rows is the reverse of its partner" -body {
+        set faults {}
+        foreach row $unit_rows index [lsearch -all $unit_rows *] {
+            set partner [lindex $unit_rows end-$index]
+            if {$row ne [lreverse $partner]} {
+                lappend faults $index
+            }
+        }
+        set faults
+    } -result {}
+
+    test mirror-8.[incr number] "the rows of $units in $rows rows differ by at most one unit" -body {
+        set lengths [vt::test::row_lengths $unit_rows]
+        list [expr {[tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths] <= 1}] \
+            [tcl::mathop::+ {*}$lengths] [llength $lengths]
+    } -result [list 1 [tcl::mathop::+ {*}[split $units :]] $rows]
+
+    test mirror-8.[incr number] "each device of $units in $rows rows is split evenly over the row pairs" -body {
+        set faults {}
+        foreach device [lsort -unique [concat {*}[lmap row $unit_rows {lrange $row 1 end-1}]]] {
+            set per_row [lmap row $unit_rows {llength [lsearch -all $row $device]}]
+            if {[tcl::mathfunc::max {*}$per_row] - [tcl::mathfunc::min {*}$per_row] > 1} {
+                lappend faults "$device $per_row"
+            }
+        }
+        set faults
+    } -result {}
+}
+
+test mirror-8.[incr number] {the centroid sums see a device off the array centre in x} -body {
+    vt::test::array_sums {{D A B D} {D A B D}}
+} -result {A {2 -2 0} B {2 2 0}}
+
+test mirror-8.[incr number] {the centroid sums see a device off the array centre in y} -body {
+    vt::test::array_sums {{D A A D} {D B B D}}
+} -result {A {2 0 -2} B {2 0 2}}
+
+test mirror-8.[incr number] {the centroid sums centre a shorter row on the longer one} -body {
+    vt::test::array_sums {{D B D} {D A B A D} {D A B A D} {D B D}}
+} -result {A {4 0 0} B {4 0 0}}
+
+# Four-row refusals, each just past its limit
+test mirror-9.1 {one unit of a device in four rows is refused, as the op-amp bias 8:10:1} -body {
+    vt::place::mirror n 1 2 8:10:1 4
+} -returnCodes error -result {units: a mirror in 4 rows needs an even unit count for every device, got 8:10:1}
+
+test mirror-9.2 {three units of a device in four rows are refused, and two or four taken} -body {
+    list [catch {vt::place::mirror n 5 2 2:3 4} message] $message \
+        [vt::test::row_lengths [dict get [vt::place::mirror n 5 2 2:2 4] units]] \
+        [vt::test::row_lengths [dict get [vt::place::mirror n 5 2 2:4 4] units]]
+} -result {1 {units: a mirror in 4 rows needs an even unit count for every device, got 2:3} {1 1 1 1} {1 2 2 1}}
+
+test mirror-9.3 {an odd count in two rows is still refused under point symmetry} -body {
+    vt::place::mirror n 5 2 2:3 2
+} -returnCodes error -result {units: a mirror in 2 rows needs an even unit count for every device, got 2:3}
+
+set number 3
+foreach {units rule} {
+    66:64 {units: a mirror device holds at most 64 units, got 66 in 66:64}
+    64:66 {units: a mirror device holds at most 64 units, got 66 in 64:66}
+    64:62:4 {units: a mirror holds at most 128 units in all, got 130 in 64:62:4}
+    4:62:64 {units: a mirror holds at most 128 units in all, got 130 in 4:62:64}
+} {
+    test mirror-9.[incr number] "$units in four rows is refused" -body [list \
+        vt::place::mirror n 0.42 0.5 $units 4
+    ] -returnCodes error -result $rule
+}
+
+test mirror-9.[incr number] {64:64 and 64:62:2 in four rows, 128 units, are taken} -body {
+    list [vt::test::row_lengths [dict get [vt::place::mirror n 0.42 0.5 64:64 4] units]] \
+        [vt::test::row_lengths [dict get [vt::place::mirror n 0.42 0.5 64:62:2 4] units]]
+} -result {{32 32 32 32} {32 32 32 32}}
+
+# Rows of 32 units are 999.96 um long at L 14.755 um and 1000.29 um at
+# L 14.76 um, from (units + 1)(0.78 + 2 L) + 0.39 um.
+test mirror-9.[incr number] {64:64 in four rows at L 14.755 um, rows of 999.96 um, is taken} -body {
+    dict get [vt::place::mirror p 0.42 14.755 64:64 4] name
+} -result vt_mirror_p_w0p42_l14p755_u64x64_r4
+
+test mirror-9.[incr number] {64:64 in four rows at L 14.76 um, rows of 1000.29 um, is refused} -body {
+    vt::place::mirror p 0.42 14.76 64:64 4
+} -returnCodes error -result {units: a row of 32 units at L 14.76 um is 1000.29 um long with its dummies, over the limit of 1000 um}
+
+test mirror-9.[incr number] {the longest of unequal rows sets the limit, 32 units of 2:64:60 at L 14.76 um} -body {
+    set rows [vt::place::mirror_rows {2 64 60} 4]
+    list [vt::test::row_lengths $rows] [catch {vt::place::mirror p 0.42 14.76 2:64:60 4} message] $message
+} -result {{31 32 32 31} 1 {units: a row of 32 units at L 14.76 um is 1000.29 um long with its dummies, over the limit of 1000 um}}
+
+test mirror-9.[incr number] {rows of 02 and 04 are read as 2 and 4} -body {
+    list [dict get [vt::place::mirror n 5 2 2:2 02] rows] [dict get [vt::place::mirror n 5 2 2:2 04] rows]
+} -result {2 4}
+
 # Netlist, counts written out in the test
 test mirror-4.1 {the 1:4 mirror netlist holds 2 diode fingers, 8 output fingers and 2 dummies} -body {
     set text [vt::netlist::text [vt::place::mirror n 5 2 1:4 1]]
@@ -241,6 +421,22 @@ test mirror-4.5 {a fourth device is named E, so no device takes the dummy letter
     list [dict get $placement ports] [dict get $counts E] [dict get $counts D]
 } -result {{DA DB DC DE G S B} 4 2}
 
+test mirror-4.6 {the tail in four rows lists the same fingers as in one row, and two dummies a row} -body {
+    set lists {}
+    foreach rows {1 4} {
+        set fingers {}
+        foreach line [split [vt::netlist::text [vt::place::mirror p 12 8 2:16:14 $rows]] \n] {
+            if {[regexp {^X[ABC][0-9]+ (.*)$} $line -> rest]} {
+                lappend fingers $rest
+            }
+        }
+        lappend lists [lsort $fingers]
+    }
+    set counts [vt::test::device_lines [vt::netlist::text [vt::place::mirror p 12 8 2:16:14 4]]]
+    list [expr {[lindex $lists 0] eq [lindex $lists 1]}] [llength [lindex $lists 1]] \
+        [dict get $counts A] [dict get $counts B] [dict get $counts C] [dict get $counts D]
+} -result {1 64 4 32 28 8}
+
 # Command-line refusal writes nothing
 test mirror-5.1 {a refused mirror writes no netlist} -setup {
     set out [vt::test::scratch mirror]
@@ -260,5 +456,76 @@ test mirror-5.2 {Magic refuses the same mirror and writes no layout} -setup {
 } -cleanup {
     file delete -force $out
 } -result {1 {}}
+
+# Rows of the drawn layout, top first, as {units left right} in internal units
+#
+# A left dummy is placed as drawn and a right dummy mirrored, so the row
+# runs from the left dummy's origin to the right dummy's.
+proc vt::test::drawn_rows {path} {
+    set rows [dict create]
+    set cell ""
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^use (\S+) } $line -> cell]} {
+            continue
+        }
+        if {![string match vt_?dum_* $cell] && ![string match vt_?fet_* $cell]} {
+            continue
+        }
+        if {![regexp {^transform (-?1) 0 (-?\d+) 0 1 (-?\d+)$} $line -> sense x y]} {
+            continue
+        }
+        if {![dict exists $rows $y]} {
+            dict set rows $y {0 {} {}}
+        }
+        lassign [dict get $rows $y] units left right
+        if {[string match vt_?dum_* $cell]} {
+            if {$sense == 1} {
+                set left $x
+            } else {
+                set right $x
+            }
+        } else {
+            incr units
+        }
+        dict set rows $y [list $units $left $right]
+        set cell ""
+    }
+    set result {}
+    foreach y [lsort -integer -decreasing [dict keys $rows]] {
+        lappend result [dict get $rows $y]
+    }
+    return $result
+}
+
+test mirror-5.3 {Magic draws 2:2:6 in four rows with every row centred on one axis} -setup {
+    set out [vt::test::scratch mirror]
+} -body {
+    puts "mirror.test: Magic build of mirror n 1 2 2:2:6 4"
+    lassign [vt::test::magic {mirror n 1 2 2:2:6 4} $out sky130A] status output
+    set rows [vt::test::drawn_rows [file join $out mag vt_mirror_n_w1_l2_u2x2x6_r4.mag]]
+    set units [lmap row $rows {lindex $row 0}]
+    set axes [lsort -unique [lmap row $rows {expr {[lindex $row 1] + [lindex $row 2]}}]]
+    set spans [lmap row $rows {expr {[lindex $row 2] - [lindex $row 1]}}]
+
+    # A unit is 2 strip + 2 L = 4.78 um, 956 steps of 5 nm
+    list $status $units [llength $axes] [expr {[lindex $spans 1] - [lindex $spans 0]}] \
+        [expr {[lindex $spans 3] == [lindex $spans 0] && [lindex $spans 2] == [lindex $spans 1]}]
+} -cleanup {
+    file delete -force $out
+} -result {0 {2 3 3 2} 1 956 1}
+
+test mirror-5.4 {the drawn-row reader sees a row that is off the axis} -setup {
+    set folder [vt::test::scratch mirror]
+    set path [file join $folder shifted.mag]
+    set channel [open $path w]
+    puts $channel "use vt_ndum_w1_l2  a\ntransform 1 0 0 0 1 0\nuse vt_nfet_w1_l2  b\ntransform 1 0 478 0 1 0"
+    puts $channel "use vt_ndum_w1_l2  c\ntransform -1 0 1912 0 1 0\nuse vt_ndum_w1_l2  d\ntransform 1 0 0 0 1 -500"
+    puts $channel "use vt_nfet_w1_l2  e\ntransform 1 0 478 0 1 -500\nuse vt_ndum_w1_l2  f\ntransform -1 0 956 0 1 -500"
+    close $channel
+} -body {
+    vt::test::drawn_rows $path
+} -cleanup {
+    file delete -force $folder
+} -result {{1 0 1912} {1 0 956}}
 
 cleanupTests

@@ -417,6 +417,27 @@ test opamp_sizing-2.8 {the fault takes the largest tail whose widest corner is 4
     set result
 } -result {1 1}
 
+test opamp_sizing-2.8b {a tail in four rows tries even unit counts only, in its own rows} -body {
+    set widths [dict create]
+    foreach units {7 6 5 4 3 2 1} width {1.0 4.5 1.0 4.5 1.0 3.0 1.0} {
+        foreach corner {tt ss ff} {
+            dict set widths $units $corner $width
+        }
+    }
+    set child [vt::opamp_sizing::tail_child $widths]
+    $child eval {
+        rename sizing::figures sizing::stub_figures
+        proc sizing::figures {sizes corner} {
+            lappend ::tried [lrange [dict get $sizes tail] 4 5]
+            return [sizing::stub_figures $sizes $corner]
+        }
+    }
+    set units [$child eval {sizing::shrunk_tail {tail {mirror p 3 2 2:8:8 4}}}]
+    set tried [lsort -unique [$child eval {set ::tried}]]
+    interp delete $child
+    list $units $tried
+} -result {2 {{2:2:8 4} {2:4:8 4} {2:6:8 4}}}
+
 test opamp_sizing-2.9 {a tail whose bandwidth is exactly 4 MHz is taken} -body {
     set widths [dict create]
     foreach units {3 2 1} width {4.5 4.0 3.0} {

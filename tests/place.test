@@ -451,4 +451,52 @@ foreach {spec param} {{ring p 0x10 2} width {ring p 2 0x10} height {ring p 99999
     ] -returnCodes error -match glob -result "$param: *"
 }
 
+# Row pairs of a point-symmetric mirror, as units a row, inner pair first
+set number 0
+foreach {counts pairs expected} {
+    {2 16 14} 2 {{1 4 3} {0 4 4}}
+    {2 16 14} 1 {{1 8 7}}
+    {2 2 6} 2 {{1 0 2} {0 1 1}}
+    {2 6} 2 {{1 1} {0 2}}
+    {6 2} 2 {{2 0} {1 1}}
+    {4 4 4} 2 {{1 1 1} {1 1 1}}
+    {2 2 2} 2 {{1 0 1} {0 1 0}}
+} {
+    test place-17.[incr number] "units [join $counts :] over $pairs row pair(s) a row" -body [list \
+        vt::place::pair_shares $counts $pairs
+    ] -result $expected
+}
+
+test place-17.[incr number] {the row pairs differ by at most one unit a row over a sweep of counts} -body {
+    set faults {}
+    foreach counts {{2 2} {2 4} {2 6} {2 2 2} {2 2 2 2 2 2} {2 4 6 8 10} {6 10 14} {64 64} {2 64 62}} {
+        set totals [lmap share [vt::place::pair_shares $counts 2] {tcl::mathop::+ {*}$share}]
+        if {abs([lindex $totals 0] - [lindex $totals 1]) > 1
+                || [tcl::mathop::+ {*}$totals] * 2 != [tcl::mathop::+ {*}$counts]} {
+            lappend faults "[join $counts :] $totals"
+        }
+    }
+    set faults
+} -result {}
+
+test place-17.[incr number] {point rows put row 3 - j as row j reversed} -body {
+    vt::place::point_rows {A B C} {2 2 6} 4
+} -result {{D B C D} {D C A C D} {D C A C D} {D C B D}}
+
+# The row check takes the longest of unequal rows, in either order
+foreach {label first second} {
+    {the longer row last} 27 28
+    {the longer row first} 28 27
+} {
+    test place-17.[incr number] "rows of $first and $second units at L 16.845 um are refused for 28, $label" -body [list \
+        vt::place::check_rows units [list \
+            [concat D [lrepeat $first A] D] [concat D [lrepeat $second A] D] \
+            [concat D [lrepeat $second A] D] [concat D [lrepeat $first A] D]] 16.845
+    ] -returnCodes error -result {units: a row of 28 units at L 16.845 um is 1000.02 um long with its dummies, over the limit of 1000 um}
+}
+
+test place-17.[incr number] {rows of 27 and 26 units at L 16.845 um are taken} -body {
+    vt::place::check_rows units [list [concat D [lrepeat 26 A] D] [concat D [lrepeat 27 A] D]] 16.845
+} -result {}
+
 cleanupTests

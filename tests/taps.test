@@ -75,7 +75,7 @@ proc vt::test::tap_pieces {spec} {
 }
 
 # The pair strip threshold is 14.8 - 3.68 = 11.12 um, the six-device
-# mirror's 14.8 - 6.48 = 8.32 um.
+# mirror's 14.8 - 6.48 = 8.32 um. Four rows take a strip between each two.
 set number 0
 foreach {spec pieces} {
     {pair n 11.12 0.5 4 2} 2
@@ -83,6 +83,9 @@ foreach {spec pieces} {
     {pair p 20 0.5 4 1} 2
     {mirror p 8.32 0.5 4:4:4:4:4:4 2} 2
     {mirror p 8.325 0.5 4:4:4:4:4:4 2} 3
+    {mirror p 8.32 0.5 4:4:4:4:4:4 4} 2
+    {mirror n 8.325 0.5 4:4:4:4:4:4 4} 5
+    {mirror n 20 2 2:2:6 4} 5
 } {
     test taps-2.[incr number] "[list $spec] holds $pieces horizontal tap pieces" -body {
         vt::test::tap_pieces $spec

@@ -20,6 +20,9 @@ namespace eval vt::catalogue {
         {mirror n 20 20 2:2:2:2:2:2 1}
         {mirror p 8.32 0.5 4:4:4:4:4:4 2}
         {mirror p 20 20 2:4 2}
+        {mirror n 1 2 2:6 2}
+        {mirror n 20 2 2:2:6 4}
+        {mirror p 12 8 2:16:14 4}
         {caparray 2 2:2}
         {caparray 10 2:8}
         {caparray 5 16:16:32}

@@ -40,13 +40,14 @@ proc vt::pair::via1 {x y} {
 # Centres of the source and drain strips and gates of one row
 #
 # Returns a list of {x net} for strips and for gates, from the unit
-# sequence of the row (D for a dummy, a letter for a device unit). Every
-# gate is on gate_net when it is given, else on G and the unit's letter.
-proc vt::pair::row_nets {row l {gate_net ""}} {
+# sequence of the row (D for a dummy, a letter for a device unit) and the
+# left edge of its first dummy. Every gate is on gate_net when it is given,
+# else on G and the unit's letter.
+proc vt::pair::row_nets {row l {gate_net ""} {left 0}} {
     set strip $vt::leaf::strip
     set pitch [vt::leaf::pitch $l]
     set units [lrange $row 1 end-1]
-    set origin [expr {$strip + $l}]
+    set origin [expr {$left + $strip + $l}]
     set strips {}
     set gates {}
     set index 0
@@ -63,12 +64,12 @@ proc vt::pair::row_nets {row l {gate_net ""}} {
     return [list $strips $gates]
 }
 
-# Draw one row of units with its buses, diffusion bottom at y
+# Draw one row of units with its buses, first dummy at left, diffusion bottom at y
 #
 # Gate buses lie above the row in the order of gate_nets, strip buses
 # below it in the order of strip_nets (S first). Returns the bus centres
 # by net and the row's vertical extent.
-proc vt::pair::row {cells w l row y right gate_nets strip_nets gate_net} {
+proc vt::pair::row {cells w l row left y right gate_nets strip_nets gate_net} {
     variable bus_pitch
     variable bus_clearance
     set strip $vt::leaf::strip
@@ -77,8 +78,8 @@ proc vt::pair::row {cells w l row y right gate_nets strip_nets gate_net} {
 
     # place dummies and units
     set units [lrange $row 1 end-1]
-    place $dummy_cell 0 $y
-    set origin [expr {$strip + $l}]
+    place $dummy_cell $left $y
+    set origin [expr {$left + $strip + $l}]
     set index 0
     foreach unit $units {
         place $unit_cell [expr {$origin + $index * $pitch}] $y
@@ -102,7 +103,7 @@ proc vt::pair::row {cells w l row y right gate_nets strip_nets gate_net} {
     }
 
     # strips down to their bus
-    lassign [row_nets $row $l $gate_net] strips gates
+    lassign [row_nets $row $l $gate_net $left] strips gates
     foreach item $strips {
         lassign $item x net
         set bus_y [dict get $buses $net]
@@ -191,9 +192,17 @@ proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
     set l [dict get $placement l]
     set rows [dict get $placement units]
 
+    # centre every row on the longest, a unit shorter being half a pitch in
+    set lengths [lmap row $rows {llength $row}]
+    set longest [lindex $rows [lsearch -exact $lengths [tcl::mathfunc::max {*}$lengths]]]
+    set lefts {}
+    foreach length $lengths {
+        lappend lefts [expr {([llength $longest] - $length) * ($vt::leaf::strip + $l)}]
+    }
+
     # bus ends: the last strip and gate, or a strap column a net
-    lassign [row_nets [lindex $rows 0] $l $gate_net] strips gates
-    set first_x [lindex $strips 0 0]
+    lassign [row_nets $longest $l $gate_net] strips gates
+    set first_x [lindex [row_nets [lindex $rows 0] $l $gate_net [lindex $lefts 0]] 0 0 0]
     set last_strip [lindex $strips end 0]
     set last_gate [lindex $gates end 0]
     set row_right [expr {$last_strip + $vt::leaf::strip + $l}]
@@ -234,12 +243,12 @@ proc vt::pair::array_cell {placement gate_nets strip_nets gate_net} {
     set y 0
     set all_buses {}
     set top ""
-    foreach row $rows {
+    foreach row $rows left $lefts {
         if {$top ne "" && $tap_strips} {
             vt::ring::place_piece $strip_piece [expr {-$ring_clearance}] \
                 [vt::ring::um [expr {$bottom - $ring_clearance - $vt::ring::width}]]
         }
-        lassign [row $cells $w $l $row $y $right $gate_nets $strip_nets $gate_net] \
+        lassign [row $cells $w $l $row $left $y $right $gate_nets $strip_nets $gate_net] \
             buses row_top bottom
         if {$top eq ""} {
             set top $row_top

@@ -241,7 +241,7 @@ proc vt::place::unit_counts {text} {
     return $counts
 }
 
-# Half of a symmetric row, the devices interleaved as evenly as their counts allow
+# Units of a row or half row, the devices interleaved as evenly as their counts allow
 proc vt::place::interleave {devices halves} {
     set total [tcl::mathop::+ {*}$halves]
     set placed [lrepeat [llength $devices] 0]
@@ -267,17 +267,29 @@ proc vt::place::interleave {devices halves} {
 
 # Unit rows of a mirror, end dummies included
 #
-# Each row is a palindrome of units, so every device's centroid lies on
-# the row centre. A device with an odd count of units a row takes the
-# centre unit, and only one device can. Two rows repeat the same row.
+# One row is a palindrome of units, so every device's centroid lies on the
+# row centre. A device with an odd count of units a row takes the centre
+# unit, and only one device can. Two rows repeat that row when they can,
+# and otherwise, as four rows always, are drawn in point symmetry.
 proc vt::place::mirror_rows {counts rows} {
     set devices [lrange {A B C E F G} 0 [expr {[llength $counts] - 1}]]
+
+    # Refuse odd counts in more rows, since no unit lies on the array centre
+    if {$rows > 1} {
+        foreach count $counts {
+            if {$count % 2 != 0} {
+                error "units: a mirror in $rows rows needs an even unit count for every device,\
+                    got [join $counts :]"
+            }
+        }
+    }
+    if {$rows == 4} {
+        return [point_rows $devices $counts $rows]
+    }
+
+    # Split each row into halves and the odd centre unit
     set row_counts {}
     foreach count $counts {
-        if {$rows == 2 && $count % 2 != 0} {
-            error "units: a mirror in 2 rows needs an even unit count for every device,\
-                got [join $counts :]"
-        }
         lappend row_counts [expr {$count / $rows}]
     }
     set odd {}
@@ -288,13 +300,62 @@ proc vt::place::mirror_rows {counts rows} {
         }
         lappend halves [expr {$count / 2}]
     }
-    if {[llength $odd] > 1} {
+    if {$rows == 1 && [llength $odd] > 1} {
         error "units: a mirror row holds at most one device with an odd unit count\
             for a common centroid, got [join $row_counts :] a row"
+    }
+
+    # Fold two rows that cannot be palindromes as one point-symmetric pair
+    if {[llength $odd] > 1} {
+        return [point_rows $devices $counts $rows]
     }
     set half [interleave $devices $halves]
     set row [concat $half $odd [lreverse $half]]
     return [lrepeat $rows [concat D $row D]]
+}
+
+# Units a row of each device in each row pair, the inner pair first
+#
+# A pair of rows holds an even count of a device's units, half in each row.
+# The odd units left over go to the pairs in turn, across all devices, so
+# the rows of different pairs differ by at most one unit.
+proc vt::place::pair_shares {counts pairs} {
+    set shares [lrepeat $pairs {}]
+    set turn 0
+    foreach count $counts {
+        set per_row [expr {$count / 2}]
+        for {set pair 0} {$pair < $pairs} {incr pair} {
+            lset shares $pair end+1 [expr {$per_row / $pairs}]
+        }
+        for {set extra 0} {$extra < $per_row % $pairs} {incr extra} {
+            set pair [expr {$turn % $pairs}]
+            lset shares $pair end [expr {[lindex $shares $pair end] + 1}]
+            incr turn
+        }
+    }
+    return $shares
+}
+
+# Unit rows in point symmetry about the array centre, end dummies included
+#
+# Row rows-1-j is row j reversed, so each unit of row j has a partner of the
+# same device mirrored through the array centre, and every device's
+# centroid lies on that centre whatever the order within a row. Rows of
+# different pairs may differ by one unit, and the layout centres every row
+# on one axis.
+proc vt::place::point_rows {devices counts rows} {
+    set pairs [expr {$rows / 2}]
+    set shares [pair_shares $counts $pairs]
+    set upper {}
+    for {set row 0} {$row < $pairs} {incr row} {
+        set units [interleave $devices [lindex $shares [expr {$pairs - 1 - $row}]]]
+        lappend upper [concat D $units D]
+    }
+    set lower {}
+    foreach row [lreverse $upper] {
+        lappend lower [lreverse $row]
+    }
+    return [concat $upper $lower]
 }
 
 # Current mirror of a diode device A and outputs B, C, ...
@@ -304,8 +365,8 @@ proc vt::place::mirror {kind w l units rows {kit sky130A}} {
     lassign [check_wl $kind $w $l] w l
     set counts [unit_counts $units]
     set rows [count rows $rows]
-    if {$rows ni {1 2}} {
-        error "rows: a mirror is drawn in 1 or 2 rows, got $rows"
+    if {$rows ni {1 2 4}} {
+        error "rows: a mirror is drawn in 1, 2 or 4 rows, got $rows"
     }
     set unit_rows [mirror_rows $counts $rows]
     check_rows units $unit_rows $l

@@ -7,7 +7,7 @@ namespace eval sizes {
     variable drivers {pair n 3.5 1 64 2}
     variable cmfb1_sense {pair n 3.5 1 4 1}
     variable cmfb1_mirror {mirror p 4 1 9:8 1}
-    variable tail {mirror p 12 8 2:16:14 1}
+    variable tail {mirror p 12 8 2:16:14 4}
     variable bias {mirror n 1 2 8:10:1 1}
     variable cmfb2_pair {pair p 10 1 8 1}
     variable cmfb2_mirror {mirror n 2 1 2:4 1}

@@ -62,6 +62,10 @@ namespace eval sizing {
     variable tail_units {2 16 14}
     variable tail_finger {12 8}
 
+    # The tail is folded into 4 rows to fit the floorplan's width. Its
+    # rows are point-symmetric, so every device needs an even unit count.
+    variable tail_rows 4
+
     # Bias mirror: MB1 diode of IREF, MB2 into MB3, MB4 into CMFB2
     variable bias_finger {1 2}
     variable bias_units {8 10}
@@ -694,9 +698,13 @@ proc sizing::shrunk_tail {sizes} {
     lassign [units $sizes tail] t3 t0 t19
     set limit [expr {[dict get $budget bandwidth_mhz] * (1 - [dict get $budget fault_margin]) * 1e6}]
     say "shrunk tail: M0 units and the predicted closed-loop bandwidth (MHz)"
-    for {set units [expr {$t0 - 1}]} {$units >= 1} {incr units -1} {
+
+    # Step by two units in more than one row, where odd counts cannot be drawn
+    set rows [lindex [dict get $sizes tail] 5]
+    set step [expr {$rows > 1 ? 2 : 1}]
+    for {set units [expr {$t0 - $step}]} {$units >= 1} {incr units -$step} {
         set copy $sizes
-        dict set copy tail [list mirror p {*}[lrange [dict get $sizes tail] 2 3] $t3:$units:$t19 1]
+        dict set copy tail [list mirror p {*}[lrange [dict get $sizes tail] 2 3] $t3:$units:$t19 $rows]
         set widest 0
         set line [format "  %2d" $units]
         foreach corner {tt ss ff} {
@@ -915,12 +923,13 @@ proc sizing::run {devicesPath output} {
     variable fixed
     variable tail_units
     variable tail_finger
+    variable tail_rows
     variable bias_finger
     variable bias_units
     load_devices $devicesPath
     set sizes [signal_devices]
     set sizes [dict merge $sizes $fixed]
-    dict set sizes tail [list mirror p {*}$tail_finger [join $tail_units :] 1]
+    dict set sizes tail [list mirror p {*}$tail_finger [join $tail_units :] $tail_rows]
     dict set sizes bias [list mirror n {*}$bias_finger [join $bias_units :]:1 1]
     # Start from a placeholder Miller capacitor, which the search replaces
     dict set sizes miller {caparray 10 8:8}

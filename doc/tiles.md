@@ -37,7 +37,7 @@ A cell name is built from its spec, and `spec` accepts only the name that the ge
 | s | side of a capacitor unit | s10 |
 | x, y | inner box of a ring | x37p3_y12p55 |
 
-A pair counts fingers a device, a mirror counts two-finger units a device, a MIM array counts capacitor units and a resistor array counts segments. A mirror given as units 1:4 is therefore drawn as 2:8 fingers. A 1:3 ratio must be given as units 2:6 (4:12 fingers), because units 1:3 would put two devices with an odd unit count into one row, and then no row can be a palindrome.
+A pair counts fingers a device, a mirror counts two-finger units a device, a MIM array counts capacitor units and a resistor array counts segments. A mirror given as units 1:4 is therefore drawn as 2:8 fingers. In one row, a 1:3 ratio must be given as units 2:6 (4:12 fingers), because units 1:3 would put two devices with an odd unit count into the row, and then the row cannot be a palindrome.
 
 ## Leaf cells
 
@@ -54,7 +54,7 @@ A pair counts fingers a device, a mirror counts two-finger units a device, a MIM
 | Spec | Arrangement | Ports, in netlist order | Legal sizes |
 |---|---|---|---|
 | `pair KIND W L NF ROWS` | Devices A and B of two-finger units, one row of A B B A repeated or two rows with A and B swapped in the second, a dummy at each row end | DA DB GA GB S B | NF a multiple of 4 fingers a device, at most 128; ROWS 1 or 2 |
-| `mirror KIND W L UNITS ROWS` | Diode device A and outputs B, C, E, ... of UNITS two-finger units each (such as 1:4), each row a palindrome, so every device is centred, with a dummy at each row end | DA DB ... G S B | Whole unit counts, 64 at most a device and 128 in all, at most one device with an odd count a row, even counts in 2 rows; 1 to 5 outputs |
+| `mirror KIND W L UNITS ROWS` | Diode device A and outputs B, C, E, ... of UNITS two-finger units each (such as 1:4), one palindrome row, two equal palindrome rows where they can be drawn, or else rows in point symmetry (see Mirrors in four rows), with a dummy at each row end | DA DB ... G S B | Whole unit counts, 64 at most a device and 128 in all; in one row at most one device with an odd count, in 2 or 4 rows even counts; ROWS 1, 2 or 4; 1 to 5 outputs |
 | `caparray SIDE COUNTS` | Capacitors A, B, C, E, ... of COUNTS units (such as 2:8), placed point-symmetric on a square grid with a ring of dummy units | CAT CAB CBT CBB ... B | Even unit counts, 256 units at most, 2 to 6 capacitors |
 | `resarray W L COUNTS` | Resistors A, B, C, E, ... of COUNTS segments (such as 2:4) in series, side by side in one palindrome row with a dummy segment at each end | RA_P RA_N RB_P RB_N ... B | Even segment counts, 64 at most a resistor and 128 in all, 2 to 6 resistors |
 | `ring KIND WIDTH HEIGHT` | A closed ring of p-tap (KIND p) or n-tap in n-well (KIND n) around an inner box of WIDTH by HEIGHT um | B | see the bounds below |
@@ -71,9 +71,23 @@ Every size is read as a plain decimal number of um (5, 0.42, 5. or .5) and must 
 | res_high_po L | 0.51 to 100 um | Magic's xhrpoly width rule below; cell size above |
 | ring WIDTH, HEIGHT | 1 to 1000 um | cell size |
 
-A pair in one row holds NF units a row, in two rows NF/2, and a mirror holds its total unit count over ROWS.
+A pair in one row holds NF units a row, in two rows NF/2, and a mirror holds its total unit count over ROWS, with rows of four differing by at most one unit.
 
 An nMOS primitive sits in a p-tap ring and a pMOS primitive in an n-tap ring over its n-well, and B is that ring. Dummy fingers, dummy capacitor units and dummy segments are tied to S (MOS) or to B (passive arrays), so LVS drops them as shorted devices. The netlist holds one line a finger, unit or segment and one line a dummy, and it never puts m= on an instance.
+
+### Mirrors in four rows
+
+A long mirror can be folded into four rows to fit a narrower floorplan, such as the op-amp's tail `mirror p 12 8 2:16:14 4`, which is 158.5 um wide in four rows and about 557 um long in one. Four rows are drawn in point symmetry about the centre of the array. Row 4 is row 1 reversed and row 3 is row 2 reversed, so every unit has a partner of its own device mirrored through the centre, and every device's centroid lies on the centre in x and in y whatever the order of units within a row.
+
+The rows are filled as follows:
+
+1. Each device's count is halved into units a row, because both rows of a pair hold the same number of its units.
+2. These units a row are shared equally between the inner pair (rows 2 and 3) and the outer pair (rows 1 and 4). A device with an odd number of units a row leaves one over, and these go to the inner and outer pair in turn, device by device starting with the diode, so the rows of the two pairs differ by at most one unit.
+3. Within a row, the devices are interleaved as evenly as their counts allow, in the same way as one half of a palindrome row.
+
+A row one unit shorter than the other pair's rows is drawn half a unit pitch (strip + L) in from the left, so every row is centred on one vertical axis. Each row has its own end dummies, the buses of every row run right to the strap columns beside the longest row, and tap strips are drawn between the rows where the latch-up rule asks for them. The netlist holds the same fingers as one row, with two dummy fingers a row.
+
+Because no unit can lie on the array centre, every device needs an even unit count in four rows, so a device of one unit, such as MB4 in the bias mirror 8:10:1, cannot be folded. A two-row mirror whose rows cannot be palindromes, such as units 2:6 (1:3 a row), is drawn the same way as one row pair. The two rows are then each other's reverse, where every other two-row mirror repeats one palindrome row. Use four rows where one or two rows would be too long for the floorplan.
 
 The resistor L is the length that Magic extracts, which is the drawn body plus 0.08 um of resistor marker reaching into each contact head. The kit's own minimum of 0.50 um would give a drawn body of 0.34 um, which is under Magic's 0.35 um xhrpoly rule, so the shortest segment is 0.51 um.
 
@@ -88,7 +102,7 @@ Magic's full rules, which signoff runs, grow every tap contact by 14.915 um and 
 
 W is therefore bounded at 20 um a finger, where the worst row still keeps 0.2 um inside the kit's reach. Use more fingers of a smaller W for a wider device. A row may be as long as the row bound allows, because the ring runs along its whole length.
 
-In two rows, the lower edge of the top row's diffusion lies W plus the upper gap from the ring. Where that or the bottom row's distance to the lower ring would pass 14.8 um, a tap strip of the ring's kind is drawn between the two rows. It joins the ring's left side and stops 0.3 um short of the metal1 straps on the right, so the ring still encloses one area. The strip is drawn from W = 11.125 um in a pair, and from 14.8 um less the lower gap in a mirror (8.325 um for six devices). It changes the layout only, and the netlist is the same.
+In two or four rows, the lower edge of the top row's diffusion lies W plus the upper gap from the ring. Where that or the bottom row's distance to the lower ring would pass 14.8 um, a tap strip of the ring's kind is drawn between each two rows. It joins the ring's left side and stops 0.3 um short of the metal1 straps on the right, so the ring still encloses one area. The strip is drawn from W = 11.125 um in a pair, and from 14.8 um less the lower gap in a mirror (8.325 um for six devices). It changes the layout only, and the netlist is the same.
 
 The catalogue holds the edges of this rule: the largest W and L of each MOS primitive in nMOS and pMOS, in one and in two rows, and the widest two-row pair and six-device mirror drawn without a strip. signoff's drc passes on all of them in the run that the catalogue table names. At commit 2801997, `make cell` passed drc, lvs and pex on both sides of each threshold (`pair n 11.12 0.5 4 2`, `pair n 11.125 0.5 4 2`, `mirror p 8.32 0.5 4:4:4:4:4:4 2` and `mirror n 8.325 0.5 4:4:4:4:4:4 2`). With the strip turned off in a copy of tile/ of the same commit, Magic's `drc style drc(full)` flagged LU.2 in `pair n 20 20 4 2`. tests/taps.test compares the gaps above with the spacings of tile/pair.tcl, checks that every row at W = 20 um lies within reach, and builds the sizes on both sides of each strip threshold.
 
@@ -124,7 +138,7 @@ The capacitor bench reads 412 fF for capacitor A (two 10 um units) on the schema
 
 ## Catalogue
 
-tile/catalogue.tcl lists every cell that `make` builds and that `signoff run signoff/tiles.toml` checks. The areas are the `area_um2` figures of `signoff run signoff/tiles.toml`, run by .ci/run on a clean clone of commit 1a9b4d3 on 2026-12-25, in which drc, pex and the layout check passed on every cell and lvs on every cell but the bare rings.
+tile/catalogue.tcl lists every cell that `make` builds and that `signoff run signoff/tiles.toml` checks. The areas are the `area_um2` figures of `signoff run signoff/tiles.toml`, run by .ci/run on a clean clone of commit 1a9b4d3 on 2026-12-25, in which drc, pex and the layout check passed on every cell and lvs on every cell but the bare rings. The areas of the last three mirrors are from `make signoff-tiles` on the change that added them, in which drc, pex and `make layout-check` passed on every cell and lvs on every cell but the bare rings.
 
 | Cell | Use | Area (um2) |
 |---|---|---|
@@ -141,6 +155,9 @@ tile/catalogue.tcl lists every cell that `make` builds and that `signoff run sig
 | vt_mirror_n_w20_l20_u2x2x2x2x2x2_r1 | largest W and L of an nMOS mirror, with six devices, the deepest stack of buses | 16242 |
 | vt_mirror_p_w8p32_l0p5_u4x4x4x4x4x4_r2 | widest two-row mirror of six devices drawn without a tap strip | 1146.9 |
 | vt_mirror_p_w20_l20_u2x4_r2 | largest W and L of a pMOS mirror, in two rows with a tap strip | 9286.0 |
+| vt_mirror_n_w1_l2_u2x6_r2 | two point-symmetric rows, 1:3 a row | 444.8 |
+| vt_mirror_n_w20_l2_u2x2x6_r4 | four rows of 2, 3, 3 and 2 units with tap strips between them | 2917.9 |
+| vt_mirror_p_w12_l8_u2x16x14_r4 | the op-amp's tail mirror in four rows | 12529 |
 | vt_caparray_s2_u2x2 | smallest legal MIM array | 665.7 |
 | vt_caparray_s10_u2x8 | reference 1:4 MIM array, about 0.21 pF a unit | 7056.4 |
 | vt_caparray_s5_u16x16x32 | MIM array of 64 units | 8879.3 |

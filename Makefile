@@ -42,6 +42,15 @@ build/flat/%.ext: build/gds/%.gds tools/flatten.tcl
 		$(MAGIC) tools/flatten.tcl > build/log/$*.flat.log 2>&1 \
 		|| { tail -5 build/log/$*.flat.log; exit 1; }
 
+# Draw the floorplan picture of one cell, naming each primitive instance
+build/png/%.png: build/gds/%.gds tools/floorplan.tcl tools/floorplan.py tile/cellname.tcl
+	@$(TCLSH) tools/floorplan.tcl render $< $@
+
+# Copy the op-amp's floorplan picture into doc/, refusing one over 150 KiB
+.PHONY: floorplan
+floorplan: build/png/opamp.png
+	@$(TCLSH) tools/floorplan.tcl publish $< doc/opamp_floorplan.png
+
 test: tcl-tests layout-check ring-check signoff-tiles signoff-opamp
 
 # Run the tcltest suites

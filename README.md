@@ -25,7 +25,7 @@ To draw, check and sign off a size that is not in the catalogue, give its spec t
 | netgen | LVS, run by signoff |
 | ngspice 45 | testbenches |
 | tclsh 8.6 | the Tcl tests (tcltest) and the scripts that run outside Magic |
-| KLayout | the kit's DRC deck, run by signoff |
+| KLayout | the kit's DRC deck, run by signoff, and the floorplan pictures |
 | sky130A PDK | device models and rules, under $PDK_ROOT |
 | `signoff` | the project's sign-off command |
 
@@ -64,6 +64,14 @@ The cmloop bench (benches/opamp/cmloop.tcl) measures the two common-mode loops. 
 
 signoff/opamp.toml also plants two faults in copies of the project, each a patch of sizes.tcl that says in its first lines that it is a deliberate test bug. tests/faults/halved_miller_cap.patch halves Cc1 and Cc2 and must fail the phase_margin row, and tests/faults/shrunk_tail_mirror.patch cuts M0 to the units that the sizing script sets and must fail the bandwidth row. signoff rebuilds the schematic of each copy with `make schematic`.
 
+## Floorplan pictures
+
+`make build/png/CELL.png` draws the layout in build/gds/CELL.gds as a PNG 1000 pixels on its long side, on white, in the kit's own KLayout colours. It shows the wells, diffusion, poly, high-resistance poly, metal1 to metal4 and the MIM capacitor. Every top-level instance of a primitive (a cell whose name begins with vt_pair_, vt_mirror_, vt_caparray_, vt_resarray_ or vt_ring_) is outlined in black with its instance name, such as XM1M2 or XCC, written over its middle. The names are read from the GDS, in which Magic stores each instance name as property 61, so no .mag file is needed. Drawing the same GDS twice with the same KLayout gives the same bytes, so a committed picture does not churn between builds.
+
+`make floorplan` draws build/png/opamp.png from build/gds/opamp.gds and copies it to doc/opamp_floorplan.png. It refuses a picture over 150 KiB (153,600 bytes). To draw another long side, from 800 to 1200 pixels, run `tclsh tools/floorplan.tcl render CELL.gds CELL.png 1200`.
+
+tests/cases/floorplan/standin.tcl is a Magic script that places three catalogue primitives as XCC, XM1M2 and XRZ. tests/floorplan.test builds it and draws its picture.
+
 ## Open items
 
 signoff/pending is the one list of what is not met or not built. .ci/run prints it on every run, and no release is cut while it holds a row. The findings raised on the plan, with the test or run that covers each, are in doc/design_review.rst.
@@ -75,7 +83,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing and schematic |
 | benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) and the loop breaker of the common-mode loop bench (tools/loopbreak.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) and the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), with the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | doc/ | documents |

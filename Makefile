@@ -49,14 +49,40 @@ tcl-tests:
 	@start=$$(date +%s); $(TCLSH) tests/all.tcl; status=$$?; \
 		echo "time: tcl tests $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Check counts, centroids, end dummies and the guard ring of every cell
+# Check counts, centroids, end dummies and the guard ring of every cell, then the op-amp
+#
+# The op-amp is flattened by a make of its own, so that a missing op-amp
+# layout fails the check after the catalogue cells have been checked.
 layout-check: $(FLAT) $(SPICE)
 	@start=$$(date +%s); status=0; \
 	for cell in $(CELLS); do \
 		$(TCLSH) tools/layoutcheck.tcl build/flat/$$cell.mag build/flat/$$cell.ext \
 			build/spice/$$cell.spice || status=1; \
 	done; \
+	$(MAKE) -s --no-print-directory opamp-flat && \
+		$(TCLSH) tools/blockcheck.tcl check build/opamp/mag/opamp.mag blocks/opamp/opamp.spice \
+			blocks/opamp/sizes.tcl build/opamp/flat build/opamp/spice $(OPAMP_AXIS) \
+		|| status=1; \
 	echo "time: layout check $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Op-amp instances whose devices must lie on the op-amp's vertical axis
+OPAMP_AXIS := XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XRS XCS
+
+# Flatten and extract every primitive that the op-amp layout places
+.PHONY: opamp-flat
+opamp-flat: build/opamp/flat/primitives.txt
+
+build/opamp/flat/primitives.txt: build/gds/opamp.gds build/opamp/mag/opamp.mag \
+		tools/flatten.tcl tools/blockcheck.tcl
+	@echo "flatten op-amp primitives"
+	@$(TCLSH) tools/blockcheck.tcl flatten build/opamp/mag/opamp.mag build/opamp/flat $(MAGIC)
+
+# The op-amp layout writes its top cell with its GDS
+build/opamp/mag/opamp.mag: build/gds/opamp.gds
+
+# Stand in for the op-amp layout's own rule, which replaces this one
+build/gds/opamp.gds:
+	@echo "error: no op-amp layout: run make opamp-layout" >&2; exit 1
 
 # Check that every bare ring is one net with no device
 ring-check: $(RINGS:%=build/flat/%.ext)

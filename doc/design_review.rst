@@ -53,7 +53,9 @@ No requirement or limit was eased to close any of them.
        The planted fault unmirrored_res_array (tests/faults/unmirrored_res_array.patch) draws every resistor array with its half row repeated instead of mirrored, so the 2:2 array becomes D A B A B D with the centroids one pitch apart.
        ``signoff run signoff/tiles.toml`` applies it to a copy and checks that ``make layout-check`` fails with "off-centre".
        The faults off_centre_finger and broken_ring are caught the same way, with "off-centre" and "open ring".
-       The check on the primitive instances inside the op-amp and the multiplexer is not built yet (opamp/layout, mux/layout).
+       tools/blockcheck.tcl runs the same checks on every primitive instance inside the op-amp, and ``make layout-check`` runs it after the catalogue cells.
+       tests/blockcheck.test runs it on a stand-in top cell of catalogue cells, and until the op-amp layout is drawn (opamp/layout) ``make layout-check`` fails with "no op-amp layout".
+       The check inside the multiplexer is not built yet (mux/layout).
    * - 3
      - Offset budget on the limit. The starting sizes of the plan predicted an offset sigma at or above the 2 mV row.
        A 40-sample sigma spreads by about 11 %, so such a design fails the row about half the time even with fixed seeds.

@@ -124,6 +124,19 @@ proc vt::read::ext_records {path keywords} {
     return $records
 }
 
+# Internal units (5 nm) in one unit of a .mag with the given magscale
+#
+# Magic writes in lambda (10 nm) unless magscale says otherwise.
+proc vt::read::scale_factor {scale} {
+    lassign $scale numerator denominator
+    if {[llength $scale] != 2
+            || ![string is integer -strict $numerator] || ![string is integer -strict $denominator]
+            || $numerator < 1 || $denominator < 1 || (2 * $numerator) % $denominator != 0} {
+        error "scale: the layout has magscale '$scale', which is not a whole number of 5 nm steps"
+    }
+    return [expr {2 * $numerator / $denominator}]
+}
+
 # Parse a flat .mag into layer rectangles and port labels, in internal units
 proc vt::read::mag {path} {
     set text [slurp $path layout]
@@ -200,13 +213,7 @@ proc vt::read::mag {path} {
         error "garbled: '$path' has no timestamp"
     }
 
-    # Magic writes in lambda (10 nm) unless magscale says otherwise
-    lassign $scale numerator denominator
-    if {![string is integer -strict $numerator] || ![string is integer -strict $denominator]
-            || $denominator < 1 || (2 * $numerator) % $denominator != 0} {
-        error "scale: the layout has magscale '$scale', which is not a whole number of 5 nm steps"
-    }
-    set factor [expr {2 * $numerator / $denominator}]
+    set factor [scale_factor $scale]
     foreach item $raw {
         lassign $item layer x1 y1 x2 y2
         dict lappend rects $layer [list [expr {$x1 * $factor}] [expr {$y1 * $factor}] \

@@ -15,7 +15,7 @@ make
 make test
 ```
 
-`make` builds every leaf cell, catalogue cell, layout and netlist under build/. `make test` runs the Tcl tests, the layout check of every catalogue cell (`make layout-check`), the net check of the bare guard rings (`make ring-check`) and then `signoff run` on every configuration (signoff/tiles.toml and signoff/opamp.toml), and it fails when any of them fails. Use `make -j$(nproc)` to draw the cells in parallel.
+`make` builds every leaf cell, catalogue cell, layout and netlist under build/. `make test` runs the Tcl tests, the layout check of every catalogue cell and of the op-amp (`make layout-check`), the net check of the bare guard rings (`make ring-check`) and then `signoff run` on every configuration (signoff/tiles.toml and signoff/opamp.toml), and it fails when any of them fails. Use `make -j$(nproc)` to draw the cells in parallel.
 
 To draw, check and sign off a size that is not in the catalogue, give its spec to `make cell`, for example `make cell SPEC="pair p 3 1 8 2"`. doc/tiles.md describes the specs, their bounds and the cell names.
 
@@ -64,6 +64,41 @@ The cmloop bench (benches/opamp/cmloop.tcl) measures the two common-mode loops. 
 
 signoff/opamp.toml also plants two faults in copies of the project, each a patch of sizes.tcl that says in its first lines that it is a deliberate test bug. tests/faults/halved_miller_cap.patch halves Cc1 and Cc2 and must fail the phase_margin row, and tests/faults/shrunk_tail_mirror.patch cuts M0 to the units that the sizing script sets and must fail the bandwidth row. signoff rebuilds the schematic of each copy with `make schematic`.
 
+## Op-amp layout check
+
+`make layout-check` checks the op-amp layout after the catalogue cells. The layout's top cell, build/opamp/mag/opamp.mag, must place each of the 15 primitives once, as a use named by its schematic instance (XM1M2, XCC, ...). A use of a cell whose name begins with vt_pair_, vt_mirror_, vt_caparray_ or vt_resarray_ is a primitive, and every other use (ring pieces, via arrays) is left out of the comparison. `make opamp-flat` flattens and extracts each primitive cell with Magic into build/opamp/flat, and then the Makefile runs:
+
+```sh
+tclsh tools/blockcheck.tcl check build/opamp/mag/opamp.mag blocks/opamp/opamp.spice \
+    blocks/opamp/sizes.tcl build/opamp/flat build/opamp/spice \
+    XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XRS XCS
+```
+
+The layout's primitives must be exactly the X instances of `.subckt opamp` in the schematic, with the same cells, and each cell must be the one that sizes.tcl gives the instance through the instance table of blocks/opamp/schematic.tcl. A size changed in one view and not in the other therefore fails before signoff runs. Each primitive's flat cell then goes through the tile layout check (tools/layoutcheck.tcl), against a netlist written from its sizes entry into build/opamp/spice.
+
+The instances named on the command line must sit on the op-amp's axis, the vertical line through the centre of the top cell's bounding box. The box takes in the top cell's paint and the box of every use, arrays included, in 5 nm units whatever the file's magscale. Each device centroid of such an instance is transformed into the op-amp by its use's transform, mirrors and rotations included, and it must lie less than one grid step (5 nm) from the axis.
+
+Every error is one line on standard error that begins with `error:` and names the instance or the input, for example:
+
+```
+error: XM1M2: off-centre: device A (DA GA S) has its centroid at x = 0.0050 um in the op-amp, 0.0050 um right of the axis at x = 0.0000 um
+```
+
+| Error | Meaning |
+|---|---|
+| missing, extra | The schematic places the instance and the layout does not, or the reverse. |
+| used twice | The layout places the instance more than once. |
+| size | The layout or the schematic places another cell than sizes.tcl gives the instance. |
+| sizes, no size | sizes.tcl has no legal entry of the right primitive for the instance, or the schematic holds an instance that the instance table does not. |
+| off-centre | A device centroid of an axis instance lies one grid step or more from the axis. The layout check's own off-centre error, within a primitive, also names the instance. |
+| axis | An axis instance cannot be measured, because it is not placed, is placed as an array, or its layout check did not run. |
+| layout, schematic, sizes, usage | An input is missing, empty, garbled or cut short, or the command line is wrong, and the check stops. |
+| flatten | Magic crashed, exited with an error or wrote no flat cell for a primitive. |
+
+Every error of the layout check appears with the instance name in front, such as `error: XM13: missing dummy: ...`. Until the op-amp layout has its own rule, build/gds/opamp.gds has a rule that fails with "no op-amp layout: run make opamp-layout", so `make layout-check` and `make test` fail after the catalogue cells pass.
+
+tests/blockcheck.test draws a stand-in top cell from catalogue cells (tests/cases/opampcheck/standin.tcl), so run `make` before the tests. It also applies tests/cases/opampcheck/displaced_pair.patch, which moves the input pair one grid step off the axis, and checks that the check fails with "off-centre".
+
 ## Open items
 
 signoff/pending is the one list of what is not met or not built. .ci/run prints it on every run, and no release is cut while it holds a row. The findings raised on the plan, with the test or run that covers each, are in doc/design_review.rst.
@@ -75,7 +110,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing and schematic |
 | benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl) and the loop breaker of the common-mode loop bench (tools/loopbreak.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl) and the loop breaker of the common-mode loop bench (tools/loopbreak.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | doc/ | documents |

@@ -292,6 +292,11 @@ test blockcheck-2.8 {an instance used twice} -body {
     vt::test::opamp_outcome {{copy XM13 XM13}}
 } -result {{XM13: used twice: the layout places XM13 2 times (vt_pair_n_w0p42_l0p5_f4_r1, vt_pair_n_w0p42_l0p5_f4_r1)}}
 
+test blockcheck-2.8.1 {an instance placed as an array} -body {
+    vt::test::opamp_outcome {{top {use vt_pair_n_w0p42_l0p5_f4_r1  XM13}
+        "use vt_pair_n_w0p42_l0p5_f4_r1  XM13\narray 0 1 3000 0 0 0"}}
+} -result {{XM13: used twice: the layout places XM13 as an array of 2}}
+
 test blockcheck-2.9 {a sizes entry that is missing} -body {
     vt::test::opamp_outcome {{sizes {variable zero {resarray 1.41 4 2:4}} ""}}
 } -result {{XRZ: sizes: sizes file has no entry zero}}

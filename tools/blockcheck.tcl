@@ -334,15 +334,20 @@ proc vt::blockcheck::expected_cells {path} {
 # Compare the layout's primitive instances with the schematic and sizes.tcl
 proc vt::blockcheck::compare {primitives schematic expected} {
     set layout [dict create]
+    set errors {}
     foreach item $primitives {
-        lassign $item id cell
+        lassign $item id cell use
         dict lappend layout $id $cell
+        if {[dict get $use array] ne ""} {
+            lassign [dict get $use array] xlo xhi xsep ylo yhi ysep
+            set count [expr {(abs($xhi - $xlo) + 1) * (abs($yhi - $ylo) + 1)}]
+            lappend errors "$id: used twice: the layout places $id as an array of $count"
+        }
     }
     set drawn [dict create {*}[concat {*}$schematic]]
     set ids [concat [lmap item $schematic {lindex $item 0}] [dict keys $expected] \
         [dict keys $layout]]
 
-    set errors {}
     foreach id [lsort -unique $ids] {
         set cells [expr {[dict exists $layout $id] ? [dict get $layout $id] : {}}]
         set wanted [expr {[dict exists $drawn $id] ? [dict get $drawn $id] : ""}]

@@ -87,7 +87,7 @@ error: XM1M2: off-centre: device A (DA GA S) has its centroid at x = 0.0050 um i
 | Error | Meaning |
 |---|---|
 | missing, extra | The schematic places the instance and the layout does not, or the reverse. |
-| used twice | The layout places the instance more than once. |
+| used twice | The layout places the instance more than once, or as an array. |
 | size | The layout or the schematic places another cell than sizes.tcl gives the instance. |
 | sizes, no size | sizes.tcl has no legal entry of the right primitive for the instance, or the schematic holds an instance that the instance table does not. |
 | off-centre | A device centroid of an axis instance lies one grid step or more from the axis. The layout check's own off-centre error, within a primitive, also names the instance. |

@@ -19,7 +19,10 @@ SOURCES := $(wildcard tile/*.tcl)
 .PHONY: all cell test tcl-tests layout-check ring-check signoff-tiles devices clean
 .DELETE_ON_ERROR:
 
-all: $(GDS) $(SPICE) $(FLAT)
+OPAMP_SOURCES := blocks/opamp/layout.tcl blocks/opamp/schematic.tcl blocks/opamp/sizes.tcl \
+	tile/draw.tcl $(SOURCES)
+
+all: $(GDS) $(SPICE) $(FLAT) build/gds/opamp.gds build/png/opamp.png
 
 # Draw one cell of any legal name in Magic
 build/gds/%.gds: $(SOURCES)
@@ -28,6 +31,17 @@ build/gds/%.gds: $(SOURCES)
 		VT_SPEC="$$spec" VT_OUT=build PDK=$(PDK) \
 		$(MAGIC) tile/build.tcl > build/log/$*.layout.log 2>&1 \
 		|| { tail -5 build/log/$*.layout.log; exit 1; }
+
+# Draw the op-amp and its primitives from the sizes
+#
+# The primitives are drawn in the same Magic session, because the wiring
+# reads the connection shapes that their generators record.
+.PHONY: opamp-layout
+opamp-layout: build/gds/opamp.gds
+build/gds/opamp.gds: $(OPAMP_SOURCES)
+	@mkdir -p build/log; echo "layout opamp"; \
+		VT_OUT=build PDK=$(PDK) $(MAGIC) blocks/opamp/layout.tcl > build/log/opamp.layout.log 2>&1 \
+		|| { grep -A20 "error" build/log/opamp.layout.log | head -20; exit 1; }
 
 # Write the netlist of one cell of any legal name
 build/spice/%.spice: $(SOURCES)
@@ -75,7 +89,7 @@ layout-check: $(FLAT) $(SPICE)
 	echo "time: layout check $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Op-amp instances whose devices must lie on the op-amp's vertical axis
-OPAMP_AXIS := XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XRS XCS
+OPAMP_AXIS := XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XM15M16
 
 # Flatten and extract every primitive that the op-amp layout places
 .PHONY: opamp-flat
@@ -88,10 +102,6 @@ build/opamp/flat/primitives.txt: build/gds/opamp.gds build/opamp/mag/opamp.mag \
 
 # The op-amp layout writes its top cell with its GDS
 build/opamp/mag/opamp.mag: build/gds/opamp.gds
-
-# Stand in for the op-amp layout's own rule, which replaces this one
-build/gds/opamp.gds:
-	@echo "error: no op-amp layout: run make opamp-layout" >&2; exit 1
 
 # Check that every bare ring is one net with no device
 ring-check: $(RINGS:%=build/flat/%.ext)

@@ -54,7 +54,8 @@ No requirement or limit was eased to close any of them.
        ``signoff run signoff/tiles.toml`` applies it to a copy and checks that ``make layout-check`` fails with "off-centre".
        The faults off_centre_finger and broken_ring are caught the same way, with "off-centre" and "open ring".
        tools/blockcheck.tcl runs the same checks on every primitive instance inside the op-amp, and ``make layout-check`` runs it after the catalogue cells.
-       tests/blockcheck.test runs it on a stand-in top cell of catalogue cells, and until the op-amp layout is drawn (opamp/layout) ``make layout-check`` fails with "no op-amp layout".
+       tests/blockcheck.test runs it on a stand-in top cell of catalogue cells, and ``make layout-check`` runs it on the op-amp layout that blocks/opamp/layout.tcl draws.
+       The planted fault off_centre_input_pair (tests/cases/opamp/off_centre_input_pair.patch) draws the input pair one grid step right of the op-amp's axis, and ``signoff run signoff/opamp.toml`` checks that ``make layout-check`` fails on it with "off-centre".
        The check inside the multiplexer is not built yet (mux/layout).
    * - 3
      - Offset budget on the limit. The starting sizes of the plan predicted an offset sigma at or above the 2 mV row.

@@ -92,4 +92,46 @@ foreach {spec pieces} {
     } -result $pieces
 }
 
+# Ring contacts stand 2 um apart, centred in the contact strip
+test taps-3.1 {a strip of exactly one cut holds one cut} {
+    vt::ring::contact_cuts 0.12 0.12 0.29 0.29
+} {{0.12 0.12 0.29 0.29}}
+
+test taps-3.2 {a strip 5 nm short of two cuts holds one, centred to the grid} {
+    vt::ring::contact_cuts 0 0.12 2.165 0.29
+} {{1.0 0.12 1.17 0.29}}
+
+test taps-3.3 {a strip of exactly two cuts holds two, at its ends} {
+    vt::ring::contact_cuts 0 0.12 2.17 0.29
+} {{0.0 0.12 0.17 0.29} {2.0 0.12 2.17 0.29}}
+
+test taps-3.4 {a vertical strip spreads its cuts along y} {
+    vt::ring::contact_cuts 0.12 0.12 0.29 4.5
+} {{0.12 0.225 0.29 0.395} {0.12 2.225 0.29 2.395} {0.12 4.225 0.29 4.395}}
+
+test taps-3.5 {every cut of a long strip lies on the 5 nm grid and inside the strip} {
+    set bad {}
+    foreach cut [vt::ring::contact_cuts 0.12 0.12 137.315 0.29] {
+        lassign $cut x1 - x2
+        foreach value [list $x1 $x2] {
+            if {abs($value * 200 - round($value * 200)) > 1e-6} {
+                lappend bad $value
+            }
+        }
+        if {$x1 < 0.12 - 1e-9 || $x2 > 137.315 + 1e-9} {
+            lappend bad $cut
+        }
+    }
+    set bad
+} {}
+
+test taps-3.6 {no two cuts of a long strip are more than the contact pitch apart} {
+    set cuts [vt::ring::contact_cuts 0.12 0.12 137.315 0.29]
+    set widest 0
+    foreach a [lrange $cuts 0 end-1] b [lrange $cuts 1 end] {
+        set widest [expr {max($widest, [lindex $b 0] - [lindex $a 0])}]
+    }
+    list [llength $cuts] [expr {abs($widest - $vt::ring::contact_pitch) < 1e-9}]
+} {69 1}
+
 cleanupTests

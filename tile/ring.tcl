@@ -9,6 +9,7 @@ namespace eval vt::ring {
     # cuts inside each cell on its own, so contact areas that met across a
     # cell boundary could give cuts closer than the licon and mcon spacing.
     variable end_margin 0.12
+    variable contact_pitch 2.0
     # pieces already drawn in this session
     variable built {}
 }
@@ -27,6 +28,34 @@ proc vt::ring::layers {kind} {
     }
 }
 
+# Single contact cuts spread along a contact strip, centred in it
+#
+# Cuts stand contact_pitch apart rather than at the minimum pitch. The
+# substrate tie and the latch-up reach change little, while RC extraction
+# gives every cut its own nodes, and a ring of minimum-pitch cuts made the
+# supply networks of a block several times larger than its devices.
+proc vt::ring::contact_cuts {x1 y1 x2 y2} {
+    variable cut
+    variable contact_pitch
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    set low [expr {$along_x ? $x1 : $y1}]
+    set high [expr {$along_x ? $x2 : $y2}]
+    set count [expr {int(($high - $low - $cut + 1e-9) / $contact_pitch) + 1}]
+    set first [expr {round((($low + $high) / 2.0 - ($count - 1) * $contact_pitch / 2.0 \
+        - $cut / 2.0) * 200.0) / 200.0}]
+    set cuts {}
+    for {set i 0} {$i < $count} {incr i} {
+        set start [expr {round(($first + $i * $contact_pitch) * 200.0) / 200.0}]
+        set stop [expr {round(($start + $cut) * 200.0) / 200.0}]
+        if {$along_x} {
+            lappend cuts [list $start $y1 $stop $y2]
+        } else {
+            lappend cuts [list $x1 $start $x2 $stop]
+        }
+    }
+    return $cuts
+}
+
 # Contacted tap rectangle with li and metal1, lower left corner at the origin
 proc vt::ring::paint_tap {kind x2 y2 cx1 cy1 cx2 cy2} {
     variable well_margin
@@ -34,8 +63,10 @@ proc vt::ring::paint_tap {kind x2 y2 cx1 cy1 cx2 cy2} {
     vt::rect [dict get $layers tap] 0 0 $x2 $y2
     vt::rect li 0 0 $x2 $y2
     vt::rect m1 0 0 $x2 $y2
-    vt::rect [dict get $layers cont] $cx1 $cy1 $cx2 $cy2
-    vt::rect mcon $cx1 $cy1 $cx2 $cy2
+    foreach cut [contact_cuts $cx1 $cy1 $cx2 $cy2] {
+        vt::rect [dict get $layers cont] {*}$cut
+        vt::rect mcon {*}$cut
+    }
     if {$kind eq "n"} {
         vt::rect nwell [expr {-$well_margin}] [expr {-$well_margin}] \
             [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]

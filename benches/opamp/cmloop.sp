@@ -41,6 +41,10 @@ IT 0 gates dc 0 ac 0
 
 XDUT inp inn outp outn vocm iref vdd vss gates net opamp
 
+
+* Solve with KLU, which is several times faster than the default solver on
+* the RC-extracted op-amp and its tens of thousands of wiring resistors
+.option klu
 .control
 set noaskquit
 

@@ -44,6 +44,10 @@ CLN outn 0 {cload}
 
 XDUT inp inn outp outn vocm iref vdd vss opamp
 
+
+* Solve with KLU, which is several times faster than the default solver on
+* the RC-extracted op-amp and its tens of thousands of wiring resistors
+.option klu
 .control
 set noaskquit
 

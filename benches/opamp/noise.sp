@@ -45,6 +45,8 @@ CLN outn 0 {cload}
 
 XDUT inp inn outp outn vocm iref vdd vss opamp
 
+* No .option klu here, unlike the other op-amp benches: ngspice 45 gave
+* no noise figures with KLU, so this bench keeps the default solver
 .control
 set noaskquit
 

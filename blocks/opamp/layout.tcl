@@ -8,12 +8,13 @@ namespace eval layout {
     # the instance marked with + is centred on the axis
     variable rows {
         {+XTAIL}
+        {+XBIAS}
         {+XM7M8}
         {+XM1M2}
         {XM11M12 +XM9M10 XM13}
         {+XM3M4}
         {+XM5M6}
-        {XM15M16 +XBIAS XM17M18}
+        {+XM15M16 XM17M18}
         {XRS +XRZ XCS}
         {+XCC}
     }
@@ -21,7 +22,7 @@ namespace eval layout {
     # Ring-to-ring gap between neighbours and between rows
     variable gap 4.0
     # Wiring channel between the rows, above the row of that index
-    variable channels {4 4 4 4 4 4 4 4 6}
+    variable channels {4 4 4 4 4 4 4 4 4 6}
     # Clearance from the outermost cell to the op-amp's ring
     variable ring_clearance 3.0
 
@@ -48,6 +49,9 @@ proc layout::grid {value} {
 # Read from the cell's .mag file: the units and dummies of a MOS row, the
 # capacitor units and the resistor segments, leaving out the ring pieces.
 proc layout::device_box {cell} {
+    if {![file isfile $cell.mag]} {
+        fail "no layout $cell.mag"
+    }
     set channel [open $cell.mag]
     set text [read $channel]
     close $channel
@@ -61,6 +65,7 @@ proc layout::device_box {cell} {
     }
     foreach line [split $text \n] {
         if {[regexp {^use (\S+)} $line -> child]} {
+            set transform ""
             continue
         }
         if {[regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> a b c d e f]} {
@@ -68,6 +73,9 @@ proc layout::device_box {cell} {
             continue
         }
         if {$child ne "" && [regexp {^box (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            if {$transform eq ""} {
+                fail "cell $cell: the use of $child has no transform"
+            }
             if {![string match vt_?tap_* $child]} {
                 lassign $transform a b c d e f
                 set xs {}
@@ -231,12 +239,63 @@ proc layout::ring_y {id side} {
     return [expr {$side eq "top" ? [lindex $ys end] : [lindex $ys 0]}]
 }
 
+# True where every bus of a port runs under the whole via2 of a w wide wire at x
+proc layout::reaches {id port x {w 0.5}} {
+    set half [expr {max(0.14, $w / 2.0 - 0.1)}]
+    set shapes [pins $id $port]
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$x - $half < $x1 - 1e-6 || $x + $half > $x2 + 1e-6} {
+            return 0
+        }
+    }
+    return [expr {[llength $shapes] > 0}]
+}
+
+# Nearest x to the one given where every bus of a port runs under the
+# whole via2 of a w wide wire, logged when it moves
+proc layout::within {id port x {w 0.5}} {
+    set half [expr {max(0.14, $w / 2.0 - 0.1)}]
+    set low -1e9
+    set high 1e9
+    foreach shape [pins $id $port] {
+        lassign $shape layer x1 y1 x2 y2
+        set low [expr {max($low, $x1 + $half)}]
+        set high [expr {min($high, $x2 - $half)}]
+    }
+    if {$low > $high} {
+        fail "$id $port: its buses share no x for a via"
+    }
+    set moved [grid [expr {min(max($x, $low), $high)}]]
+    if {$moved != $x} {
+        puts "layout: $id $port does not reach x = $x um, its wire moves to x = $moved um"
+    }
+    return $moved
+}
+
 # Tap every bus of a port at x and run metal3 from them to y
 #
 # The wire covers the buses and y, so one call joins the rows of a
 # two-row primitive and brings the net to a metal4 run at y.
+#
+# A bus that does not reach x under the whole via is an error, so that a
+# change of size that shortens a bus stops the layout instead of leaving
+# a via on nothing.
 proc layout::drop {id port net x {y ""} {w 0.5}} {
-    set ys [bus_ys $id $port]
+    set half [expr {max(0.14, $w / 2.0 - 0.1)}]
+    set ys {}
+    foreach shape [pins $id $port] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$x - $half < $x1 - 1e-6 || $x + $half > $x2 + 1e-6} {
+            fail "$id $port: the bus at y = [grid [expr {($y1 + $y2) / 2.0}]] um runs\
+                from x = $x1 to $x2 um and does not reach the via to $net at x = $x um"
+        }
+        lappend ys [grid [expr {($y1 + $y2) / 2.0}]]
+    }
+    if {![llength $ys]} {
+        fail "$id $port: no bus to drop $net from"
+    }
+    set ys [lsort -real $ys]
     foreach bus $ys {
         via2 $net $x $bus $w
     }
@@ -255,6 +314,9 @@ proc layout::check_spacing {} {
     set count [llength $shapes]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $shapes $i] layer net ax1 ay1 ax2 ay2
+        if {![dict exists $rules $layer]} {
+            fail "no spacing rule for $layer, drawn for $net"
+        }
         set space [dict get $rules $layer]
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $shapes $j] other_layer other bx1 by1 bx2 by2
@@ -286,7 +348,13 @@ proc layout::middle {id} {
 }
 
 # Via1 and via2 on a ring side where a metal3 wire crosses it
+#
+# The ring side must run under the whole via pad at x.
 proc layout::ring_taps {id net x {sides {top bottom}}} {
+    lassign [extent $id] x1 - x2
+    if {$x - 0.25 < $x1 - 1e-6 || $x + 0.25 > $x2 + 1e-6} {
+        fail "$id: its ring runs from x = $x1 to $x2 um and does not reach the tap to $net at x = $x um"
+    }
     foreach side $sides {
         ring_via $net $x [ring_y $id $side]
     }
@@ -301,25 +369,54 @@ proc layout::route {} {
     variable wiring
     set wiring [dict create]
 
-    # Supply rail over the tail, and the stubs that feed it
+    # Supply: a rail over the tail for the tail and the first-stage CMFB
+    # mirror, and a rail over the sources for the output branches
+    #
+    # The two rails meet only at the VDD pin, so that the 1.2 mA of the
+    # output branches drops no voltage on the wiring that feeds the tail.
+    # Shared supply wiring between the stages closes a parasitic loop around
+    # the first stage, which turned the first-stage CMFB loop's return ratio
+    # negative below 100 kHz in the RC-extracted op-amp.
     set vdd_y [grid [expr {[top XTAIL] + 2.0}]]
-    set vdd_stubs {-36 -28 -18 -4 4 18 28 36}
-    foreach x $vdd_stubs {
-        drop XM7M8 S VDD $x $vdd_y 1.0
-        drop XTAIL S VDD $x $vdd_y 1.0
-        ring_taps XM7M8 VDD $x top
-        ring_taps XTAIL VDD $x
-        via3 VDD $x $vdd_y 1.0
+    set source_rail [grid [expr {([bottom XBIAS] + [top XM7M8]) / 2.0}]]
+    #
+    # A size other than the one of record can shorten the source buses of
+    # the tail or of M7, M8. A stub goes only where every bus of the port
+    # reaches, each port keeps at least two, and the log names each stub
+    # left out.
+    set stubs [dict create XTAIL 0 XM7M8 0]
+    foreach x {-36 -28 -18 -4 4 18 28 36} {
+        foreach {id y sides} [list XTAIL $vdd_y {top bottom} XM7M8 $source_rail top] {
+            if {![reaches $id S $x 1.0]} {
+                puts "layout: $id S does not reach x = $x um, no VDD stub there"
+                continue
+            }
+            drop $id S VDD $x $y 1.0
+            ring_taps $id VDD $x $sides
+            via3 VDD $x $y 1.0
+            dict incr stubs $id
+        }
+    }
+    dict for {id count} $stubs {
+        if {$count < 2} {
+            fail "$id S: only $count VDD stubs reach its source buses"
+        }
     }
     set x_vdd_cmfb [grid [expr {[lindex [extent XM7M8] 0] - 2.0}]]
     drop XM11M12 S VDD $x_vdd_cmfb $vdd_y 1.0
-    drop XTAIL S VDD $x_vdd_cmfb $vdd_y 1.0
-    ring_taps XTAIL VDD $x_vdd_cmfb
+    if {[reaches XTAIL S $x_vdd_cmfb 1.0]} {
+        drop XTAIL S VDD $x_vdd_cmfb $vdd_y 1.0
+        ring_taps XTAIL VDD $x_vdd_cmfb
+    } else {
+        puts "layout: XTAIL S does not reach x = $x_vdd_cmfb um, the VDD wire of M11, M12 passes it"
+    }
     ring_taps XM11M12 VDD $x_vdd_cmfb top
     via3 VDD $x_vdd_cmfb $vdd_y 1.0
     lassign [extent XTAIL] x1 - x2
-    hwire VDD $vdd_y $x1 $x2 2.0
-    dict set wiring VDD [list $x1 $vdd_y]
+    hwire VDD $vdd_y $x_vdd_cmfb $x2 2.0
+    hwire VDD $source_rail -36 36 2.0
+    dict set wiring VDD_quiet $vdd_y
+    dict set wiring VDD $source_rail
 
     # Tail current into the input pair's source and well
     foreach x {-12 12} {
@@ -329,26 +426,36 @@ proc layout::route {} {
     }
 
     # Second tail into the second-stage common-mode pair
-    set x_tail2 -60
+    #
+    # This wire and the tail's bias below run near the middle of the tail,
+    # where a tail with fewer units (the shrunk_tail_mirror fault) still
+    # has its buses.
+    set x_tail2 [within XTAIL DC -26]
+    set tail2_y [grid [expr {[top XM15M16] + 1.0}]]
     drop XTAIL DC TAIL2 $x_tail2
-    drop XM15M16 S TAIL2 $x_tail2 [lindex [bus_ys XTAIL DC] end]
-    ring_taps XM15M16 TAIL2 $x_tail2 top
+    vwire TAIL2 $x_tail2 [lindex [bus_ys XTAIL DC] end] $tail2_y
+    via3 TAIL2 $x_tail2 $tail2_y
+    hwire TAIL2 $tail2_y $x_tail2 -9.5
+    via3 TAIL2 -9.5 $tail2_y
+    drop XM15M16 S TAIL2 -9.5 $tail2_y
+    ring_taps XM15M16 TAIL2 -9.5 top
 
     # Bias of the tail mirror from the bias mirror
-    drop XTAIL G VBP -44
-    drop XTAIL DA VBP -44
-    drop XBIAS DB VBP -44 [lindex [bus_ys XTAIL G] end]
+    set x_vbp [within XTAIL G -32]
+    drop XTAIL G VBP $x_vbp
+    drop XTAIL DA VBP $x_vbp
+    drop XBIAS DB VBP $x_vbp [lindex [bus_ys XTAIL G] end]
 
     # Second-stage common-mode control into the source diode
     set cmfb2_y [lindex [bus_ys XM17M18 DB] 0]
-    drop XM7M8 G CMFB2 44
-    drop XM7M8 DA CMFB2 44
-    drop XBIAS DC CMFB2 44 [lindex [bus_ys XM7M8 G] end]
-    vwire CMFB2 44 [lindex [bus_ys XBIAS DC] 0] $cmfb2_y
-    drop XM17M18 DB CMFB2 60 $cmfb2_y
+    drop XBIAS DC CMFB2 44
+    drop XM7M8 G CMFB2 44 [lindex [bus_ys XBIAS DC] 0]
+    drop XM7M8 DA CMFB2 44 [lindex [bus_ys XBIAS DC] 0]
+    vwire CMFB2 44 [lindex [bus_ys XM7M8 DA] 0] $cmfb2_y
+    drop XM17M18 DB CMFB2 30 $cmfb2_y
     via3 CMFB2 44 $cmfb2_y
-    via3 CMFB2 60 $cmfb2_y
-    hwire CMFB2 $cmfb2_y 44 60
+    via3 CMFB2 30 $cmfb2_y
+    hwire CMFB2 $cmfb2_y 30 44
     dict set wiring CMFB2 [list 44 [middle XM3M4]]
 
     # Outputs: collectors under the sources and over the drivers
@@ -434,7 +541,7 @@ proc layout::route {} {
     }
 
     # First-stage outputs, straight down the axis to Rz
-    set jog_y [grid [expr {[bottom XBIAS] - 3.0}]]
+    set jog_y [grid [expr {[bottom XM15M16] - 2.0}]]
     foreach {net sign pair load driver sense} {X1 -1 DA DA GA GA X2 1 DB DB GB GB} {
         set x [expr {$sign * 4.5}]
         drop XM1M2 $pair $net $x
@@ -490,18 +597,18 @@ proc layout::route {} {
     dict set wiring CMFB1 [list 30 $cmfb1_y]
 
     # Second-stage common-mode pair, mirror and reference
-    set mirror_y [grid [expr {[top XBIAS] - 1.0}]]
-    drop XM15M16 DA MIR2 -64 $mirror_y
-    drop XM17M18 DA MIR2 64 $mirror_y
-    drop XM17M18 G MIR2 64 $mirror_y
-    via3 MIR2 -64 $mirror_y
-    via3 MIR2 64 $mirror_y
-    hwire MIR2 $mirror_y -64 64
+    set mirror_y [lindex [bus_ys XM15M16 DA] 0]
+    drop XM15M16 DA MIR2 9.5 $mirror_y
+    drop XM17M18 DA MIR2 26 $mirror_y
+    drop XM17M18 G MIR2 26 $mirror_y
+    via3 MIR2 9.5 $mirror_y
+    via3 MIR2 26 $mirror_y
+    hwire MIR2 $mirror_y 9.5 26
 
     set vocm_y [lindex [bus_ys XM15M16 GB] 0]
-    drop XM15M16 GB VOCM -75 $vocm_y
-    via3 VOCM -75 $vocm_y
-    hwire VOCM $vocm_y -75 $left
+    drop XM15M16 GB VOCM -7 $vocm_y
+    via3 VOCM -7 $vocm_y
+    hwire VOCM $vocm_y -7 $left
     dict set wiring VOCM [list $left $vocm_y]
 
     set iref_y [grid [expr {[bottom XBIAS] + 1.0}]]
@@ -512,9 +619,9 @@ proc layout::route {} {
     dict set wiring IREF [list $left $iref_y]
 
     # Sense node: Rs pads, Cs bottom-plate straps and the CMFB pair's gate
-    set sense_y [grid [expr {[top XRS] + 4.0}]]
-    drop XM15M16 GA SENSE -66 $sense_y
-    via3 SENSE -66 $sense_y
+    set sense_y [grid [expr {[top XRS] + 2.0}]]
+    drop XM15M16 GA SENSE 7 $sense_y
+    via3 SENSE 7 $sense_y
     lassign [bus_span XRS RB_N] a b
     set x_rbn [grid [expr {($a + $b) / 2.0}]]
     lassign [bus_span XRS RA_N] a b
@@ -536,41 +643,62 @@ proc layout::route {} {
     }
     hwire SENSE $sense_y [lindex $xs 0] [lindex $xs 1] 1.0 m3
     via3 SENSE [lindex $xs 1] $sense_y 1.0
-    hwire SENSE $sense_y -66 [lindex $xs 1]
+    hwire SENSE $sense_y $x_sense [lindex $xs 1]
     dict set wiring SENSE [list $x_sense $sense_y]
 
-    # Ground: three rails across the op-amp, joined by the axis stubs
-    set rails [list [middle XM3M4] [grid [expr {[lindex [bus_ys XM5M6 GA] 0] + 1.0}]] \
-        [grid [expr {([bottom XM5M6] + [top XBIAS]) / 2.0}]]]
+    # Ground: the drivers' rail, the second-stage CMFB rail, and apart from
+    # both two rails for the first stage that meet them only at the VSS pin:
+    # one for the loads M3, M4 and one for the sense pair M9, M10 with the
+    # diode M13
+    #
+    # The loads' rail carries no other current. A current of M13 or M9, M10
+    # on wiring shared with the loads' sources moves those sources, which
+    # closes a loop around the first-stage CMFB that bypasses the loads'
+    # gates: through 3 mV of ground shift for each volt on CMFB1 in the
+    # RC-extracted op-amp it had a gain of about 1.6, and it turned the
+    # CMFB loop's measured return ratio negative at low frequency.
+    set quiet_y [middle XM3M4]
+    set sense_rail [middle XM9M10]
+    set driver_rail [grid [expr {[lindex [bus_ys XM5M6 GA] 0] + 1.0}]]
+    set cmfb2_rail [grid [expr {([bottom XM5M6] + [top XM15M16]) / 2.0 + 1.0}]]
     foreach x {-2.25 2.25} {
-        drop XM9M10 S VSS $x
-        drop XM3M4 S VSS $x [lindex [bus_ys XM9M10 S] 0]
-        drop XM5M6 S VSS $x [lindex [bus_ys XM3M4 S] 0]
-        drop XBIAS S VSS $x [lindex [bus_ys XM5M6 S] 0]
-        vwire VSS $x [lindex [bus_ys XBIAS S] 0] [ring_y XRZ top]
+        drop XM9M10 S VSS $x $sense_rail
+        vwire VSS $x [ring_y XM9M10 bottom] $sense_rail
         ring_taps XM9M10 VSS $x bottom
-        foreach id {XM3M4 XM5M6 XBIAS} {
-            ring_taps $id VSS $x
-        }
+        via3 VSS $x $sense_rail
+
+        drop XM3M4 S VSS $x $quiet_y
+        vwire VSS $x [ring_y XM3M4 top] [ring_y XM3M4 bottom]
+        ring_taps XM3M4 VSS $x
+        via3 VSS $x $quiet_y
+
+        drop XM15M16 DB VSS $x $cmfb2_rail
+        vwire VSS $x [lindex [bus_ys XM15M16 DB] 0] [ring_y XRZ top]
         ring_taps XRZ VSS $x top
-        foreach y $rails {
-            via3 VSS $x $y
-        }
+        via3 VSS $x $cmfb2_rail
     }
     foreach x {-35.5 -18 -9 9 18 35.5} {
-        drop XM5M6 S VSS $x [lindex $rails 1] 1.0
+        drop XM5M6 S VSS $x $driver_rail 1.0
         ring_taps XM5M6 VSS $x
-        via3 VSS $x [lindex $rails 1] 1.0
+        via3 VSS $x $driver_rail 1.0
     }
-    drop XM13 S VSS 52 [lindex $rails 0]
+    drop XM13 S VSS 52 $sense_rail
+    vwire VSS 52 [ring_y XM13 bottom] $sense_rail
     ring_taps XM13 VSS 52 bottom
-    via3 VSS 52 [lindex $rails 0]
-    drop XM15M16 DB VSS -70 [lindex $rails 2]
-    via3 VSS -70 [lindex $rails 2]
-    drop XM17M18 S VSS 70 [lindex $rails 2]
-    ring_taps XM17M18 VSS 70 top
-    via3 VSS 70 [lindex $rails 2]
-    dict set wiring VSS $rails
+    via3 VSS 52 $sense_rail
+    drop XM17M18 S VSS 34 $cmfb2_rail
+    ring_taps XM17M18 VSS 34 top
+    via3 VSS 34 $cmfb2_rail
+
+    # Ground of the bias mirror under the tail, out to the ring sides
+    set bias_y [lindex [bus_ys XBIAS S] 0]
+    foreach x {-40 40} {
+        drop XBIAS S VSS $x $bias_y
+        via3 VSS $x $bias_y
+    }
+    dict set wiring VSS [list $driver_rail $cmfb2_rail]
+    dict set wiring VSS_quiet [list $quiet_y 2.25 $sense_rail 52]
+    dict set wiring bias_VSS $bias_y
 }
 
 # Position of a port in the schematic's port order, from 1
@@ -612,38 +740,78 @@ proc layout::finish {} {
     set right [grid [expr {($ix2 + $ox2) / 2.0}]]
 
     # Ground rails into both ring sides
+    #
+    # A wire ends where the via pads on the ring side end, so that nothing
+    # stands out of the ring but those pads, on both sides alike.
     foreach y [dict get $wiring VSS] {
-        hwire VSS $y $left $right 2.0
+        hwire VSS $y [expr {$left + 0.75}] [expr {$right - 0.75}] 2.0
         foreach x [list $left $right] {
             ring_via VSS $x $y
             via3 VSS $x $y
         }
     }
 
+    # Bias mirror's sources out to both ring sides
+    set y [dict get $wiring bias_VSS]
+    hwire VSS $y $left -40
+    hwire VSS $y 40 $right
+    foreach x [list $left $right] {
+        ring_via VSS $x $y
+        via3 VSS $x $y
+    }
+
+    # Rings of the bias mirror and the passive arrays tied to the ring on metal1
+    foreach {id sides} {XBIAS {left right} XRS left XCS right XCC {left right}} {
+        lassign [extent $id] x1 - x2
+        set y [middle $id]
+        foreach side $sides {
+            if {$side eq "left"} {
+                paint m1 VSS $ix1 [expr {$y - 0.5}] [expr {$x1 + 0.41}] [expr {$y + 0.5}]
+            } else {
+                paint m1 VSS [expr {$x2 - 0.41}] [expr {$y - 0.5}] $ix2 [expr {$y + 0.5}]
+            }
+        }
+    }
+
     # Side ports out to the ring's outer edge on metal4
     foreach net {INP VOCM IREF} {
         lassign [dict get $wiring $net] x y
-        hwire $net $y $ox1 $x
+        hwire $net $y [expr {$ox1 + 0.25}] $x
         vt::pin $net m4 $ox1 [expr {$y - 0.25}] [expr {$ox1 + 0.5}] [expr {$y + 0.25}] \
             [port_index $net]
     }
     lassign [dict get $wiring INN] x y
-    hwire INN $y $x $ox2
+    hwire INN $y $x [expr {$ox2 - 0.25}]
     vt::pin INN m4 [expr {$ox2 - 0.5}] [expr {$y - 0.25}] $ox2 [expr {$y + 0.25}] \
         [port_index INN]
     foreach {net edge} [list OUTP $ox1 OUTN $ox2] {
         set y [dict get $wiring ${net}_port]
         set x [dict get $wiring ${net}_end]
-        hwire $net $y $edge $x 1.0
         set inside [expr {$edge < 0 ? $edge + 1.0 : $edge - 1.0}]
+        hwire $net $y [expr {($edge + $inside) / 2.0}] $x 1.0
         vt::pin $net m4 [expr {min($edge, $inside)}] [expr {$y - 0.5}] \
             [expr {max($edge, $inside)}] [expr {$y + 0.5}] [port_index $net]
     }
-    lassign [dict get $wiring VDD] x y
-    hwire VDD $y $ox1 $ox2 2.0
+    # Supply pins, where the quiet rails of the first stage and the tail
+    # join the rails of the output branches
+    set junction [grid [expr {$ix1 + 1.5}]]
+    set y [dict get $wiring VDD]
+    set quiet [dict get $wiring VDD_quiet]
+    hwire VDD $y [expr {$ox1 + 1.0}] -36 2.0
+    hwire VDD $quiet $junction -50 2.0
+    vwire VDD $junction $quiet $y 1.0
+    via3 VDD $junction $quiet 1.0
+    via3 VDD $junction $y 1.0
     vt::pin VDD m4 $ox1 [expr {$y - 1.0}] [expr {$ox1 + 2.0}] [expr {$y + 1.0}] \
         [port_index VDD]
-    set y [lindex [dict get $wiring VSS] 1]
+    set y [lindex [dict get $wiring VSS] 0]
+    foreach {quiet end} [dict get $wiring VSS_quiet] offset {0.0 1.5} {
+        set x [expr {$junction + $offset}]
+        hwire VSS $quiet $x $end 2.0
+        vwire VSS $x $quiet $y 1.0
+        via3 VSS $x $quiet 1.0
+        via3 VSS $x $y 1.0
+    }
     vt::pin VSS m4 $ox1 [expr {$y - 1.0}] [expr {$ox1 + 2.0}] [expr {$y + 1.0}] \
         [port_index VSS]
 
@@ -756,8 +924,13 @@ proc layout::main {sizes_path out kit} {
 }
 
 # Run from Magic with VT_OUT set, the sizes from blocks/opamp/sizes.tcl
+#
+# A test that sets layout::library first loads the procedures alone.
 source [file join $layout::root tile draw.tcl]
 source [file join $layout::root blocks opamp schematic.tcl]
+if {[info exists layout::library]} {
+    return
+}
 if {[catch {
     set kit [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
     if {![info exists env(VT_OUT)] || [string trim $env(VT_OUT)] eq ""} {

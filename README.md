@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout and its other views are not built yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the three planted faults caught. doc/opamp.md, its datasheet, begins with the floorplan and the ports. Its LEF, its xschem symbol, its Verilog-A model and the two faults that only the layout can show are not built yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -43,7 +43,7 @@ The op-amp is sized by hand analysis, in three steps that each have a committed 
 
 `make devices` runs ngspice for about four minutes, so `make test` leaves it out. Run the three in order whenever a size or the characterisation changes. The tests fail when sizes.tcl or opamp.spice differs from what its script writes, and when the R1, R2 and IREF of the loop, step and start-up benches differ from sizes.tcl.
 
-`make test` signs off the op-amp with `signoff run signoff/opamp.toml`. Until the layout exists, signoff holds the schematic to the rows of its benches, and the rows themselves stay open for the layout. The differential and common-mode step benches (benches/opamp/step.sp and cmstep.sp) serve the stretch settling rows at 27 C, and the start-up bench (benches/opamp/startup.sp) the binding start-up row at 0 and 100 C. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
+`make test` signs off the op-amp with `signoff run signoff/opamp.toml`, which runs DRC and LVS on build/gds/opamp.gds, extracts it with RC parasitics, and holds the extracted netlist to the rows of its benches. Every op-amp bench but the noise bench selects ngspice's KLU solver (`.option klu`), which gives the same figures on the schematic and runs an operating point of the extracted op-amp several times faster than the default solver; with KLU, ngspice 45 gave the noise bench no figures, so it keeps the default solver. The differential and common-mode step benches (benches/opamp/step.sp and cmstep.sp) serve the stretch settling rows at 27 C, and the start-up bench (benches/opamp/startup.sp) the binding start-up row at 0 and 100 C. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
 
 Every op-amp bench runs the gain-of-2 inverting amplifier of the specification, except the two step benches, which run the unity-gain inverting amplifier (R2 = R1 = 10 kOhm). The ac, offset and noise benches add a 0 V source in series with each op-amp pin.
 
@@ -62,7 +62,13 @@ The noise bench refers the noise of v(outp,outn) to the pins by the transfer fro
 
 The cmloop bench (benches/opamp/cmloop.tcl) measures the two common-mode loops. For each loop it breaks a copy of the op-amp netlist with tools/loopbreak.tcl, which moves the gates on the control net (CMFB1 for the first stage, SENSE for the second) to a node of their own, and places a Tian probe between the two in the deck benches/opamp/cmloop.sp. Run `signoff sim signoff/opamp.toml cmloop --schematic --corner tt` to print its figures at one corner. `make cmloop-compare` runs the bench and probes written directly into a copy of the schematic at tt, and fails when they differ by more than 3 degrees or 1 dB.
 
-signoff/opamp.toml also plants two faults in copies of the project, each a patch of sizes.tcl that says in its first lines that it is a deliberate test bug. tests/faults/halved_miller_cap.patch halves Cc1 and Cc2 and must fail the phase_margin row, and tests/faults/shrunk_tail_mirror.patch cuts M0 to the units that the sizing script sets and must fail the bandwidth row. signoff rebuilds the schematic of each copy with `make schematic`.
+signoff/opamp.toml also plants two faults in copies of the project, each a patch of sizes.tcl that says in its first lines that it is a deliberate test bug. tests/faults/halved_miller_cap.patch halves Cc1 and Cc2 and must fail the phase_margin row, and tests/faults/shrunk_tail_mirror.patch cuts M0 to the units that the sizing script sets and must fail the bandwidth row. signoff rebuilds the schematic and the layout of each copy with `make schematic opamp-layout`. A third fault, tests/cases/opamp/off_centre_input_pair.patch, draws the input pair one grid step right of the axis, and `make layout-check` must fail on it with "off-centre".
+
+## Op-amp layout
+
+`make` draws the op-amp with blocks/opamp/layout.tcl, which reads blocks/opamp/sizes.tcl, into build/gds/opamp.gds and build/opamp/mag (`make opamp-layout` draws it alone), and draws build/png/opamp.png. doc/opamp.md describes the floorplan, the wiring and the ports. After a change of the layout, run `make floorplan` to copy the new picture into doc/opamp_floorplan.png; signoff's rebuilt check fails while the committed picture differs from the one just drawn.
+
+layout.tcl stops with an error, and writes no layout, where two of its own wires of different nets come closer than the metal spacing, and where a via that it drops onto a primitive's bus or ring would stand past the end of that bus or ring. A size other than the one of record can shorten the tail's buses, as the shrunk_tail_mirror fault does, so the tail's supply stubs go only where its source buses reach (at least two, and the layout log names each one left out), and the wires of TAIL2 and VBP move to the nearest x that every bus of their port reaches (the log names the move).
 
 ## Floorplan pictures
 
@@ -79,7 +85,7 @@ tests/cases/floorplan/standin.tcl is a Magic script that places three catalogue 
 ```sh
 tclsh tools/blockcheck.tcl check build/opamp/mag/opamp.mag blocks/opamp/opamp.spice \
     blocks/opamp/sizes.tcl build/opamp/flat build/opamp/spice \
-    XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XRS XCS
+    XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XM15M16
 ```
 
 The layout's primitives must be exactly the X instances of `.subckt opamp` in the schematic, with the same cells, and each cell must be the one that sizes.tcl gives the instance through the instance table of blocks/opamp/schematic.tcl. A size changed in one view and not in the other therefore fails before signoff runs. Each primitive's flat cell then goes through the tile layout check (tools/layoutcheck.tcl), against a netlist written from its sizes entry into build/opamp/spice.
@@ -116,12 +122,12 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | Folder | Contents |
 |---|---|
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
-| blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing and schematic |
+| blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing, schematic and layout |
 | benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
 | tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl) and the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
-| doc/ | documents |
+| doc/ | datasheets (doc/tiles.md, doc/opamp.md with its floorplan picture) and the design review (doc/design_review.rst) |
 | .ci/run | the CI script |
 | build/ | build output, not committed |
 

@@ -47,7 +47,7 @@ A pair counts fingers a device, a mirror counts two-finger units a device, a MIM
 | Dummy finger | vt_ndum_wW_lL, vt_pdum_wW_lL | One gate whose gate, source and drain are tied to the source strip that it shares with the row's end unit |
 | MIM unit | vt_mim_sSIDE, vt_mimdum_sSIDE | One cap_mim_m3_1 plate of SIDE by SIDE um with its via3 array, and a dummy with both plates tied together |
 | Resistor segment | vt_rhpo_wW_lL | One res_high_po body with its contact heads |
-| Ring pieces | vt_ptap_*, vt_ntap_* | Straight and corner pieces of p-tap, or of n-tap in n-well, with contacts, local interconnect and metal1 |
+| Ring pieces | vt_ptap_*, vt_ntap_* | Straight and corner pieces of p-tap, or of n-tap in n-well, with local interconnect and metal1 along their length and single contacts 2 um apart |
 
 ## Primitives
 
@@ -99,6 +99,8 @@ Magic's full rules, which signoff runs, grow every tap contact by 14.915 um and 
 |---|---|---|---|
 | pair | 3.65 um | 3.68 um | 13.67 um |
 | mirror of k devices | 2.95 um | 2.28 + 0.7 k um | 14.72 um for 6 devices |
+
+The contacts of a ring stand 2 um apart, centred along each piece. Magic grows each contact by a square, so a point of diffusion between two contacts lies within reach whenever it would at a contact. Spreading the contacts keeps the RC extraction of a block small, because each cut becomes nodes of its own. The op-amp's RC extraction (signoff's pex on the same floorplan) held 58,697 resistors with contacts at the minimum pitch and 26,114 with contacts 2 um apart. In ngspice, the operating point of the spread-contact extraction took 14 s, and that of an earlier floorplan's minimum-pitch extraction (66,912 resistors) took 63 s. signoff's drc passed on every catalogue cell with the spread contacts, the W = 20 um rows included.
 
 W is therefore bounded at 20 um a finger, where the worst row still keeps 0.2 um inside the kit's reach. Use more fingers of a smaller W for a wider device. A row may be as long as the row bound allows, because the ring runs along its whole length.
 

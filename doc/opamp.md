@@ -1,0 +1,78 @@
+# Op-amp datasheet
+
+The op-amp is a fully differential two-stage Miller amplifier on the sky130A 5 V devices, with a pMOS input pair, nMOS loads and drivers, Miller capacitors with zero-cancelling resistors, and one common-mode feedback loop for each stage. Every device lies in a primitive of the tile library, and the layout places the 15 primitives of the schematic of record (blocks/opamp/opamp.spice) and wires them in Magic.
+
+## Floorplan
+
+![Op-amp floorplan](opamp_floorplan.png)
+
+The picture is build/png/opamp.png, which `make` draws from build/gds/opamp.gds, and `make floorplan` copies it here. Each primitive is outlined with its schematic instance name.
+
+The primitives stand in rows from the supply at the top to ground at the bottom, and every primitive keeps its own guard ring. A p-tap ring on VSS closes around the whole op-amp, 3 um outside the outermost cell or wire.
+
+| Row | Primitives | Placement |
+|---|---|---|
+| 1 | XTAIL | tail mirror M0, M19 with its diode MB3, folded into four rows, on the axis |
+| 2 | XBIAS | bias mirror MB1, MB2, MB4, under the tail that it biases |
+| 3 | XM7M8 | output current sources M7, M8 with the diode M20, on the axis |
+| 4 | XM1M2 | input pair, on the axis |
+| 5 | XM11M12, XM9M10, XM13 | first-stage CMFB: the sense pair M9, M10 on the axis, its mirror M11, M12 to the left and the diode M13 to the right |
+| 6 | XM3M4 | first-stage loads, on the axis |
+| 7 | XM5M6 | second-stage drivers, on the axis |
+| 8 | XM15M16, XM17M18 | second-stage CMFB pair on the axis, its mirror to the right |
+| 9 | XRS, XRZ, XCS | zero resistors Rz on the axis, the sense resistors Rs to the left and the sense capacitors Cs to the right |
+| 10 | XCC | Miller capacitors Cc, on the axis |
+
+Each pair and each matched array lies on the vertical axis of the op-amp, so every device centroid of XM1M2, XM3M4, XM5M6, XM7M8, XM9M10, XM15M16, XRZ and XCC is on the axis within one 5 nm grid step. The sense resistors and capacitors sit beside Rz, off the axis, because a row of their own would add about 60 um to the height. Their two halves are still common-centroid arrays inside each primitive.
+
+### Wiring
+
+Metal3 runs vertically and metal4 horizontally, over the MOS and resistor primitives, and never over a capacitor array except into its own straps. The exceptions are in the channel above Cc, where OUTP turns to metal4 to cross the OUTN run and the zero resistors' wires run down the capacitors' top-plate straps on metal4. A wire reaches a primitive's metal2 bus through a via2 where it crosses it, and the wires of one net cross every bus of that net, so the rows of a two-row primitive are joined at the block level as well as by their straps.
+
+The P half of each differential path lies left of the axis and the N half at the mirrored x. The first-stage outputs X1 and X2 run down the axis at x = -4.5 and 4.5 um from the input pair through M9, M10, the loads and the drivers to Rz, and the outputs OUTP and OUTN run in 2 um trunks at x = -22.7 and 22.7 um from the current sources to the drivers and on to Rs, Cs and Cc. X1 and X2 never cross an output wire, so they meet the outputs only through Cc. The Rz and Cc arrays, and Rs and Cs, bring all their ports out on one side, so the wires to them are mirror images only down to the arrays' rows.
+
+| Net | Wire | Current |
+|---|---|---|
+| OUTP, OUTN | 2 um metal3 trunk, with 1 um stubs at four points of each source bus and three of each driver bus, joined on 1 um metal4 | about 0.6 mA each |
+| VDD | two 2 um metal4 rails that meet only at the VDD pin: one over the tail for the tail mirror and M11, M12, fed by eight 1 um stubs that cross every source bus of the tail, and one under the bias mirror for M7, M8, fed by eight 1 um stubs on their source buses | about 0.2 mA and 1.2 mA |
+| VSS | the drivers' rail and the second-stage CMFB rail, each 2 um metal4 across the op-amp into both sides of the outer ring; the loads' rail (M3, M4 only) and the sense rail (M9, M10 and M13), each 2 um metal4 to a 1 um metal3 riser of its own at the left edge that meets the drivers' rail only at the VSS pin; the bias mirror's source bus out to both ring sides | about 1.5 mA in all, 1.2 mA of it in the drivers |
+| TAIL | two 1 um metal3 wires at x = -12 and 12 um, from the tail mirror to the input pair's sources and n-well | about 80 uA |
+| every other net | 0.5 um | under 0.1 mA |
+
+### Supply and ground of the first stage
+
+The first stage's ground is three rails that meet only at the VSS pin: the drivers' rail, which the second-stage CMFB rail joins through the outer ring, the loads' rail, which carries only the sources of M3 and M4, and the sense rail of M9, M10 and the diode M13. The diode M13 sets the loads' gate voltage, and while its current and that of the loads shared one rail, the diode's current moved the loads' sources. That closes a second loop around the first-stage CMFB, from CMFB1 through M13's current, the ground wiring, the loads' sources, X1 and X2 and the sense pair back to CMFB1, which the break at the loads' gates does not open.
+
+The cmloop bench showed it on the RC-extracted layout with one ground rail for the whole first stage (a working state of the layout, not committed): `signoff sim signoff/opamp.toml cmloop --corner tt` gave loop 1 a return ratio of 61.6 dB at -180 degrees at 10 Hz at 0 C, and the bench refused it as not negative feedback. In that run's voltage injection, the ground under the loads' sources moved 2.6 mV for each volt on CMFB1, and the loads' gain of about 290 from source to X1 with the sense path's gain of about 2.4 back to CMFB1 gave the second loop a gain of about 1.8. With the rails apart, the same command on the layout as committed gave 55.7 dB and a phase margin of 71.1 degrees at 0 C, against 56.8 dB and 73.0 degrees on the schematic at 0 C (`signoff sim signoff/opamp.toml cmloop --schematic --corner tt`).
+
+The supply is split the same way: the tail mirror and M11, M12 hang on a rail of their own over the tail, and the output branches' 1.2 mA on a rail under the bias mirror, joined only at the VDD pin.
+
+## Ports
+
+The ports are labelled on metal4 in the top cell, at the ring's outer edge, in the schematic's port order. The nets that the benches probe carry labels of their own.
+
+| Port | Direction | Function | Where |
+|---|---|---|---|
+| INP | input | non-inverting input, the gate of M1 | left edge, across the input pair |
+| INN | input | inverting input, the gate of M2 | right edge, across the input pair |
+| OUTP | output | positive output | left edge, across the drivers |
+| OUTN | output | negative output | right edge, across the drivers |
+| VOCM | input | output common-mode reference, the gate of M16 | left edge, across the second-stage CMFB pair |
+| IREF | input | bias current, 8 uA into the diode MB1 | left edge, across the bias mirror |
+| VDD | supply | 3.0 to 3.6 V | the rail at the top, 2 um wide from edge to edge |
+| VSS | supply | ground, and every p-tap ring and the substrate | the drivers' ground rail at the left edge |
+
+| Inner net | Layer | Where |
+|---|---|---|
+| X1, X2 | metal3 | on the axis wires, across the loads |
+| CMFB1 | metal4 | the wire from M11, M12 to the loads and M13 |
+| CMFB2 | metal3 | the wire from the bias mirror to M7, M8 and M17, M18 |
+| SENSE | metal4 | the wire from Rs and Cs to M15 |
+
+## Building and checking
+
+`make` draws the op-amp with `magic ... blocks/opamp/layout.tcl` into build/gds/opamp.gds and build/opamp/mag, every primitive included, and draws the floorplan picture. The primitives are drawn in the same Magic session as the op-amp, because the wiring reads the connection shapes (buses, straps, pads and ring sides) that each generator records as it draws. layout.tcl refuses to write a layout in which two of its own wires of different nets come closer than the metal spacing.
+
+`make layout-check` then checks the op-amp after the catalogue cells. It compares the primitives of the layout with the schematic and with blocks/opamp/sizes.tcl, runs the tile layout check on every primitive as the op-amp places it, and checks that the axis instances are on the axis. The README describes its errors. signoff/opamp.toml names build/gds/opamp.gds as the layout, so `signoff run signoff/opamp.toml` runs the kit's DRC, LVS against the schematic of record and RC extraction, and every bench row on the extracted netlist.
+
+A change of size in blocks/opamp/sizes.tcl redraws both views: `make schematic` writes the schematic, and `make` draws the layout again.

@@ -16,13 +16,16 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 FLAT := $(CELLS:%=build/flat/%.ext)
 SOURCES := $(wildcard tile/*.tcl)
 
-.PHONY: all cell test tcl-tests layout-check ring-check signoff-tiles devices clean
+.PHONY: all tiles cell test tcl-tests layout-check ring-check signoff-tiles devices clean
 .DELETE_ON_ERROR:
 
 OPAMP_SOURCES := blocks/opamp/layout.tcl blocks/opamp/schematic.tcl blocks/opamp/sizes.tcl \
 	tile/draw.tcl $(SOURCES)
 
-all: $(GDS) $(SPICE) $(FLAT) build/gds/opamp.gds build/png/opamp.png
+all: tiles build/gds/opamp.gds build/png/opamp.png build/lef/opamp.lef
+
+# The catalogue cells alone, with their netlists and flat views
+tiles: $(GDS) $(SPICE) $(FLAT)
 
 # Draw one cell of any legal name in Magic
 build/gds/%.gds: $(SOURCES)
@@ -64,6 +67,18 @@ build/png/%.png: build/gds/%.gds tools/floorplan.tcl tools/floorplan.py tile/cel
 .PHONY: floorplan
 floorplan: build/png/opamp.png
 	@$(TCLSH) tools/floorplan.tcl publish $< doc/opamp_floorplan.png
+
+# Write the op-amp's LEF with Magic, from the layout that make draws
+build/lef/opamp.lef: build/gds/opamp.gds tools/lef.tcl
+	@mkdir -p build/log; echo "lef opamp"; \
+		VT_CELL=opamp VT_MAG=build/opamp/mag VT_OUT=build/lef \
+		$(MAGIC) tools/lef.tcl > build/log/opamp.lef.log 2>&1 \
+		|| { tail -5 build/log/opamp.lef.log; exit 1; }
+
+# Copy the LEF just written into lef/, the view that signoff checks
+.PHONY: lef
+lef: build/lef/opamp.lef
+	@mkdir -p lef; cp $< lef/opamp.lef; echo "lef/opamp.lef: copied from $<"
 
 test: tcl-tests layout-check ring-check signoff-tiles signoff-opamp
 

@@ -47,7 +47,17 @@ XDUT inp inn outp outn vocm iref vdd vss opamp
 
 * Solve with KLU, which is several times faster than the default solver on
 * the RC-extracted op-amp and its tens of thousands of wiring resistors
-.option klu
+*
+* rshunt puts 1e12 Ohm from every node to ground. A planted open in the
+* layout (tests/faults/open_zero_resistor.patch) leaves a node with no
+* path to ground but through capacitors, where the operating point found
+* the matrix singular and fell back to a transient operating point: the
+* 12 runs of the bench on that fault took 41 CPU-minutes, and one of them
+* took 28 s with rshunt and gave the same phase margin. On the extracted
+* op-amp at tt and 0 C, rshunt moved vocm_err_mv from 8.5841 to 8.5867 and
+* idd_ma from 1.463068 to 1.463077, and left the gain and the phase margin
+* as they were to five digits.
+.option klu rshunt=1e12
 .control
 set noaskquit
 

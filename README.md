@@ -62,11 +62,11 @@ The noise bench refers the noise of v(outp,outn) to the pins by the transfer fro
 
 The cmloop bench (benches/opamp/cmloop.tcl) measures the two common-mode loops. For each loop it breaks a copy of the op-amp netlist with tools/loopbreak.tcl, which moves the gates on the control net (CMFB1 for the first stage, SENSE for the second) to a node of their own, and places a Tian probe between the two in the deck benches/opamp/cmloop.sp. Run `signoff sim signoff/opamp.toml cmloop --schematic --corner tt` to print its figures at one corner. `make cmloop-compare` runs the bench and probes written directly into a copy of the schematic at tt, and fails when they differ by more than 3 degrees or 1 dB.
 
-signoff/opamp.toml also plants two faults in copies of the project, each a patch of sizes.tcl that says in its first lines that it is a deliberate test bug. tests/faults/halved_miller_cap.patch halves Cc1 and Cc2 and must fail the phase_margin row, and tests/faults/shrunk_tail_mirror.patch cuts M0 to the units that the sizing script sets and must fail the bandwidth row. signoff rebuilds the schematic and the layout of each copy with `make schematic opamp-layout`. A third fault, tests/cases/opamp/off_centre_input_pair.patch, draws the input pair one grid step right of the axis, and `make layout-check` must fail on it with "off-centre".
+signoff/opamp.toml also plants two faults in copies of the project, each a patch of sizes.tcl that says in its first lines that it is a deliberate test bug. tests/faults/halved_miller_cap.patch halves Cc1 and Cc2 and must fail the phase_margin row, and tests/faults/shrunk_tail_mirror.patch cuts M0 to the units that the sizing script sets and must fail the bandwidth row. signoff rebuilds the schematic and the layout of each copy with `make schematic opamp-layout`. A third fault, tests/cases/opamp/off_centre_input_pair.patch, draws the input pair one grid step right of the axis, and `make layout-check` must fail on it with "off-centre". Two faults change the layout alone and leave the schematic as it is, so signoff extracts them and holds the faulted netlist to the row: tests/faults/open_zero_resistor.patch leaves out the wire from Rz1 to Cc1 and must fail the phase_margin row, and tests/faults/cut_input_device.patch deletes four of M1's 16 fingers from the drawn input pair and must fail the offset_yield row. signoff draws the layout of each copy again with `make opamp-layout`.
 
 ## Op-amp layout
 
-`make` draws the op-amp with blocks/opamp/layout.tcl, which reads blocks/opamp/sizes.tcl, into build/gds/opamp.gds and build/opamp/mag (`make opamp-layout` draws it alone), and draws build/png/opamp.png. doc/opamp.md describes the floorplan, the wiring and the ports. After a change of the layout, run `make floorplan` to copy the new picture into doc/opamp_floorplan.png; signoff's rebuilt check fails while the committed picture differs from the one just drawn.
+`make` draws the op-amp with blocks/opamp/layout.tcl, which reads blocks/opamp/sizes.tcl, into build/gds/opamp.gds and build/opamp/mag (`make opamp-layout` draws it alone), and draws build/png/opamp.png. doc/opamp.md describes the floorplan, the wiring and the ports. `make` also writes the op-amp's LEF with Magic (tools/lef.tcl) into build/lef/opamp.lef: its pins are the port labels at the ring's outer edge, and every other shape is an obstruction. After a change of the layout, run `make floorplan` to copy the new picture into doc/opamp_floorplan.png and `make lef` to copy the new LEF into lef/opamp.lef; signoff's rebuilt check fails while a committed view differs from the one just made, and its lef check reads lef/opamp.lef.
 
 layout.tcl stops with an error, and writes no layout, where two of its own wires of different nets come closer than the metal spacing, and where a via that it drops onto a primitive's bus or ring would stand past the end of that bus or ring. A size other than the one of record can shorten the tail's buses, as the shrunk_tail_mirror fault does, so the tail's supply stubs go only where its source buses reach (at least two, and the layout log names each one left out), and the wires of TAIL2 and VBP move to the nearest x that every bus of their port reaches (the log names the move).
 
@@ -124,9 +124,10 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing, schematic and layout |
 | benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl) and the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) and the Magic script that writes a block's LEF (tools/lef.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
+| lef/ | the LEF views that make writes and signoff checks, committed |
 | doc/ | datasheets (doc/tiles.md, doc/opamp.md with its floorplan picture) and the design review (doc/design_review.rst) |
 | .ci/run | the CI script |
 | build/ | build output, not committed |

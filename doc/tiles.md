@@ -187,6 +187,6 @@ signoff's LVS merges parallel fingers and does not judge placement, so `make lay
 
 Magic writes the same timestamp into a .mag and the .ext extracted from it, but two cells flattened in the same second share a timestamp too, so the kind of the ring is compared as well. A p-tap ring is the substrate node B, and an n-tap ring is a node B of its own over its n-well. For two cells with devices and the same kind of ring, the check fails when a device position of the .ext misses every device body of the .mag, or when the devices differ from the named cell's netlist. A swap of two such cells whose devices agree in position, count and size is not detected, and no test holds that case.
 
-A missing, empty or garbled input is an error, never a pass. Four planted faults in tests/faults, listed in signoff/tiles.toml, must each make the check fail: off_centre_finger, deleted_dummy, broken_ring and unmirrored_res_array.
+A missing, empty or garbled input is an error, never a pass. Four planted faults in tests/faults, listed in signoff/tiles.toml, must each make the check fail: off_centre_finger, deleted_dummy, broken_ring and unmirrored_res_array. Each fault's copy is built with `make tiles`, the catalogue cells alone: a fault of the tile code changes the op-amp's primitives too, and the op-amp layout stops where a primitive's buses no longer reach its wiring (deleted_dummy and unmirrored_res_array do that), so a whole `make` would stop before the check runs. `make layout-check` checks the catalogue cells before the op-amp and prints their errors either way.
 
 A bare ring holds no device, so signoff's lvs check cannot judge it, and the four catalogue rings stay open under a 'tool:' row of signoff/pending. `make ring-check` stands in for it with `tclsh tools/ringnet.tcl CELL FILE.ext` on every catalogue ring. It is described in *Design review findings*, section LVS of a bare ring.

@@ -198,6 +198,18 @@ test ring-taps-1.2 {a tap on the other side of the ring fails too} -body {
     layout::ring_taps X VSS 0.2 top
 } -returnCodes error -match glob -result {*does not reach the tap*}
 
+test port-kinds-1.1 {every schematic port has a direction and a use, and no other net has} {
+    list [lsort [dict keys $layout::port_kinds]] [lsort $schematic::ports]
+} [list [lsort {INP INN OUTP OUTN VOCM IREF VDD VSS}] [lsort {INP INN OUTP OUTN VOCM IREF VDD VSS}]]
+
+test port-kinds-1.2 {the supplies are power and ground, the outputs outputs} {
+    lmap net {VDD VSS OUTP OUTN INP} {dict get $layout::port_kinds $net}
+} {{inout power} {inout ground} {output analog} {output analog} {input analog}}
+
+test port-kinds-1.3 {a port with no direction and use fails before anything is painted} -body {
+    layout::port_pin X1 m3 0 0 1 1
+} -returnCodes error -result {layout: no direction and use for port X1}
+
 rename layout::pins {}
 rename layout::extent {}
 rename layout::pins_drawn layout::pins

@@ -706,6 +706,27 @@ proc layout::port_index {net} {
     return [expr {[lsearch -exact $schematic::ports $net] + 1}]
 }
 
+# Direction and use of each port, which the LEF gives its pin
+namespace eval layout {
+    variable port_kinds {
+        INP {input analog} INN {input analog} OUTP {output analog} OUTN {output analog}
+        VOCM {input analog} IREF {input analog} VDD {inout power} VSS {inout ground}
+    }
+}
+
+# Paint and label one port of the op-amp, in the schematic's port order,
+# with its direction and use
+proc layout::port_pin {net layer x1 y1 x2 y2} {
+    variable port_kinds
+    if {![dict exists $port_kinds $net]} {
+        error "layout: no direction and use for port $net"
+    }
+    vt::pin $net $layer $x1 $y1 $x2 $y2 [port_index $net]
+    lassign [dict get $port_kinds $net] direction use
+    port class $direction
+    port use $use
+}
+
 # Close a ring around everything and label the ports and probed nets
 proc layout::finish {} {
     variable placed
@@ -777,20 +798,18 @@ proc layout::finish {} {
     foreach net {INP VOCM IREF} {
         lassign [dict get $wiring $net] x y
         hwire $net $y [expr {$ox1 + 0.25}] $x
-        vt::pin $net m4 $ox1 [expr {$y - 0.25}] [expr {$ox1 + 0.5}] [expr {$y + 0.25}] \
-            [port_index $net]
+        port_pin $net m4 $ox1 [expr {$y - 0.25}] [expr {$ox1 + 0.5}] [expr {$y + 0.25}]
     }
     lassign [dict get $wiring INN] x y
     hwire INN $y $x [expr {$ox2 - 0.25}]
-    vt::pin INN m4 [expr {$ox2 - 0.5}] [expr {$y - 0.25}] $ox2 [expr {$y + 0.25}] \
-        [port_index INN]
+    port_pin INN m4 [expr {$ox2 - 0.5}] [expr {$y - 0.25}] $ox2 [expr {$y + 0.25}]
     foreach {net edge} [list OUTP $ox1 OUTN $ox2] {
         set y [dict get $wiring ${net}_port]
         set x [dict get $wiring ${net}_end]
         set inside [expr {$edge < 0 ? $edge + 1.0 : $edge - 1.0}]
         hwire $net $y [expr {($edge + $inside) / 2.0}] $x 1.0
-        vt::pin $net m4 [expr {min($edge, $inside)}] [expr {$y - 0.5}] \
-            [expr {max($edge, $inside)}] [expr {$y + 0.5}] [port_index $net]
+        port_pin $net m4 [expr {min($edge, $inside)}] [expr {$y - 0.5}] \
+            [expr {max($edge, $inside)}] [expr {$y + 0.5}]
     }
     # Supply pins, where the quiet rails of the first stage and the tail
     # join the rails of the output branches
@@ -802,8 +821,7 @@ proc layout::finish {} {
     vwire VDD $junction $quiet $y 1.0
     via3 VDD $junction $quiet 1.0
     via3 VDD $junction $y 1.0
-    vt::pin VDD m4 $ox1 [expr {$y - 1.0}] [expr {$ox1 + 2.0}] [expr {$y + 1.0}] \
-        [port_index VDD]
+    port_pin VDD m4 $ox1 [expr {$y - 1.0}] [expr {$ox1 + 2.0}] [expr {$y + 1.0}]
     set y [lindex [dict get $wiring VSS] 0]
     foreach {quiet end} [dict get $wiring VSS_quiet] offset {0.0 1.5} {
         set x [expr {$junction + $offset}]
@@ -812,8 +830,7 @@ proc layout::finish {} {
         via3 VSS $x $quiet 1.0
         via3 VSS $x $y 1.0
     }
-    vt::pin VSS m4 $ox1 [expr {$y - 1.0}] [expr {$ox1 + 2.0}] [expr {$y + 1.0}] \
-        [port_index VSS]
+    port_pin VSS m4 $ox1 [expr {$y - 1.0}] [expr {$ox1 + 2.0}] [expr {$y + 1.0}]
 
     # Probed inner nets, labelled where their wires pass
     foreach {net layer} {X1 m3 X2 m3 CMFB1 m4 CMFB2 m3 SENSE m4} {

@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the three planted faults caught. doc/opamp.md, its datasheet, begins with the floorplan and the ports. Its LEF, its xschem symbol, its Verilog-A model and the two faults that only the layout can show are not built yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol, its Verilog-A model, the datasheet's plots and the run at the crossings are not built yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -66,7 +66,7 @@ signoff/opamp.toml also plants two faults in copies of the project, each a patch
 
 ## Op-amp layout
 
-`make` draws the op-amp with blocks/opamp/layout.tcl, which reads blocks/opamp/sizes.tcl, into build/gds/opamp.gds and build/opamp/mag (`make opamp-layout` draws it alone), and draws build/png/opamp.png. doc/opamp.md describes the floorplan, the wiring and the ports. `make` also writes the op-amp's LEF with Magic (tools/lef.tcl) into build/lef/opamp.lef: its pins are the port labels at the ring's outer edge, and every other shape is an obstruction. After a change of the layout, run `make floorplan` to copy the new picture into doc/opamp_floorplan.png and `make lef` to copy the new LEF into lef/opamp.lef; signoff's rebuilt check fails while a committed view differs from the one just made, and its lef check reads lef/opamp.lef.
+`make` draws the op-amp with blocks/opamp/layout.tcl, which reads blocks/opamp/sizes.tcl, into build/gds/opamp.gds and build/opamp/mag (`make opamp-layout` draws it alone), and draws build/png/opamp.png. doc/opamp.md describes the floorplan, the wiring and the ports. `make` also writes the op-amp's LEF with Magic (tools/lef.tcl) into build/lef/opamp.lef: its pins are the port labels at the ring's outer edge, with the direction and use that layout.tcl gives each port, and every other shape is an obstruction. After a change of the layout, run `make floorplan` to copy the new picture into doc/opamp_floorplan.png and `make lef` to copy the new LEF into lef/opamp.lef; signoff's rebuilt check fails while a committed view differs from the one just made, and its lef check reads lef/opamp.lef.
 
 layout.tcl stops with an error, and writes no layout, where two of its own wires of different nets come closer than the metal spacing, and where a via that it drops onto a primitive's bus or ring would stand past the end of that bus or ring. A size other than the one of record can shorten the tail's buses, as the shrunk_tail_mirror fault does, so the tail's supply stubs go only where its source buses reach (at least two, and the layout log names each one left out), and the wires of TAIL2 and VBP move to the nearest x that every bus of their port reaches (the log names the move).
 

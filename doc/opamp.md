@@ -69,6 +69,42 @@ The ports are labelled on metal4 in the top cell, at the ring's outer edge, in t
 | CMFB2 | metal3 | the wire from the bias mirror to M7, M8 and M17, M18 |
 | SENSE | metal4 | the wire from Rs and Cs to M15 |
 
+## Area
+
+The op-amp's bounding box, the outer ring included, is 171.27 by 449.27 um, 76,946 um2 (`signoff run signoff/opamp.toml` on the tree committed as 0549bf2, figure opamp.area_um2). The stretch row layout_area asks at most 40,000 um2 and is missed by a factor of 1.92. It is not a binding row and stands in no pending row; it is printed here and by every sign-off run.
+
+The 15 primitives, each in its own guard ring, cover 34,300 um2 of the box, read from build/gds/opamp.gds as the bounding box of each instance of the top cell with KLayout's Python module. The rest is the channels between the rows, the outer ring and the empty sides of the rows that are narrower than the tail mirror.
+
+| Primitive | Cell | Width x height, um | Area, um2 |
+|---|---|---|---|
+| XTAIL | vt_mirror_p_w12_l8_u2x16x14_r4 | 158.46 x 79.07 | 12,529 |
+| XCC | vt_caparray_s8_u12x12 | 77.65 x 88.83 | 6,898 |
+| XCS | vt_caparray_s10_u2x2 | 56.85 x 58.79 | 3,342 |
+| XM5M6 | vt_pair_n_w3p5_l1_f64_r2 | 98.94 x 21.03 | 2,081 |
+| XM7M8 | vt_mirror_p_w10_l1_u2x16x16_r1 | 100.97 x 18.57 | 1,875 |
+| XM1M2 | vt_pair_p_w12p5_l1p5_f16_r2 | 41.45 x 41.07 | 1,703 |
+| XM3M4 | vt_pair_n_w3_l5_f8_r2 | 61.11 x 20.03 | 1,224 |
+| XRZ | vt_resarray_w5p73_l12_u2x2 | 41.88 x 22.21 | 930 |
+| XBIAS | vt_mirror_n_w1_l2_u8x10x1_r1 | 99.05 x 9.34 | 925 |
+| XM9M10 | vt_pair_n_w3_l5_f4_r1 | 57.34 x 11.34 | 650 |
+| XM17M18 | vt_mirror_p_w4_l1_u9x8_r1 | 53.71 x 11.87 | 638 |
+| XRS | vt_resarray_w0p35_l46_u2x2 | 9.85 x 56.21 | 554 |
+| XM11M12 | vt_pair_p_w10_l1_f8_r1 | 28.7 x 18.57 | 533 |
+| XM13 | vt_mirror_n_w2_l1_u2x4_r1 | 22.9 x 9.64 | 221 |
+| XM15M16 | vt_pair_n_w3p5_l1_f4_r1 | 17.34 x 11.84 | 205 |
+
+The tail mirror sets the width: its 2 x 16 x 14 fingers of 12 um by 8 um are one row about 557 um long, folded into four rows 158 um wide. The Miller capacitors set much of the height. Even packed with no channel, the primitives alone would cover 34,300 um2, 86 % of the stretch row's bound, so the row is out of reach in this floorplan of stacked rows; only a floorplan that sets the narrow primitives side by side beside the tail and the capacitors, or a tail mirror of shorter fingers, comes near it. Neither was tried, because every binding row is met and the tail's length buys its matching and output resistance.
+
+## LEF view
+
+lef/opamp.lef is the op-amp's abstract for a block that places it. tools/lef.tcl writes it with Magic's `lef write -hide -pinonly` from the layout in build/opamp/mag, `make` writes build/lef/opamp.lef, and `make lef` copies it into lef/. signoff's rebuilt check holds the committed view equal to the one just built, and its lef check compares it with the layout.
+
+- MACRO opamp, CLASS BLOCK, SIZE 170.930 BY 448.840 um, the box that Magic gives the cell. It is 0.34 um narrower and 0.43 um lower than the GDS bounding box above: the LEF box ends with the outer ring's diffusion, local interconnect and metal, at x = -85.465 to 85.465 um and y = -446.43 to 2.41 um, and the GDS box with the 5 V implant (layer 75/20, hvi) that reaches 0.17 um past the ring at the sides and 0.215 um at the top and bottom (layers read from build/gds/opamp.gds with KLayout's Python module).
+- Eight pins on metal4 at the ring's outer edge, the areas of the port labels, in the schematic's port order. INP, INN, VOCM and IREF are DIRECTION INPUT and OUTP, OUTN OUTPUT, all USE ANALOG; VDD is INOUT and USE POWER, VSS INOUT and USE GROUND. layout.tcl sets each port's direction and use, and refuses a port that has none.
+- Every other shape is an obstruction on its layer (-hide), from nwell and li1 to metal4, so that a router reaches the op-amp only at its edge pins. Metal5 is free over the block.
+
+OpenROAD's `read_lef`, after the kit's sky130_fd_sc_hd technology LEF, read the view and gave each pin the direction and use above (run by hand once, on the view committed with this section; it is not a CI check). It warned only that NOWIREEXTENSIONATPIN, which Magic writes, is obsolete in LEF 5.6 and later.
+
 ## Building and checking
 
 `make` draws the op-amp with `magic ... blocks/opamp/layout.tcl` into build/gds/opamp.gds and build/opamp/mag, every primitive included, and draws the floorplan picture. The primitives are drawn in the same Magic session as the op-amp, because the wiring reads the connection shapes (buses, straps, pads and ring sides) that each generator records as it draws. layout.tcl refuses to write a layout in which two of its own wires of different nets come closer than the metal spacing.

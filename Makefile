@@ -201,3 +201,16 @@ cmloop-compare:
 
 clean:
 	rm -rf build
+
+# Netlist the op-amp's xschem schematic and compare it with the schematic of
+# record, then netlist the ac testbench into build/xschem for ngspice
+.PHONY: xschem-netlist xschem-symbols
+xschem-netlist:
+	@$(TCLSH) tools/xschemnet.tcl check blocks/opamp/opamp.sch blocks/opamp/opamp.spice opamp build/xschem && \
+		$(TCLSH) tools/xschemnet.tcl netlist benches/opamp/ac_tb.sch build/xschem ac_tb.spice && \
+		printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' \
+			> build/xschem/.spiceinit
+
+# Write the xschem symbols of the tile primitives into tile/xschem
+xschem-symbols:
+	@$(TCLSH) tile/xschem/symbols.tcl

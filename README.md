@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol, its Verilog-A model, the datasheet's plots and the run at the crossings are not built yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model, the datasheet's plots and the run at the crossings are not built yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -26,6 +26,7 @@ To draw, check and sign off a size that is not in the catalogue, give its spec t
 | ngspice 45 | testbenches |
 | tclsh 8.6 | the Tcl tests (tcltest) and the scripts that run outside Magic |
 | KLayout | the kit's DRC deck, run by signoff, and the floorplan pictures |
+| xschem | the op-amp's drawn schematic and symbol, netlisted in batch mode by the tests |
 | sky130A PDK | device models and rules, under $PDK_ROOT |
 | `signoff` | the project's sign-off command |
 
@@ -113,6 +114,22 @@ Every error of the layout check appears with the instance name in front, such as
 
 tests/blockcheck.test draws a stand-in top cell from catalogue cells (tests/cases/opampcheck/standin.tcl), so run `make` before the tests. It also applies tests/cases/opampcheck/displaced_pair.patch, which moves the input pair one grid step off the axis, and checks that the check fails with "off-centre".
 
+## Op-amp in xschem
+
+blocks/opamp/opamp.sch draws the op-amp in xschem from the 15 primitive instances of the schematic of record, with the signal flowing from left to right through the bias, the input stage, the first-stage CMFB, the Miller compensation, the output stage and the second-stage CMFB, VDD at the top and VSS at the bottom. Each primitive is drawn with a symbol of its kind and polarity from tile/xschem (vt_pair_n, vt_pair_p, vt_mirror_n2, vt_mirror_n3, vt_mirror_p2, vt_mirror_p3, vt_caparray and vt_resarray), whose cell attribute names its subcircuit, for example vt_pair_p_w12p5_l1p5_f16_r2 for XM1M2. A primitive symbol writes an instance line only, because the subcircuits come from blocks/opamp/opamp.spice. `make xschem-symbols` writes the symbols with tile/xschem/symbols.tcl, their pins in the port order of each primitive's subcircuit.
+
+blocks/opamp/opamp.sym is the op-amp's symbol, with its pins in the port order of `.subckt opamp`. It netlists as `XNAME INP INN OUTP OUTN VOCM IREF VDD VSS opamp` and carries no definition, so a testbench that places it must include blocks/opamp/opamp.spice. The xschemrc at the project root sources the kit's xschemrc and adds the project root to the symbol path: start xschem from the project root, or give the file with `--rcfile`.
+
+opamp.spice stays the schematic of record. `make xschem-netlist` netlists opamp.sch with xschem in batch mode and compares it with opamp.spice (tools/xschemnet.tcl and tools/netcompare.tcl): the ports of `.subckt opamp` must be in the same order, every instance must have the same cell and the same net on each port, and the xschem netlist must define no subcircuit of its own. Each difference is one line that names the instance and the port:
+
+```
+error: XM5M6: port GA is on X1 in blocks/opamp/opamp.spice, on X2 in build/xschem/opamp.spice
+```
+
+After `make schematic` writes a new opamp.spice, change the cell attributes in opamp.sch to match, or tests/opamp_xschem.test fails. That test must also fail on the planted cases in tests/cases/xschem (two swapped nets of XM5M6, a missing XM13, INP and INN swapped in the symbol, two labels on one wire), without xschem on PATH, and on an xschem run that writes no netlist.
+
+`make xschem-netlist` also netlists the testbench benches/opamp/ac_tb.sch, the gain-of-2 inverting amplifier at tt, 27 C and 3.3 V, into build/xschem/ac_tb.spice, which you run with `cd build/xschem && ngspice -b ac_tb.spice`. It prints the output common mode at the operating point, and the closed-loop gain and -3 dB bandwidth. At commit 98f8429 it gave an output common-mode error of 9.939 mV and a bandwidth of 24.69 MHz, where `signoff sim signoff/opamp.toml ac --schematic --corner tt` at 27 C gave 9.9395 mV and 24.703 MHz at commit 0549bf2. tests/opamp_xschem.test runs it and holds the output common-mode error within the 50 mV of the output_cm_error row.
+
 ## Open items
 
 signoff/pending is the one list of what is not met or not built. .ci/run prints it on every run, and no release is cut while it holds a row. The findings raised on the plan, with the test or run that covers each, are in doc/design_review.rst.
@@ -121,14 +138,15 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 
 | Folder | Contents |
 |---|---|
-| tile/ | leaf cells, primitives, placement descriptions, the netlist writer and the catalogue (tile/catalogue.tcl) |
+| tile/ | leaf cells, primitives, placement descriptions, the netlist writer, the catalogue (tile/catalogue.tcl) and the xschem symbols of the primitives with their generator (tile/xschem) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing, schematic and layout |
 | benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) and the Magic script that writes a block's LEF (tools/lef.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) and the Magic script that writes a block's LEF (tools/lef.tcl), and the xschem netlister and netlist comparison (tools/xschemnet.tcl, tools/netcompare.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | lef/ | the LEF views that make writes and signoff checks, committed |
 | doc/ | datasheets (doc/tiles.md, doc/opamp.md with its floorplan picture) and the design review (doc/design_review.rst) |
+| xschemrc | the project's xschem settings, which source the kit's |
 | .ci/run | the CI script |
 | build/ | build output, not committed |
 

@@ -112,3 +112,5 @@ OpenROAD's `read_lef`, after the kit's sky130_fd_sc_hd technology LEF, read the 
 `make layout-check` then checks the op-amp after the catalogue cells. It compares the primitives of the layout with the schematic and with blocks/opamp/sizes.tcl, runs the tile layout check on every primitive as the op-amp places it, and checks that the axis instances are on the axis. The README describes its errors. signoff/opamp.toml names build/gds/opamp.gds as the layout, so `signoff run signoff/opamp.toml` runs the kit's DRC, LVS against the schematic of record and RC extraction, and every bench row on the extracted netlist.
 
 A change of size in blocks/opamp/sizes.tcl redraws both views: `make schematic` writes the schematic, and `make` draws the layout again.
+
+The op-amp's xschem schematic, blocks/opamp/opamp.sch, and its symbol, blocks/opamp/opamp.sym, draw the schematic of record for use in xschem, and `make xschem-netlist` holds their netlist to blocks/opamp/opamp.spice instance by instance and port by port. A testbench that places opamp.sym must include blocks/opamp/opamp.spice, as benches/opamp/ac_tb.sch does.

@@ -45,8 +45,11 @@ CLN outn 0 {cload}
 
 XDUT inp inn outp outn vocm iref vdd vss opamp
 
-* No .option klu here, unlike the other op-amp benches: ngspice 45 gave
-* no noise figures with KLU, so this bench keeps the default solver
+* Solve with KLU, as the other op-amp benches do, but switch to the sparse
+* solver for each noise analysis, because ngspice 45 refuses noise with KLU
+* ("Noise simulation is not (yet) supported with 'option KLU'")
+.option klu
+
 .control
 set noaskquit
 
@@ -71,7 +74,9 @@ set sweep_ac = $curplot
 *
 * A sweep of many points leaves its integrated noise as the current plot,
 * so the densities are in the plot before it.
+option sparse
 noise v(outp,outn) vtp dec 20 10 100meg
+option klu
 setplot previous
 let transfer = {$sweep_ac}.transfer
 let ac_frequency = real({$sweep_ac}.frequency)
@@ -96,6 +101,7 @@ set point_ac = $curplot
 *
 * A noise run of one point makes no integrated plot, so its densities are
 * the current plot.
+option sparse
 noise v(outp,outn) vtp lin 1 10meg 10meg 1
 let transfer = {$point_ac}.transfer
 print all > details.txt

@@ -44,7 +44,7 @@ The op-amp is sized by hand analysis, in three steps that each have a committed 
 
 `make devices` runs ngspice for about four minutes, so `make test` leaves it out. Run the three in order whenever a size or the characterisation changes. The tests fail when sizes.tcl or opamp.spice differs from what its script writes, and when the R1, R2 and IREF of the loop, step and start-up benches differ from sizes.tcl.
 
-`make test` signs off the op-amp with `signoff run signoff/opamp.toml`, which runs DRC and LVS on build/gds/opamp.gds, extracts it with RC parasitics, and holds the extracted netlist to the rows of its benches. Every op-amp bench but the noise bench selects ngspice's KLU solver (`.option klu`), which gives the same figures on the schematic and runs an operating point of the extracted op-amp several times faster than the default solver; with KLU, ngspice 45 gave the noise bench no figures, so it keeps the default solver. The differential and common-mode step benches (benches/opamp/step.sp and cmstep.sp) serve the stretch settling rows at 27 C, and the start-up bench (benches/opamp/startup.sp) the binding start-up row at 0 and 100 C. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
+`make test` signs off the op-amp with `signoff run signoff/opamp.toml`, which runs DRC and LVS on build/gds/opamp.gds, extracts it with RC parasitics, and holds the extracted netlist to the rows of its benches. Every op-amp bench selects ngspice's KLU solver (`.option klu`), which gives the same figures on the schematic and runs an operating point of the extracted op-amp several times faster than the default solver. ngspice 45 refuses a noise analysis under KLU, so the noise bench switches to the sparse solver (`option sparse`) just before each noise analysis. On the extracted op-amp at tt this cut the noise bench's CPU time from 246 s to 178 s for its four runs, with vn_nv, corner_khz, the floor and every printed share above 0.01 nV/rtHz equal to the last digit, the smaller shares within 0.05 % and the spectra within 1.4e-6 of those of the default solver (`signoff sim signoff/opamp.toml noise --corner tt -j 2` on the tree of commit 6958202, before and after). The differential and common-mode step benches (benches/opamp/step.sp and cmstep.sp) serve the stretch settling rows at 27 C, and the start-up bench (benches/opamp/startup.sp) the binding start-up row at 0 and 100 C. While you size, `signoff sim signoff/opamp.toml ac --schematic --corner ss` prints the bench's figures at one corner. `make loop-compare` runs the ac bench, with its Tian probe, and the inductor-capacitor loop bench (benches/opamp/loop_lc.sp) at tt.
 
 Every op-amp bench runs the gain-of-2 inverting amplifier of the specification, except the two step benches, which run the unity-gain inverting amplifier (R2 = R1 = 10 kOhm). The ac, offset and noise benches add a 0 V source in series with each op-amp pin.
 

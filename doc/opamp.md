@@ -69,6 +69,37 @@ The ports are labelled on metal4 in the top cell, at the ring's outer edge, in t
 | CMFB2 | metal3 | the wire from the bias mirror to M7, M8 and M17, M18 |
 | SENSE | metal4 | the wire from Rs and Cs to M15 |
 
+## Rows after extraction
+
+Every binding row is met on the RC-extracted layout at every corner that the row names. The table sets the worst figure of each row on the schematic of record beside the worst figure on the extracted netlist, with the condition where each was reached.
+
+| Row | Limit | Schematic | Where | Extracted | Where |
+|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 62.391 dB | ff 100 C | 62.311 dB | ff 100 C |
+| bandwidth | at least 5 MHz | 17.621 MHz | ss 100 C | 17.124 MHz | ss 100 C |
+| phase_margin_tt | at least 60 deg | 63.706 deg | tt 0 C | 61.403 deg | tt 0 C |
+| phase_margin | at least 50 deg | 57.005 deg | ff 0 C | 54.770 deg | ff 0 C |
+| cm1_phase_margin | at least 45 deg | 65.677 deg | ff 100 C | 63.989 deg | ff 100 C |
+| cm2_phase_margin | at least 45 deg | 81.170 deg | ff 0 C | 80.969 deg | ff 0 C |
+| output_cm_error | at most 50 mV | 23.747 mV | ff 100 C | 23.883 mV | ff 100 C |
+| offset_sigma | at most 2 mV | 1.0837 mV | tt 3.0 V, 40 samples | 1.2036 mV | tt 3.0 V, 40 samples |
+| offset_yield | at least 0.95 | 1 | tt 3.0 V, 40 samples | 1 | tt 3.0 V, 40 samples |
+| supply_current | at most 2.5 mA | 1.4719 mA | ff 100 C, 3.6 V | 1.4641 mA | ff 100 C, 3.6 V |
+| startup | at most 10 us | 1.334 us | ss 100 C | 1.401 us | ss 100 C |
+| input_noise (stretch) | at most 20 nV/rtHz | 10.040 nV/rtHz | ss 100 C | 10.351 nV/rtHz | ss 100 C |
+| flicker_corner (stretch) | none | 65.57 kHz | tt | 63.32 kHz | tt |
+| diff_settling (stretch) | at most 150 ns | 44.04 ns | ff 27 C | 49.89 ns | ff 27 C |
+| cm_settling (stretch) | at most 150 ns | 1.878 ns | ss 27 C | 11.457 ns | ff 27 C |
+| layout_area (stretch) | at most 40,000 um2 | | | 76,946 um2 | bounding box |
+
+The extracted figures are those of `signoff run signoff/opamp.toml` on the tree committed as 0549bf2 (8 cores, 10 min 53 s, SIGNOFF PASS). The schematic figures are those of `signoff sim signoff/opamp.toml ac cmloop offset noise step cmstep startup --schematic -j 2` at commit 64b6b57, whose benches and sizes are those of 0549bf2.
+
+Extraction costs most in the phase margins, 2.3 degrees at tt and 0 C and 2.2 degrees at ff and 0 C, and leaves 1.4 degrees on phase_margin_tt and 4.8 degrees on phase_margin. The extracted netlist holds 4,341 fF of wiring capacitance (signoff's wiring_fF figure). Summed over the nodes of each net in that netlist, each first-stage output (X1, X2) carries about 180 fF of it, 43 fF of which lies between X1 and X2, and each output about 414 fF, which is small beside the 8 pF load. The capacitance at X1 and X2 adds to that of the drivers' gates, which, with Cc and the load, sets the non-dominant pole of a Miller op-amp. No run separated the share of each net in the lost margin.
+
+The offset sigma rises from 1.084 to 1.204 mV, but the two runs do not give each device the same draw: the offset of each sample differs between them with a sigma of 1.36 mV, because the extracted netlist names its devices differently. A sigma from 40 samples spreads by about 11 % from one draw to another, so the rise is within that spread. The mean offset, the systematic part, moved from -0.095 to -0.123 mV.
+
+The common-mode step settles in 11.5 ns on the extracted netlist instead of 1.9 ns on the schematic. Its cause was not looked into, because the row is a stretch row with a limit of 150 ns.
+
 ## Area
 
 The op-amp's bounding box, the outer ring included, is 171.27 by 449.27 um, 76,946 um2 (`signoff run signoff/opamp.toml` on the tree committed as 0549bf2, figure opamp.area_um2). The stretch row layout_area asks at most 40,000 um2 and is missed by a factor of 1.92. It is not a binding row and stands in no pending row; it is printed here and by every sign-off run.

@@ -201,3 +201,23 @@ cmloop-compare:
 
 clean:
 	rm -rf build
+
+# Compile the op-amp's Verilog-A model into an OSDI library for ngspice
+#
+# OpenVAF tunes the code for the host's CPU unless it is told otherwise, so
+# the target CPU is set to generic.
+VA_MODELS := build/va/opamp.osdi
+OPENVAF := openvaf --target_cpu generic
+
+.PHONY: va va-compare
+va: $(VA_MODELS)
+all: $(VA_MODELS)
+
+build/va/opamp.osdi: blocks/opamp/opamp.va
+	@mkdir -p build/va build/log; echo "openvaf opamp"; \
+		$(OPENVAF) $< -o $@ > build/log/opamp.openvaf.log 2>&1 \
+		|| { cat build/log/opamp.openvaf.log; exit 1; }
+
+# Compare the op-amp's model with its schematic at tt, in both views
+va-compare:
+	@$(TCLSH) tests/all.tcl -file opamp_va.test

@@ -123,31 +123,31 @@ test opamp_sizing-1.4 {every primitive is defined once and used in the op-amp} -
         [expr {[lsort $defined] eq [lsort -unique $used]}]
 } -result {15 15 1}
 
-test opamp_sizing-1.5 {R1, R2 and IREF of both loop benches equal sizes.tcl} -body {
+test opamp_sizing-1.5 {R1, R2 and IREF of both loop benches and the open-loop bench equal sizes.tcl} -body {
     namespace eval ::sizes {}
     source [file join $vt::opamp_sizing::blocks sizes.tcl]
     set result {}
-    foreach deck {ac.sp loop_lc.sp} {
+    foreach deck {ac.sp loop_lc.sp openloop.sp} {
         set params [vt::opamp_sizing::deck_params [file join $vt::opamp_sizing::root benches opamp $deck]]
         foreach name {r1 r2 iref} {
             lappend result $deck $name [expr {[vt::opamp_sizing::spice_number [dict get $params $name]] == [set ::sizes::$name]}]
         }
     }
     set result
-} -result {ac.sp r1 1 ac.sp r2 1 ac.sp iref 1 loop_lc.sp r1 1 loop_lc.sp r2 1 loop_lc.sp iref 1}
+} -result {ac.sp r1 1 ac.sp r2 1 ac.sp iref 1 loop_lc.sp r1 1 loop_lc.sp r2 1 loop_lc.sp iref 1 openloop.sp r1 1 openloop.sp r2 1 openloop.sp iref 1}
 
 test opamp_sizing-1.5.1 {R1, R2 and IREF of the transient benches follow sizes.tcl, with R2 = R1 at unity gain} -body {
     namespace eval ::sizes {}
     source [file join $vt::opamp_sizing::blocks sizes.tcl]
     set result {}
-    foreach {deck r2} [list step.sp $::sizes::r1 cmstep.sp $::sizes::r1 startup.sp $::sizes::r2] {
+    foreach {deck r2} [list step.sp $::sizes::r1 cmstep.sp $::sizes::r1 slew.sp $::sizes::r1 startup.sp $::sizes::r2] {
         set params [vt::opamp_sizing::deck_params [file join $vt::opamp_sizing::root benches opamp $deck]]
         foreach {name expected} [list r1 $::sizes::r1 r2 $r2 iref $::sizes::iref] {
             lappend result $deck $name [expr {[vt::opamp_sizing::spice_number [dict get $params $name]] == $expected}]
         }
     }
     set result
-} -result {step.sp r1 1 step.sp r2 1 step.sp iref 1 cmstep.sp r1 1 cmstep.sp r2 1 cmstep.sp iref 1 startup.sp r1 1 startup.sp r2 1 startup.sp iref 1}
+} -result {step.sp r1 1 step.sp r2 1 step.sp iref 1 cmstep.sp r1 1 cmstep.sp r2 1 cmstep.sp iref 1 slew.sp r1 1 slew.sp r2 1 slew.sp iref 1 startup.sp r1 1 startup.sp r2 1 startup.sp iref 1}
 
 test opamp_sizing-1.6 {a missing sizes file fails} -setup {
     set folder [vt::test::scratch schematic]

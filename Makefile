@@ -22,7 +22,7 @@ SOURCES := $(wildcard tile/*.tcl)
 OPAMP_SOURCES := blocks/opamp/layout.tcl blocks/opamp/schematic.tcl blocks/opamp/sizes.tcl \
 	tile/draw.tcl $(SOURCES)
 
-all: tiles build/gds/opamp.gds build/png/opamp.png build/lef/opamp.lef
+all: tiles build/gds/opamp.gds build/png/opamp.png build/lef/opamp.lef build/va/opamp.osdi
 
 # The catalogue cells alone, with their netlists and flat views
 tiles: $(GDS) $(SPICE) $(FLAT)
@@ -214,3 +214,22 @@ xschem-netlist:
 # Write the xschem symbols of the tile primitives into tile/xschem
 xschem-symbols:
 	@$(TCLSH) tile/xschem/symbols.tcl
+
+# Compile the op-amp's Verilog-A model into an OSDI library for ngspice
+#
+# OpenVAF tunes the code for the host's CPU unless it is told otherwise, so
+# the target CPU is set to generic.
+VA_MODELS := build/va/opamp.osdi
+OPENVAF := openvaf --target_cpu generic
+
+.PHONY: va va-compare
+va: $(VA_MODELS)
+
+build/va/opamp.osdi: blocks/opamp/opamp.va
+	@mkdir -p build/va build/log; echo "openvaf opamp"; \
+		$(OPENVAF) $< -o $@ > build/log/opamp.openvaf.log 2>&1 \
+		|| { cat build/log/opamp.openvaf.log; exit 1; }
+
+# Compare the op-amp's model with its schematic at tt, in both views
+va-compare:
+	@$(TCLSH) tests/all.tcl -file opamp_va.test

@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model, the datasheet's plots and the run at the crossings are not built yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. The datasheet's plots and the run at the crossings are not built yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -27,6 +27,7 @@ To draw, check and sign off a size that is not in the catalogue, give its spec t
 | tclsh 8.6 | the Tcl tests (tcltest) and the scripts that run outside Magic |
 | KLayout | the kit's DRC deck, run by signoff, and the floorplan pictures |
 | xschem | the op-amp's drawn schematic and symbol, netlisted in batch mode by the tests |
+| OpenVAF | compiles the op-amp's Verilog-A model for ngspice |
 | sky130A PDK | device models and rules, under $PDK_ROOT |
 | `signoff` | the project's sign-off command |
 
@@ -113,6 +114,19 @@ error: XM1M2: off-centre: device A (DA GA S) has its centroid at x = 0.0050 um i
 Every error of the layout check appears with the instance name in front, such as `error: XM13: missing dummy: ...`.
 
 tests/blockcheck.test draws a stand-in top cell from catalogue cells (tests/cases/opampcheck/standin.tcl), so run `make` before the tests. It also applies tests/cases/opampcheck/displaced_pair.patch, which moves the input pair one grid step off the axis, and checks that the check fails with "off-centre".
+
+## Op-amp model
+
+blocks/opamp/opamp.va is a behavioural model of the op-amp in Verilog-A, with the ports of the schematic. `make` compiles it with OpenVAF into build/va/opamp.osdi (`make va` compiles it alone), and blocks/opamp/opamp_va.spice defines the subcircuit `opamp` on the model, so every op-amp bench runs on it unchanged. ngspice must load the library before it reads the netlist: put `osdi` with the full path of build/va/opamp.osdi in the run folder's .spiceinit, or `pre_osdi` with the path in the deck's .control block, where a relative path is taken from the folder of the deck that ngspice was given. ngspice 45 does not accept `pre_osdi` in .spiceinit.
+
+Two benches serve the comparison of the model with the schematic. They are not rows of the specification, so signoff/opamp.toml does not run them.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| openloop | benches/opamp/openloop.sp | ol_gain_db and ugf_mhz of the differential gain with the loop broken at the pins as in the inductor-capacitor loop bench, out_cm_mv and idd_ma |
+| slew | benches/opamp/slew.sp | slew_v_us, the mean rate of the differential output from 20 % to 80 % of its move after a 1 V differential step into the unity-gain inverting amplifier |
+
+`make va-compare` runs tests/opamp_va.test, which simulates both views at tt, 3.3 V and 27 C, the schematic with the kit's tt models, and fails when a figure differs by more than its limit: 1 dB on ol_gain_db, 10 mV on out_cm_mv, and 10 %, 5 % and 20 % of the schematic's ugf_mhz, idd_ma and slew_v_us. The check is tools/vacompare.tcl, and `tclsh tools/vacompare.tcl MODEL_OUTPUT TRANSISTOR_OUTPUT` compares two saved ngspice outputs. doc/opamp.md gives the model's parameters and its figures beside the schematic's.
 
 ## Op-amp in xschem
 

@@ -136,6 +136,36 @@ lef/opamp.lef is the op-amp's abstract for a block that places it. tools/lef.tcl
 
 OpenROAD's `read_lef`, after the kit's sky130_fd_sc_hd technology LEF, read the view and gave each pin the direction and use above (run by hand once, on the view committed with this section; it is not a CI check). It warned only that NOWIREEXTENSIONATPIN, which Magic writes, is obsolete in LEF 5.6 and later.
 
+## Behavioural model
+
+blocks/opamp/opamp.va models the two stages of the schematic at tt, 3.3 V and 27 C. Each side of the input pair drives its first-stage output with islew·tanh(gm1·vid/(2·islew)) into g1 and c1, and a common-mode conductance gcm1 stands for the first-stage common-mode feedback. Each first-stage output reaches its output through cc in series with rz, as in the schematic, and the gate-drain overlaps and drain-gate transcapacitances of M1 and M5 are included. Each output is driven by a source current from VDD, set by the output common-mode loop, against the driver current idrive + gm2·Vx to VSS. The sense resistors and capacitors form SENSE, and the loop draws gcm times the difference between VOCM + vcmerr and SENSE, after one pole at fcm. The driver and the source current fade out within vknee of VSS + vlow and VDD - vhigh, which limits the swing. The rest of the supply current, irest, flows from VDD to VSS, and IREF is a square-law diode that takes 8 uA at 0.9232 V.
+
+The values come from the operating point of the ac bench's circuit on the schematic, from the kit's models of the capacitor and resistor units, and from fits of the model's runs to the schematic's.
+
+| Parameter | Value | Source |
+|---|---|---|
+| gm1, g1 | 543.9 uS, 3.627 uS | M1 and M3 fingers at the operating point |
+| islew | 34.0 uA | fitted to the slew bench |
+| c1, co | 0.587 pF, 0.109 pF | fitted to the open-loop gain and phase up to 500 MHz |
+| cc, rz | 1.594 pF, 1505 Ohm | 12 capacitor units, 2 resistor units |
+| gm2, go | 3.714 mS, 44.67 uS | M5 and M7 fingers at the operating point |
+| idrive, isource, irest | 336.3 uA, 578.6 uA, 0.3178 mA | drain currents of M5 and M7, and idd_ma less the M7 and M8 currents |
+| vcmerr, gcm, fcm | 9.94 mV, 3.9 mS, 60 MHz | vocm_err_mv, and the common-mode output impedance of 238 Ohm |
+| vlow, vhigh | 0.2 V, 0.3 V | a DC sweep of the gain-of-2 circuit |
+| cin | 0.48 pF | fitted to the pin admittance from 1 to 10 MHz |
+
+A fit of A0(1 - s/z)/((1 + s/p1)(1 + s/p2)) to the open-loop response from 10 Hz to 200 MHz gives 65.69 dB, 24.25 kHz, 141.3 MHz and a right-half-plane zero at 481 MHz on the schematic, and 65.71 dB, 24.22 kHz, 140.6 MHz and 479 MHz on the model. `tclsh tests/all.tcl -file opamp_va.test` on commit e08fdd9 gave these figures.
+
+| Figure | Model | Schematic | Limit |
+|---|---|---|---|
+| ol_gain_db | 65.707 dB | 65.685 dB | 1 dB |
+| ugf_mhz | 44.39 MHz | 44.33 MHz | 10 % |
+| out_cm_mv | 1209.83 mV | 1209.94 mV | 10 mV |
+| idd_ma | 1.4759 mA | 1.4750 mA | 5 % |
+| slew_v_us | 36.54 V/us | 36.58 V/us | 20 % |
+
+The model does not follow temperature, supply, corner or the current into IREF, and it holds no noise and no mismatch beyond the offset vos, a source in series with INP. Its first-stage outputs are internal nodes, so the start-up bench, which reads X1 and X2, refuses it. It holds the output common mode at VOCM for every VOCM, where the schematic's common-mode loop leaves its range, for example at 2.08 V for a VOCM of 2.2 V in a DC sweep run outside the tests.
+
 ## Building and checking
 
 `make` draws the op-amp with `magic ... blocks/opamp/layout.tcl` into build/gds/opamp.gds and build/opamp/mag, every primitive included, and draws the floorplan picture. The primitives are drawn in the same Magic session as the op-amp, because the wiring reads the connection shapes (buses, straps, pads and ring sides) that each generator records as it draws. layout.tcl refuses to write a layout in which two of its own wires of different nets come closer than the metal spacing.

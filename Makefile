@@ -233,3 +233,19 @@ build/va/opamp.osdi: blocks/opamp/opamp.va
 # Compare the op-amp's model with its schematic at tt, in both views
 va-compare:
 	@$(TCLSH) tests/all.tcl -file opamp_va.test
+
+# Print the operating point of every device of the schematic at one corner
+#
+# The deck is not a row of the specification, so it runs from a copy of
+# signoff/opamp.toml with the bench added, at 27 C and CORNER (tt unless
+# given). The table is also left in the run folder as oppoints.md.
+CORNER ?= tt
+.PHONY: oppoints
+oppoints:
+	@mkdir -p build/compare; \
+		cp signoff/opamp.toml build/compare/opamp_oppoints.toml; \
+		printf '\n[[bench]]\nname = "oppoints"\ndeck = "benches/opamp/oppoints.sp"\npost = "tclsh benches/opamp/oppoints.tcl"\n' \
+			>> build/compare/opamp_oppoints.toml; \
+		signoff sim build/compare/opamp_oppoints.toml oppoints --schematic --corner $(CORNER) --at temp=27 \
+			--out build/oppoints; \
+		cat build/oppoints/spec/oppoints/*/oppoints.md

@@ -1,51 +1,22 @@
 # Op-amp datasheet
 
-The op-amp is a fully differential two-stage Miller amplifier on the sky130A 5 V devices, with a pMOS input pair, nMOS loads and drivers, Miller capacitors with zero-cancelling resistors, and one common-mode feedback loop for each stage. Every device lies in a primitive of the tile library, and the layout places the 15 primitives of the schematic of record (blocks/opamp/opamp.spice) and wires them in Magic.
+The op-amp is a fully differential two-stage Miller amplifier on the sky130A 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) for supplies of 3.0 to 3.6 V. The first stage is the pMOS pair M1, M2 with its tail M0 and the nMOS loads M3, M4. The second stage is the nMOS drivers M5, M6 with the pMOS current sources M7, M8. Each side has a Miller capacitor Cc in series with a zero-cancelling resistor Rz from its first-stage output to its output.
 
-## Floorplan
+Each stage has a common-mode loop of its own. In the first stage, the pair M9, M10 senses X1 and X2, and the mirror M11, M12 with the diode M13 sets the loads' gate voltage CMFB1. In the second stage, the resistors Rs and capacitors Cs sense the output common mode at SENSE, and the pair M15, M16 compares it with VOCM, fed by M19 from the tail mirror. The mirror M17, M18 and the diode M20 set the sources' gate voltage CMFB2. One reference current of 8 uA into IREF biases everything through the diodes MB1 and MB3.
 
-![Op-amp floorplan](opamp_floorplan.png)
+Every device lies in a primitive of the tile library, and the layout places the 15 primitives of the schematic of record (blocks/opamp/opamp.spice) and wires them in Magic.
 
-The picture is build/png/opamp.png, which `make` draws from build/gds/opamp.gds, and `make floorplan` copies it here. Each primitive is outlined with its schematic instance name.
+## Operating conditions
 
-The primitives stand in rows from the supply at the top to ground at the bottom, and every primitive keeps its own guard ring. A p-tap ring on VSS closes around the whole op-amp, 3 um outside the outermost cell or wire.
-
-| Row | Primitives | Placement |
-|---|---|---|
-| 1 | XTAIL | tail mirror M0, M19 with its diode MB3, folded into four rows, on the axis |
-| 2 | XBIAS | bias mirror MB1, MB2, MB4, under the tail that it biases |
-| 3 | XM7M8 | output current sources M7, M8 with the diode M20, on the axis |
-| 4 | XM1M2 | input pair, on the axis |
-| 5 | XM11M12, XM9M10, XM13 | first-stage CMFB: the sense pair M9, M10 on the axis, its mirror M11, M12 to the left and the diode M13 to the right |
-| 6 | XM3M4 | first-stage loads, on the axis |
-| 7 | XM5M6 | second-stage drivers, on the axis |
-| 8 | XM15M16, XM17M18 | second-stage CMFB pair on the axis, its mirror to the right |
-| 9 | XRS, XRZ, XCS | zero resistors Rz on the axis, the sense resistors Rs to the left and the sense capacitors Cs to the right |
-| 10 | XCC | Miller capacitors Cc, on the axis |
-
-Each pair and each matched array lies on the vertical axis of the op-amp, so every device centroid of XM1M2, XM3M4, XM5M6, XM7M8, XM9M10, XM15M16, XRZ and XCC is on the axis within one 5 nm grid step. The sense resistors and capacitors sit beside Rz, off the axis, because a row of their own would add about 60 um to the height. Their two halves are still common-centroid arrays inside each primitive.
-
-### Wiring
-
-Metal3 runs vertically and metal4 horizontally, over the MOS and resistor primitives, and never over a capacitor array except into its own straps. The exceptions are in the channel above Cc, where OUTP turns to metal4 to cross the OUTN run and the zero resistors' wires run down the capacitors' top-plate straps on metal4. A wire reaches a primitive's metal2 bus through a via2 where it crosses it, and the wires of one net cross every bus of that net, so the rows of a two-row primitive are joined at the block level as well as by their straps.
-
-The P half of each differential path lies left of the axis and the N half at the mirrored x. The first-stage outputs X1 and X2 run down the axis at x = -4.5 and 4.5 um from the input pair through M9, M10, the loads and the drivers to Rz, and the outputs OUTP and OUTN run in 2 um trunks at x = -22.7 and 22.7 um from the current sources to the drivers and on to Rs, Cs and Cc. X1 and X2 never cross an output wire, so they meet the outputs only through Cc. The Rz and Cc arrays, and Rs and Cs, bring all their ports out on one side, so the wires to them are mirror images only down to the arrays' rows.
-
-| Net | Wire | Current |
-|---|---|---|
-| OUTP, OUTN | 2 um metal3 trunk, with 1 um stubs at four points of each source bus and three of each driver bus, joined on 1 um metal4 | about 0.6 mA each |
-| VDD | two 2 um metal4 rails that meet only at the VDD pin: one over the tail for the tail mirror and M11, M12, fed by eight 1 um stubs that cross every source bus of the tail, and one under the bias mirror for M7, M8, fed by eight 1 um stubs on their source buses | about 0.2 mA and 1.2 mA |
-| VSS | the drivers' rail and the second-stage CMFB rail, each 2 um metal4 across the op-amp into both sides of the outer ring; the loads' rail (M3, M4 only) and the sense rail (M9, M10 and M13), each 2 um metal4 to a 1 um metal3 riser of its own at the left edge that meets the drivers' rail only at the VSS pin; the bias mirror's source bus out to both ring sides | about 1.5 mA in all, 1.2 mA of it in the drivers |
-| TAIL | two 1 um metal3 wires at x = -12 and 12 um, from the tail mirror to the input pair's sources and n-well | about 80 uA |
-| every other net | 0.5 um | under 0.1 mA |
-
-### Supply and ground of the first stage
-
-The first stage's ground is three rails that meet only at the VSS pin: the drivers' rail, which the second-stage CMFB rail joins through the outer ring, the loads' rail, which carries only the sources of M3 and M4, and the sense rail of M9, M10 and the diode M13. The diode M13 sets the loads' gate voltage, and while its current and that of the loads shared one rail, the diode's current moved the loads' sources. That closes a second loop around the first-stage CMFB, from CMFB1 through M13's current, the ground wiring, the loads' sources, X1 and X2 and the sense pair back to CMFB1, which the break at the loads' gates does not open.
-
-The cmloop bench showed it on the RC-extracted layout with one ground rail for the whole first stage (a working state of the layout, not committed): `signoff sim signoff/opamp.toml cmloop --corner tt` gave loop 1 a return ratio of 61.6 dB at -180 degrees at 10 Hz at 0 C, and the bench refused it as not negative feedback. In that run's voltage injection, the ground under the loads' sources moved 2.6 mV for each volt on CMFB1, and the loads' gain of about 290 from source to X1 with the sense path's gain of about 2.4 back to CMFB1 gave the second loop a gain of about 1.8. With the rails apart, the same command on the layout as committed gave 55.7 dB and a phase margin of 71.1 degrees at 0 C, against 56.8 dB and 73.0 degrees on the schematic at 0 C (`signoff sim signoff/opamp.toml cmloop --schematic --corner tt`).
-
-The supply is split the same way: the tail mirror and M11, M12 hang on a rail of their own over the tail, and the output branches' 1.2 mA on a rail under the bias mirror, joined only at the VDD pin.
+| Quantity | Value |
+|---|---|
+| Supply VDD | 3.0 to 3.6 V (tt at 3.3 V, ss at 3.0 V, ff at 3.6 V) |
+| Temperature | 0 to 100 C |
+| Reference current into IREF | 8 uA, from a source tied to VDD |
+| VOCM and input common mode | 1.2 V in every bench |
+| Load on each output | 8 pF and 5 kOhm to ground |
+| Test circuit | gain-of-2 inverting amplifier, R1 = 10 kOhm, R2 = 20 kOhm; unity-gain inverting (R2 = R1) for the step benches |
+| Supply current | 1.464 mA at ff, 3.6 V and 100 C, extracted |
 
 ## Ports
 
@@ -99,6 +70,108 @@ Extraction costs most in the phase margins, 2.3 degrees at tt and 0 C and 2.2 de
 The offset sigma rises from 1.084 to 1.204 mV, but the two runs do not give each device the same draw: the offset of each sample differs between them with a sigma of 1.36 mV, because the extracted netlist names its devices differently. A sigma from 40 samples spreads by about 11 % from one draw to another, so the rise is within that spread. The mean offset, the systematic part, moved from -0.095 to -0.123 mV.
 
 The common-mode step settles in 11.5 ns on the extracted netlist instead of 1.9 ns on the schematic. Its cause was not looked into, because the row is a stretch row with a limit of 150 ns.
+
+## Devices
+
+The table gives the size and operating point of every device of the schematic of record at tt, 3.3 V and 27 C, in the ac bench's gain-of-2 circuit with the inputs and outputs at their common mode. It is the output of `make oppoints` at commit afe140a (benches/opamp/oppoints.sp, with benches/opamp/oppoints.tcl, which scales the first finger's currents and conductances by the finger count). W and L are those of one finger. Every device is in saturation, and the least VDS - VDSAT is 612 mV, that of the loads M3, M4. `make oppoints CORNER=ss` gives the table at another corner.
+
+| Device | Instance | Fingers | W, um | L, um | ID, uA | gm, uS | gds, uS | gm/ID, 1/V | VGS - Vth, mV | VDS, V | VDSAT, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| M1 | XM1M2 | 16 | 12.5 | 1.5 | 41.02 | 543.9 | 2.644 | 13.3 | 95 | 1.367 | 118 |
+| M2 | XM1M2 | 16 | 12.5 | 1.5 | 41.02 | 543.9 | 2.644 | 13.3 | 95 | 1.367 | 118 |
+| M3 | XM3M4 | 8 | 3 | 5 | 41.02 | 181.8 | 0.984 | 4.4 | 421 | 0.946 | 334 |
+| M4 | XM3M4 | 8 | 3 | 5 | 41.02 | 181.8 | 0.984 | 4.4 | 421 | 0.946 | 334 |
+| M5 | XM5M6 | 64 | 3.5 | 1 | 336.31 | 3713.9 | 16.674 | 11.0 | 131 | 1.210 | 133 |
+| M6 | XM5M6 | 64 | 3.5 | 1 | 336.31 | 3713.9 | 16.674 | 11.0 | 131 | 1.210 | 133 |
+| M7 | XM7M8 | 32 | 10 | 1 | 578.63 | 4114.3 | 27.995 | 7.1 | 277 | 2.089 | 241 |
+| M8 | XM7M8 | 32 | 10 | 1 | 578.63 | 4114.3 | 27.995 | 7.1 | 277 | 2.089 | 241 |
+| M20 | XM7M8 | 4 | 10 | 1 | 68.86 | 490.5 | 5.282 | 7.1 | 277 | 1.267 | 241 |
+| M9 | XM9M10 | 4 | 3.5 | 1 | 21.78 | 239.6 | 0.647 | 11.0 | 131 | 2.164 | 133 |
+| M10 | XM9M10 | 4 | 3.5 | 1 | 21.78 | 239.6 | 0.647 | 11.0 | 131 | 2.164 | 133 |
+| M11 | XM11M12 | 18 | 4 | 1 | 43.57 | 494.8 | 3.770 | 11.4 | 169 | 1.135 | 157 |
+| M12 | XM11M12 | 16 | 4 | 1 | 41.24 | 465.8 | 2.213 | 11.3 | 169 | 2.078 | 157 |
+| M13 | XM13 | 8 | 3 | 5 | 41.24 | 182.9 | 0.652 | 4.4 | 421 | 1.221 | 334 |
+| M15 | XM15M16 | 8 | 10 | 1 | 32.36 | 431.4 | 2.646 | 13.3 | 130 | 1.267 | 129 |
+| M16 | XM15M16 | 8 | 10 | 1 | 39.41 | 500.4 | 2.041 | 12.7 | 140 | 2.330 | 136 |
+| M17 | XM17M18 | 4 | 2 | 1 | 32.36 | 225.9 | 2.263 | 7.0 | 244 | 1.063 | 204 |
+| M18 | XM17M18 | 8 | 2 | 1 | 67.82 | 472.4 | 2.395 | 7.0 | 244 | 2.032 | 204 |
+| M0 | XTAIL | 32 | 12 | 8 | 82.04 | 508.0 | 1.458 | 6.2 | 313 | 0.986 | 275 |
+| M19 | XTAIL | 28 | 12 | 8 | 71.77 | 444.4 | 1.280 | 6.2 | 313 | 0.970 | 275 |
+| MB3 | XTAIL | 4 | 12 | 8 | 10.32 | 63.7 | 0.176 | 6.2 | 313 | 1.328 | 275 |
+| MB1 | XBIAS | 16 | 1 | 2 | 8.00 | 94.0 | 0.355 | 11.8 | 118 | 0.923 | 122 |
+| MB2 | XBIAS | 20 | 1 | 2 | 10.32 | 121.1 | 0.218 | 11.7 | 118 | 1.972 | 122 |
+| MB4 | XBIAS | 2 | 1 | 2 | 1.03 | 12.1 | 0.021 | 11.7 | 118 | 2.033 | 122 |
+
+The passive arrays, read with ngspice from the same models at tt and 27 C (1 uA through each resistor, and 1 V at 1 MHz across each capacitor, the bottom plate held at ground):
+
+| Component | Instance | Units a side | Unit | Value a side |
+|---|---|---|---|---|
+| Cc | XCC | 12 | cap_mim_m3_1, 8 x 8 um | 1.594 pF |
+| Rz | XRZ | 2 in series | res_high_po_5p73, L = 12 um | 1.505 kOhm |
+| Rs | XRS | 2 in series | res_high_po_0p35, L = 46 um | 93.46 kOhm |
+| Cs | XCS | 2 | cap_mim_m3_1, 10 x 10 um | 0.412 pF |
+
+## Noise
+
+The noise bench refers the output noise of the gain-of-2 circuit to the op-amp's pins, with the testbench resistors noiseless, and lists each instance's share at 10 MHz. On the schematic, the input pair and the loads give nearly all of it, and the bias, the tail and the devices of both common-mode loops give under 0.001 nV/rtHz each, because their noise is common to both sides.
+
+| Share at 10 MHz, nV/rtHz | tt, 27 C | ss, 100 C |
+|---|---|---|
+| M1, M2 (XM1M2) | 5.945 | 7.190 |
+| M3, M4 (XM3M4) | 5.527 | 6.372 |
+| Rz (XRZ) | 1.332 | 2.100 |
+| M5, M6 (XM5M6) | 1.127 | 1.675 |
+| M7, M8 (XM7M8) | 0.723 | 1.135 |
+| Rs (XRS) | 0.046 | 0.072 |
+| Op-amp in all (vn_nv) | 8.334 | 10.040 |
+| R1 and R2 of the test circuit | 14.87 | 16.58 |
+
+The 1/f corner is 65.6 kHz at tt on the schematic and 63.3 kHz on the extracted netlist, and the input-referred density at 10 MHz is at most 10.04 nV/rtHz on the schematic and 10.35 nV/rtHz extracted, both at ss and 100 C, against the stretch row's 20 nV/rtHz. The shares are those of the schematic run named under Rows after extraction. On the extracted netlist the devices are flat, so the bench lists each extracted device and wiring resistor apart and no instance's share is given.
+
+## Floorplan
+
+![Op-amp floorplan](opamp_floorplan.png)
+
+The picture is build/png/opamp.png, which `make` draws from build/gds/opamp.gds, and `make floorplan` copies it here. Each primitive is outlined with its schematic instance name.
+
+The primitives stand in rows from the supply at the top to ground at the bottom, and every primitive keeps its own guard ring. A p-tap ring on VSS closes around the whole op-amp, 3 um outside the outermost cell or wire.
+
+| Row | Primitives | Placement |
+|---|---|---|
+| 1 | XTAIL | tail mirror M0, M19 with its diode MB3, folded into four rows, on the axis |
+| 2 | XBIAS | bias mirror MB1, MB2, MB4, under the tail that it biases |
+| 3 | XM7M8 | output current sources M7, M8 with the diode M20, on the axis |
+| 4 | XM1M2 | input pair, on the axis |
+| 5 | XM11M12, XM9M10, XM13 | first-stage CMFB: the sense pair M9, M10 on the axis, its mirror M11, M12 to the left and the diode M13 to the right |
+| 6 | XM3M4 | first-stage loads, on the axis |
+| 7 | XM5M6 | second-stage drivers, on the axis |
+| 8 | XM15M16, XM17M18 | second-stage CMFB pair on the axis, its mirror to the right |
+| 9 | XRS, XRZ, XCS | zero resistors Rz on the axis, the sense resistors Rs to the left and the sense capacitors Cs to the right |
+| 10 | XCC | Miller capacitors Cc, on the axis |
+
+Each pair and each matched array lies on the vertical axis of the op-amp, so every device centroid of XM1M2, XM3M4, XM5M6, XM7M8, XM9M10, XM15M16, XRZ and XCC is on the axis within one 5 nm grid step. The sense resistors and capacitors sit beside Rz, off the axis, because a row of their own would add about 60 um to the height. Their two halves are still common-centroid arrays inside each primitive.
+
+### Wiring
+
+Metal3 runs vertically and metal4 horizontally, over the MOS and resistor primitives, and never over a capacitor array except into its own straps. The exceptions are in the channel above Cc, where OUTP turns to metal4 to cross the OUTN run and the zero resistors' wires run down the capacitors' top-plate straps on metal4. A wire reaches a primitive's metal2 bus through a via2 where it crosses it, and the wires of one net cross every bus of that net, so the rows of a two-row primitive are joined at the block level as well as by their straps.
+
+The P half of each differential path lies left of the axis and the N half at the mirrored x. The first-stage outputs X1 and X2 run down the axis at x = -4.5 and 4.5 um from the input pair through M9, M10, the loads and the drivers to Rz, and the outputs OUTP and OUTN run in 2 um trunks at x = -22.7 and 22.7 um from the current sources to the drivers and on to Rs, Cs and Cc. X1 and X2 never cross an output wire, so they meet the outputs only through Cc. The Rz and Cc arrays, and Rs and Cs, bring all their ports out on one side, so the wires to them are mirror images only down to the arrays' rows.
+
+| Net | Wire | Current |
+|---|---|---|
+| OUTP, OUTN | 2 um metal3 trunk, with 1 um stubs at four points of each source bus and three of each driver bus, joined on 1 um metal4 | about 0.6 mA each |
+| VDD | two 2 um metal4 rails that meet only at the VDD pin: one over the tail for the tail mirror and M11, M12, fed by eight 1 um stubs that cross every source bus of the tail, and one under the bias mirror for M7, M8, fed by eight 1 um stubs on their source buses | about 0.2 mA and 1.2 mA |
+| VSS | the drivers' rail and the second-stage CMFB rail, each 2 um metal4 across the op-amp into both sides of the outer ring; the loads' rail (M3, M4 only) and the sense rail (M9, M10 and M13), each 2 um metal4 to a 1 um metal3 riser of its own at the left edge that meets the drivers' rail only at the VSS pin; the bias mirror's source bus out to both ring sides | about 1.5 mA in all, 1.2 mA of it in the drivers |
+| TAIL | two 1 um metal3 wires at x = -12 and 12 um, from the tail mirror to the input pair's sources and n-well | about 80 uA |
+| every other net | 0.5 um | under 0.1 mA |
+
+### Supply and ground of the first stage
+
+The first stage's ground is three rails that meet only at the VSS pin: the drivers' rail, which the second-stage CMFB rail joins through the outer ring, the loads' rail, which carries only the sources of M3 and M4, and the sense rail of M9, M10 and the diode M13. The diode M13 sets the loads' gate voltage, and while its current and that of the loads shared one rail, the diode's current moved the loads' sources. That closes a second loop around the first-stage CMFB, from CMFB1 through M13's current, the ground wiring, the loads' sources, X1 and X2 and the sense pair back to CMFB1, which the break at the loads' gates does not open.
+
+The cmloop bench showed it on the RC-extracted layout with one ground rail for the whole first stage (a working state of the layout, not committed): `signoff sim signoff/opamp.toml cmloop --corner tt` gave loop 1 a return ratio of 61.6 dB at -180 degrees at 10 Hz at 0 C, and the bench refused it as not negative feedback. In that run's voltage injection, the ground under the loads' sources moved 2.6 mV for each volt on CMFB1, and the loads' gain of about 290 from source to X1 with the sense path's gain of about 2.4 back to CMFB1 gave the second loop a gain of about 1.8. With the rails apart, the same command on the layout as committed gave 55.7 dB and a phase margin of 71.1 degrees at 0 C, against 56.8 dB and 73.0 degrees on the schematic at 0 C (`signoff sim signoff/opamp.toml cmloop --schematic --corner tt`).
+
+The supply is split the same way: the tail mirror and M11, M12 hang on a rail of their own over the tail, and the output branches' 1.2 mA on a rail under the bias mirror, joined only at the VDD pin.
 
 ## Area
 

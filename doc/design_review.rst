@@ -256,7 +256,9 @@ They follow here in its order, and no requirement or limit was eased to close th
        tests/opamp_sizing.test checks these multiples and that the halved Cc, a pair of three quarters of M1's fingers and the shrunk tail of sizes.tcl are legal primitives.
        The builds of halved_miller_cap (6 units a side) and shrunk_tail_mirror complete in signoff's faults check, which catches both.
        The halved capacitor brings the phase margin to 31.1 to 45.9 degrees at the nine conditions, under the row's 50.
-       The cut_input_device fault is not written yet (opamp/fault-cut-input-device), because it cuts fingers in the layout only.
+       tests/faults/cut_input_device.patch cuts fingers in the layout only: it deletes 4 of M1's 16 fingers from the input pair that the op-amp's layout draws, so the extracted M1 has 12.
+       On the extracted netlist its 40 samples at tt and 3.0 V gave offsets of 20.6 to 24.8 mV and offset_yield 0, against the row's 0.95 (``signoff run signoff/opamp.toml`` on the tree of commit 0549bf2), so the fault is caught.
+       tests/faults/open_zero_resistor.patch leaves out the wire to Rz1 in the layout, which gave a phase margin of -14.1 to -8.6 degrees at the nine conditions in the same run.
    * - 14
      - The start-up row could not be listed and was not budgeted.
      - medium
@@ -273,7 +275,8 @@ They follow here in its order, and no requirement or limit was eased to close th
      - low
      - Those rows are dropped from the project's copy until their check runs, and listed again from the locked list when it fails.
      - signoff/pending no longer holds opamp:drc, opamp:lvs, opamp:pex, opamp:lef or the four opamp:faults rows.
-       ``signoff run signoff/opamp.toml`` under ``make test`` ends in SIGNOFF OPEN, with those checks not applicable.
+       ``signoff run signoff/opamp.toml`` under ``make test`` ended in SIGNOFF OPEN, with those checks not applicable, until the layout existed.
+       With the layout, its LEF and the five faults in place, the same run ends in SIGNOFF PASS, and none of those rows is listed.
 
 Comparisons with simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

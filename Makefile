@@ -201,3 +201,15 @@ cmloop-compare:
 
 clean:
 	rm -rf build
+
+# Run the op-amp at the crossings of the specification's ranges, outside CI
+#
+# This runs tens of minutes of signoff sim and writes runs/crossings.md, so
+# it is kept out of make test.
+.PHONY: crossings crossings-report
+crossings:
+	@$(TCLSH) tools/crossings.tcl run
+
+# Write runs/crossings.md again from the figures of the last run
+crossings-report:
+	@$(TCLSH) tools/crossings.tcl report

@@ -487,10 +487,14 @@ proc vt::crossings::markdown {result rows corners header} {
     lappend out "| Runs | `[dict get $header run command]` | [dict get $header run commit] |"
     lappend out "| This file | `[dict get $header written command]` | [dict get $header written commit] |" ""
     lappend out "Each crossing is a corner of signoff/crossings.toml, which includes signoff/opamp.toml,\
-        run on the RC-extracted op-amp with its supply set by `--at vdd`. The ac and cmloop rows run at\
-        0, 27 and 100 C, and each offset crossing runs 40 mismatch samples at the temperature shown.\
-        A row is judged at every crossing, except phase_margin_tt, which is judged at the tt corner only.\
-        A miss is marked **miss**, and a figure that a run did not give is marked **none**." ""
+        run on the RC-extracted op-amp with its supply set by `--at vdd`. The R and C corner sets the\
+        kit's res_high_po and MIM capacitor models (Rz, Rs, Cc and Cs), and the extracted wiring is the\
+        same at every corner. The ac and cmloop rows run at 0, 27 and 100 C. Each offset crossing runs\
+        the 40 mismatch samples of the offset rows at the temperature shown, with the same seeds, and so\
+        the same draws, at every corner." ""
+    lappend out "A row is judged at every crossing, supply_current included, although its row names the ff\
+        corner at 3.6 V. phase_margin_tt is judged at the tt corner only. A miss is marked **miss**, and\
+        a figure that a run did not give is marked **none**." ""
 
     set misses [dict get $result misses]
     set problems [dict get $result problems]

@@ -249,3 +249,15 @@ oppoints:
 		signoff sim build/compare/opamp_oppoints.toml oppoints --schematic --corner $(CORNER) --at temp=27 \
 			--out build/oppoints; \
 		cat build/oppoints/spec/oppoints/*/oppoints.md
+
+# Run the op-amp at the crossings of the specification's ranges, outside CI
+#
+# This runs tens of minutes of signoff sim and writes runs/crossings.md, so
+# it is kept out of make test.
+.PHONY: crossings crossings-report
+crossings:
+	@$(TCLSH) tools/crossings.tcl run
+
+# Write runs/crossings.md again from the figures of the last run
+crossings-report:
+	@$(TCLSH) tools/crossings.tcl report

@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. The datasheet's plots and the run at the crossings are not built yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. It meets every binding row at every crossing of the specification's ranges that was run outside CI (runs/crossings.md). The datasheet's plots are not made yet. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -115,6 +115,17 @@ Every error of the layout check appears with the instance name in front, such as
 
 tests/blockcheck.test draws a stand-in top cell from catalogue cells (tests/cases/opampcheck/standin.tcl), so run `make` before the tests. It also applies tests/cases/opampcheck/displaced_pair.patch, which moves the input pair one grid step off the axis, and checks that the check fails with "off-centre".
 
+## Crossings
+
+The binding rows hold at the three corners of signoff/opamp.limits.toml. The other crossings of the specification's ranges are run once outside CI with `make crossings`, which runs tools/crossings.tcl (about 45 minutes on 4 cores with two jobs; set VT_JOBS to change the job count). It runs `signoff sim` on signoff/crossings.toml, a configuration that includes signoff/opamp.toml and adds the corners sf and fs (typical R and C), ss_low (ss with low R and C) and ff_high (ff with high R and C), with the supply set by `--at vdd`. signoff/opamp.toml does not include that file, so `make test` never runs it. The R and C corner moves the kit's res_high_po and MIM models (Rz, Rs, Cc and Cs), and the extracted wiring stays as extracted.
+
+| Bench | Crossings |
+|---|---|
+| ac, cmloop | tt at 3.0 and 3.6 V, ss at 3.6 V, ff at 3.0 V, and sf, fs, ss_low and ff_high at 3.0 and 3.6 V, each at 0, 27 and 100 C |
+| offset, 40 samples | tt at 3.6 V and 27 C, ss and ss_low at 3.0 V and 100 C, ff and ff_high at 3.6 V and 0 C, sf and fs at 3.0 V and 27 C |
+
+The script writes runs/crossings.md, with one table per bench that judges every figure against its row and marks each miss. Every row is judged at every crossing, except phase_margin_tt, which is judged at tt only. The script exits with status 1 on a miss and 2 on a missing figure. `make crossings-report` writes the file again from the figures of the last run in build/crossings.
+
 ## Op-amp model
 
 blocks/opamp/opamp.va is a behavioural model of the op-amp in Verilog-A, with the ports of the schematic. `make` compiles it with OpenVAF into build/va/opamp.osdi (`make va` compiles it alone), and blocks/opamp/opamp_va.spice defines the subcircuit `opamp` on the model, so every op-amp bench runs on it unchanged. ngspice must load the library before it reads the netlist: put `osdi` with the full path of build/va/opamp.osdi in the run folder's .spiceinit, or `pre_osdi` with the path in the deck's .control block, where a relative path is taken from the folder of the deck that ngspice was given. ngspice 45 does not accept `pre_osdi` in .spiceinit.
@@ -155,10 +166,11 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer, the catalogue (tile/catalogue.tcl) and the xschem symbols of the primitives with their generator (tile/xschem) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing, schematic and layout |
 | benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) and the Magic script that writes a block's LEF (tools/lef.tcl), and the xschem netlister and netlist comparison (tools/xschemnet.tcl, tools/netcompare.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) and the Magic script that writes a block's LEF (tools/lef.tcl), the xschem netlister and netlist comparison (tools/xschemnet.tcl, tools/netcompare.tcl), and the runner of the crossings (tools/crossings.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | lef/ | the LEF views that make writes and signoff checks, committed |
+| runs/ | generated records of runs made outside CI (runs/crossings.md) |
 | doc/ | datasheets (doc/tiles.md, doc/opamp.md with its floorplan picture) and the design review (doc/design_review.rst) |
 | xschemrc | the project's xschem settings, which source the kit's |
 | .ci/run | the CI script |

@@ -71,6 +71,25 @@ The offset sigma rises from 1.084 to 1.204 mV, but the two runs do not give each
 
 The common-mode step settles in 11.5 ns on the extracted netlist instead of 1.9 ns on the schematic. Its cause was not looked into, because the row is a stretch row with a limit of 150 ns.
 
+## Crossings of the supply, process and passive ranges
+
+The RC-extracted op-amp meets every binding row at every crossing of the specification's ranges that `tclsh tools/crossings.tcl run` ran on commit 7f515d1, and runs/crossings.md lists each figure. These crossings are run outside CI.
+
+| Row | Limit | Worst | Crossing |
+|---|---|---|---|
+| dc_gain | at least 60 dB | 62.10 dB | sf, 3.0 V, 100 C |
+| bandwidth | at least 5 MHz | 17.50 MHz | ff_high, 3.0 V, 100 C |
+| phase_margin | at least 50 deg | 55.22 deg | ss_low, 3.6 V, 0 C |
+| phase_margin_tt | at least 60 deg | 61.07 deg | tt, 3.6 V, 0 C |
+| cm1_phase_margin | at least 45 deg | 63.93 deg | ss_low, 3.6 V, 100 C |
+| cm2_phase_margin | at least 45 deg | 81.08 deg | ss_low, 3.6 V, 0 C |
+| output_cm_error | at most 50 mV | 23.88 mV | ff_high, 3.6 V, 100 C |
+| supply_current | at most 2.5 mA | 1.482 mA | sf, 3.0 V, 100 C |
+| offset_sigma | at most 2 mV | 1.204 mV | ff, 3.6 V, 0 C |
+| offset_yield | at least 0.95 | 1 | every offset crossing |
+
+ss_low is ss with low R and C, and ff_high is ff with high R and C. The differential phase margin follows the passive corner rather than the transistors. It is about 67 degrees with R and C high, 61 degrees with them typical, and 55 to 56 degrees with them low, because the crossover moves from about 13.0 to 15.5 MHz. The output common-mode error grows with the supply, from 0.2 to 11 mV at 3.0 V to 12 to 24 mV at 3.6 V.
+
 ## Devices
 
 The table gives the size and operating point of every device of the schematic of record at tt, 3.3 V and 27 C, in the ac bench's gain-of-2 circuit with the inputs and outputs at their common mode. It is the output of `make oppoints` at commit afe140a (benches/opamp/oppoints.sp, with benches/opamp/oppoints.tcl, which scales the first finger's currents and conductances by the finger count). W and L are those of one finger. Every device is in saturation, and the least VDS - VDSAT is 612 mV, that of the loads M3, M4. `make oppoints CORNER=ss` gives the table at another corner.

@@ -201,3 +201,17 @@ cmloop-compare:
 
 clean:
 	rm -rf build
+
+# Run the op-amp's benches on its extracted netlist and draw the datasheet's plots
+#
+# This runs ngspice for about 10 minutes, so make test and CI leave it out.
+# It reads build/signoff/opamp/netlists/opamp.spice, which
+# `signoff run signoff/opamp.toml --only pex` writes after make.
+.PHONY: datasheet datasheet-draw
+datasheet:
+	@$(TCLSH) blocks/opamp/datasheet.tcl all build/datasheet doc
+
+# Draw the plots again from the runs of the last make datasheet, and copy them into doc/
+datasheet-draw:
+	@$(TCLSH) blocks/opamp/datasheet.tcl draw build/datasheet && \
+		$(TCLSH) blocks/opamp/datasheet.tcl publish build/datasheet doc

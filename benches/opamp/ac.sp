@@ -153,5 +153,10 @@ let idd_ma = {$op_plot}.idd_ma
 echo opamp ac: gain-of-2 inverting with R1 of $&r1 Ohm and R2 of $&r2 Ohm
 print gain_db bw_mhz vocm_err_mv idd_ma
 source $ROOT/benches/lib/margin.spice
+
+* Write the loop gain for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop
 .endc
 .end

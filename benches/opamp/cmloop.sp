@@ -97,6 +97,11 @@ echo phase$LOOP_10hz_deg = $&phase_deg
 set margin_name = pm$LOOP
 source $ROOT/benches/lib/margin.spice
 
+* Write the loop gain for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata loop$LOOP.txt loop
+
 * Refuse a loop that is not negative feedback
 *
 * A comparison with a missing vector is false, so the test names the good

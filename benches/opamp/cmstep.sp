@@ -81,5 +81,10 @@ let settle_scale = 1e9
 let settle_peak_scale = 1e3
 echo opamp cmstep: unity-gain inverting with R1 and R2 of $&r1 Ohm
 source $ROOT/benches/lib/settle.spice
+
+* Write the output for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata cmstep.txt out_cm
 .endc
 .end

@@ -76,5 +76,10 @@ let settle_band = 0.01 * vstep
 let settle_scale = 1e9
 echo opamp step: unity-gain inverting with R1 and R2 of $&r1 Ohm
 source $ROOT/benches/lib/settle.spice
+
+* Write the output for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt out_diff
 .endc
 .end

@@ -420,7 +420,11 @@ proc vt::datasheet::run {out log arguments} {
     set broken {}
     foreach line $lines {
         if {[regexp {^\w+ (tt|ss|ff)\M[^:]*: (.*)$} $line -> corner summary]} {
-            puts "  $line"
+            if {[string length $line] > 300} {
+                puts "  [string range $line 0 299] ..."
+            } else {
+                puts "  $line"
+            }
             if {[regexp {runs? failed|=none|no line} $summary]} {
                 lappend broken $line
             }
@@ -537,10 +541,10 @@ proc vt::datasheet::draw_step {folder bench} {
         spill $path [data "time (ns), $wave (mV)" $rows]
         lappend files $path
         if {$bench eq "step"} {
-            lappend names "[condition $corner]: settles within 1 % of the step in [format %.1f $settle] ns"
+            lappend names "[condition $corner]: 1 % settling in [format %.1f $settle] ns"
         } else {
             lappend names "[condition $corner]: peak [format %.1f [dict get $values cm_peak_mv]] mV,\
-                settles within 1 % of the step in [format %.1f $settle] ns"
+                1 % settling in [format %.1f $settle] ns"
         }
         lappend hues [dict get $colours $corner]
         lappend marks [list $settled [at $rows 1 $settled]]
@@ -548,15 +552,18 @@ proc vt::datasheet::draw_step {folder bench} {
 
     # Show twice the slowest settling, in whole 50 ns, within the run
     set end [expr {min(400, 50 * ceil(2 * $latest / 50.0))}]
+    # Place the key where the curves leave room
     if {$bench eq "step"} {
         set title "Differential step response, 0.2 V input step, unity-gain inverting (step bench)"
         set label "Differential output (mV)"
+        set legend "bottom right"
     } else {
         set title "Common-mode step response, 0.1 V input step, unity-gain inverting (cmstep bench)"
         set label "Output common mode from its value at the step (mV)"
+        set legend "top right"
     }
     return [list title $title files $files names $names colours $hues {*}[marks $marks] \
-        ylabel $label start $start end $end]
+        ylabel $label start $start end $end legend $legend]
 }
 
 # Offset histogram of the mismatch samples at tt
@@ -633,7 +640,7 @@ proc vt::datasheet::draw_noise {folder} {
     variable root
     namespace eval :: [list source [file join $root benches opamp noise.tcl]]
     set run [run_folder [file join $folder runs tt] noise]
-    set values [figures [file join $run run.log] {vn_nv corner_khz floor_nv floor_khz}]
+    set values [figures [file join $run post.log] {vn_nv corner_khz floor_nv floor_khz}]
     lassign [::noise::read_spectrum [file join $run spectrum.txt]] frequencies densities
     set rows [lmap frequency $frequencies density $densities {
         list $frequency [expr {$density * 1e9}]

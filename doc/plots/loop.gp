@@ -16,7 +16,7 @@ do for [i = 1:|mark_x|] {
 
 # Draw the gain
 set tmargin at screen 0.91
-set bmargin at screen 0.54
+set bmargin at screen 0.55
 set format x ""
 set ylabel "Loop gain (dB)"
 set key bottom left
@@ -27,8 +27,8 @@ plot for [i = 1:|files|] files[i] using 1:2 with lines lw 1.6 lc rgb colours[i] 
 #
 # The phase is cut at -270 degrees, because above 100 MHz it falls far
 # below and would flatten the part that sets the margin.
-set tmargin at screen 0.51
-set bmargin at screen 0.12
+set tmargin at screen 0.52
+set bmargin at screen 0.14
 set format x "%.0s%c"
 set xlabel "Frequency (Hz)"
 set ylabel "Loop phase (deg)"

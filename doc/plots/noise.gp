@@ -9,7 +9,7 @@ set format x "%.0s%c"
 set mxtics 10
 set xlabel "Frequency (Hz)"
 set ylabel "Input-referred noise density (nV/rtHz)"
-set bmargin 4
+set bmargin 5
 set key top right
 plot files[1] using 1:2 with lines lw 1.6 lc rgb "#1f5fa8" title names[1], \
     '+' using (mark_x[1]):(mark_y[1]) every ::0::0 with points pt 7 ps 0.9 lc rgb "#c8321e" title "10 MHz spot", \

@@ -8,7 +8,7 @@ set ytics 1
 set mytics 1
 set xlabel "Input offset vos_mv (mV)"
 set ylabel "Samples"
-set bmargin 4
+set bmargin 5
 set key top right
 set style fill solid 0.55 border lc rgb "#1f3f6a"
 set boxwidth bin absolute

@@ -5,8 +5,8 @@ set title title font ",11"
 set xrange [0:end]
 set xlabel "Time (ns)"
 set ylabel ylabel
-set bmargin 4
-set key bottom right
+set bmargin 5
+eval "set key ".legend
 set arrow 1 from start, graph 0 to start, graph 1 nohead dt 3 lc rgb "#606060"
 set label 1 "input step" at start, graph 0.04 offset 0.5, 0 font ",8" tc rgb "#606060"
 plot for [i = 1:|files|] files[i] using 1:2 with lines lw 1.6 lc rgb colours[i] title names[i], \

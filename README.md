@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. doc/opamp.md, its datasheet, gives the floorplan, the ports, the area and the LEF view. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. It meets every binding row at every crossing of the specification's ranges that was run outside CI (runs/crossings.md). The datasheet's plots are not made yet. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. It meets every binding row at every crossing of the specification's ranges that was run outside CI (runs/crossings.md). doc/opamp.md, its datasheet, gives the design, the operating conditions, every row on the schematic and after extraction, the plots, the devices' operating points, the noise, the floorplan, the area and the LEF view. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -26,6 +26,7 @@ To draw, check and sign off a size that is not in the catalogue, give its spec t
 | ngspice 45 | testbenches |
 | tclsh 8.6 | the Tcl tests (tcltest) and the scripts that run outside Magic |
 | KLayout | the kit's DRC deck, run by signoff, and the floorplan pictures |
+| gnuplot | the datasheet's plots, drawn by `make datasheet` outside CI |
 | xschem | the op-amp's drawn schematic and symbol, netlisted in batch mode by the tests |
 | OpenVAF | compiles the op-amp's Verilog-A model for ngspice |
 | sky130A PDK | device models and rules, under $PDK_ROOT |
@@ -114,6 +115,25 @@ error: XM1M2: off-centre: device A (DA GA S) has its centroid at x = 0.0050 um i
 Every error of the layout check appears with the instance name in front, such as `error: XM13: missing dummy: ...`.
 
 tests/blockcheck.test draws a stand-in top cell from catalogue cells (tests/cases/opampcheck/standin.tcl), so run `make` before the tests. It also applies tests/cases/opampcheck/displaced_pair.patch, which moves the input pair one grid step off the axis, and checks that the check fails with "off-centre".
+
+## Datasheet plots
+
+`make datasheet` runs the op-amp's benches on its RC-extracted netlist and draws the plots of doc/opamp.md into doc/. It reads build/signoff/opamp/netlists/opamp.spice, so run `make` and then `signoff run signoff/opamp.toml --only pex` first, and it refuses a netlist older than build/gds/opamp.gds. It needs gnuplot (Debian's gnuplot-nox) and runs ngspice for about 10 minutes on two cores, so neither `make test` nor CI runs it.
+
+blocks/opamp/datasheet.tcl runs `signoff sim signoff/opamp.toml` once for each corner, at the corner's own supply and temperature, into build/datasheet/runs/: tt at 3.3 V and 27 C, ss at 3.0 V and 100 C, and ff at 3.6 V and 0 C. It then runs the offset bench once on its 40 mismatch samples. It reduces the runs to data files in build/datasheet/, draws each picture with its gnuplot script in doc/plots/, and copies the pictures into doc/. `make datasheet-draw` draws and copies them again from the kept runs, without simulating. Every picture is 800 by 500 pixels and at most 81,920 bytes, and its footer names the command and the commit that drew it, with "with uncommitted changes" where the work tree differed from that commit.
+
+| Picture | Bench | Runs | Shows |
+|---|---|---|---|
+| doc/opamp_loop.png | ac | tt, ss, ff | differential loop gain and phase of the Tian probe, with each corner's crossover and phase margin marked |
+| doc/opamp_cmloop.png | cmloop | tt | gain and phase of the first- and second-stage common-mode loops |
+| doc/opamp_step.png | step | tt, ss, ff | differential output after the 0.2 V input step |
+| doc/opamp_cmstep.png | cmstep | tt, ss, ff | output common mode after the 0.1 V common-mode input step, from its value at the step |
+| doc/opamp_offset.png | offset | 40 samples at tt, 3.0 V, 27 C | histogram of vos_mv in bins of 0.5 mV |
+| doc/opamp_noise.png | noise | tt | input-referred noise density of spectrum.txt |
+
+The ac, cmloop, step and cmstep benches write the vector that their picture needs into their run folder with wrdata: loop.txt, loop1.txt and loop2.txt (the complex loop gain), step.txt (out_diff) and cmstep.txt (out_cm). No printed figure depends on these files: each deck run again with ngspice on the same netlist without its wrdata lines printed the same 63 figure lines at tt, ss and ff. The script refuses a loop whose plotted gain at the bench's crossover is more than 0.1 dB from 0 dB, or whose plotted phase there is more than 1 degree from pm_deg less 180 degrees. The offset picture shows the samples that `signoff run` judges, because signoff sim draws the same seeds (1 to 40) when no --seed is given, and the script refuses samples that do not have 40 seeds of their own. Bin k holds the offsets from k x 0.5 mV up to (k + 1) x 0.5 mV.
+
+signoff sim judges each row at the corners that it is given, so the ff run judges phase_margin_tt, a tt row, and exits with 1. The script accepts that exit where every run printed its figures, prints the missed rows as notes, and stops on a run that failed. tests/datasheet.test checks the histogram and the script's readers on the small inputs of tests/cases/datasheet/, without simulating.
 
 ## Crossings
 

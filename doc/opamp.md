@@ -71,6 +71,45 @@ The offset sigma rises from 1.084 to 1.204 mV, but the two runs do not give each
 
 The common-mode step settles in 11.5 ns on the extracted netlist instead of 1.9 ns on the schematic. Its cause was not looked into, because the row is a stretch row with a limit of 150 ns.
 
+## Plots
+
+The plots are drawn by `make datasheet` at commit da698a0 from runs of the benches on the RC-extracted layout, each corner at its own supply and temperature: tt at 3.3 V and 27 C, ss at 3.0 V and 100 C, and ff at 3.6 V and 0 C. The test circuit is the gain-of-2 inverting amplifier with 8 pF and 5 kOhm on each output, and the unity-gain inverting amplifier for the two step responses. Each run extracts the layout again, and the extracted net pieces are named differently from one extraction to the next, so the figures of two runs of one condition can differ in the fourth digit (61.583 and 61.588 degrees at tt in two runs of `make datasheet`).
+
+![Differential loop gain](opamp_loop.png)
+
+The differential loop gain is the return ratio of the ac bench's Tian probe at the pins. Each dot marks the phase at the 0 dB crossover.
+
+| Corner | Open-loop gain | Crossover | Phase margin | Closed-loop bandwidth |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 65.6 dB | 13.4 MHz | 61.6 deg | 23.4 MHz |
+| ss, 3.0 V, 100 C | 62.7 dB | 10.5 MHz | 67.9 deg | 17.1 MHz |
+| ff, 3.6 V, 0 C | 66.6 dB | 15.7 MHz | 54.8 deg | 28.0 MHz |
+
+![Common-mode loop gains](opamp_cmloop.png)
+
+The cmloop bench breaks each common-mode loop at its control net.
+
+| Loop at tt, 3.3 V, 27 C | Broken at | Gain at 10 Hz | Crossover | Phase margin |
+|---|---|---|---|---|
+| first stage | CMFB1 | 54.1 dB | 14.7 MHz | 70.4 deg |
+| second stage | SENSE | 23.1 dB | 17.8 MHz | 87.2 deg |
+
+![Differential step response](opamp_step.png)
+
+The differential output settles within 1 % of the 0.2 V step in 47.2 ns at tt, 41.2 ns at ss and 47.2 ns at ff. Each dot marks the settling time.
+
+![Common-mode step response](opamp_cmstep.png)
+
+After a 0.1 V common-mode step at the inputs, the output common mode moves by at most 6.2 mV (ss). It settles within 1 % of the step in 10.8 ns at tt and ff and 11.8 ns at ss.
+
+![Offset histogram](opamp_offset.png)
+
+The histogram shows the 40 mismatch samples of the offset rows at tt, 3.0 V and 27 C, with the seeds that `signoff run` draws. The sigma is 1.20 mV against the limit of 2 mV, and all 40 samples lie within 6 mV.
+
+![Input-referred noise density](opamp_noise.png)
+
+The noise is the op-amp's own, with every testbench resistor noiseless. It is 8.6 nV/rtHz at 10 MHz, and the floor is 8.2 nV/rtHz at 3.2 MHz. The density rises through sqrt(2) times the floor at 63 kHz.
+
 ## Crossings of the supply, process and passive ranges
 
 The RC-extracted op-amp meets every binding row at every crossing of the specification's ranges that `tclsh tools/crossings.tcl run` ran on commit 7f515d1, and runs/crossings.md lists each figure. These crossings are run outside CI.

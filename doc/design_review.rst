@@ -143,6 +143,12 @@ No requirement or limit was eased to close any of them.
        With every op-amp bench and the two faults of the sizes, .ci/run under ``taskset -c 0,1`` on a clean clone of commit f954f6e took 12 s for ``make`` and 506 s for ``make test``, of which the Tcl tests took 90 s, ``signoff run signoff/tiles.toml`` 161 s and ``signoff run signoff/opamp.toml`` 249 s.
        On all 8 cores, .ci/run on a clean clone of commit eb16b6a, which differs from f954f6e only in documents and a comment, took 4 s for ``make`` and 221 s for ``make test``, of which the two sign-offs took 60 s and 69 s.
        The op-amp's sign-off thus takes about 4 minutes of its 30-minute share on 2 cores and about 1 minute of its 12 minutes on 8, before the layout, its extraction and the two faults of the layout exist.
+       With the op-amp's layout, its RC extraction, its LEF and all five faults, .ci/run under ``taskset -c 0,1`` on a clean clone of commit 64b6b57 took 40 min 25 s: 21 s for ``make`` and 2404 s for ``make test``, of which the Tcl tests took 223 s, the layout check 113 s, ``signoff run signoff/tiles.toml`` 327 s and ``signoff run signoff/opamp.toml`` 1741 s.
+       On 8 cores, .ci/run on a clean clone of commit 0549bf2, which differs from 64b6b57 in the LEF's pin directions and in documents, took 27 min 44 s: 8 s for ``make`` and 1656 s for ``make test`` (Tcl tests 176 s, layout check 82 s, tile sign-off 221 s, op-amp sign-off 1177 s).
+       That run shared the machine with other jobs on four of its cores for most of its length, so it reads long; ``signoff run signoff/opamp.toml`` alone took 10 min 53 s on the same tree with the machine to itself.
+       The extracted netlist holds about 24,000 wiring resistors, and every op-amp bench takes several times as long on it as on the schematic: the op-amp's sign-off takes 29 minutes of the 2-core run, over the 25 minutes that the plan gave it, and the whole run stays 19 minutes inside the hour.
+       The noise bench was then made to solve its operating point and AC sweep with KLU and to switch to the sparse solver only for its noise analyses, which cut its CPU time at tt by 28 % with the same figures (README, section Op-amp).
+       Neither run cut a condition, a transient or a fault.
 
 Extraction of cells with no MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -16,7 +16,7 @@ Every device lies in a primitive of the tile library, and the layout places the 
 | VOCM and input common mode | 1.2 V in every bench |
 | Load on each output | 8 pF and 5 kOhm to ground |
 | Test circuit | gain-of-2 inverting amplifier, R1 = 10 kOhm, R2 = 20 kOhm; unity-gain inverting (R2 = R1) for the step benches |
-| Supply current | 1.464 mA at ff, 3.6 V and 100 C, extracted |
+| Supply current | at most 1.464 mA, at ff, 3.6 V and 100 C, on the extracted netlist (the run of commit 0549bf2 under Rows after extraction) |
 
 ## Ports
 

@@ -8,7 +8,7 @@ puts "oppoints.test: benches/opamp/oppoints.tcl on a stand-in netlist and log, t
 source [file join $root benches opamp oppoints.tcl]
 set cases [file join $root tests cases oppoints]
 set netlist [vt::test::slurp [file join $cases cells.spice]]
-set log [vt::test::slurp [file join $cases run.log]]
+set log [vt::test::slurp [file join $cases show.out]]
 
 # Run main on a folder that holds the given files, returning status and output
 proc run_case {files} {

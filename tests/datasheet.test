@@ -78,12 +78,12 @@ test datasheet-1.9 {the sample standard deviation of 1, 2, 3 and 4 is sqrt(5/3)}
 
 # Figures of a run log
 test datasheet-2.1 {the figures of an ac run log are read, a measure with spaces included} -body {
-    vt::datasheet::figures [file join $cases run.log] {pm_deg pm_freq_mhz gain_db bw_hz}
+    vt::datasheet::figures [file join $cases ac_run.out] {pm_deg pm_freq_mhz gain_db bw_hz}
 } -result {bw_hz 23366350.0 gain_db 65.59693925 pm_deg 61.5783 pm_freq_mhz 13.4394}
 
 test datasheet-2.2 {a figure that the run did not print fails} -body {
-    attempt vt::datasheet::figures [file join $cases run.log] {pm_deg settle_ns}
-} -match glob -result {refused: */run.log: no figure settle_ns}
+    attempt vt::datasheet::figures [file join $cases ac_run.out] {pm_deg settle_ns}
+} -match glob -result {refused: */ac_run.out: no figure settle_ns}
 
 test datasheet-2.3 {a figure printed twice fails} -body {
     on_file "pm_deg = 61\npm_deg = 62\n" {vt::datasheet::figures FILE pm_deg}

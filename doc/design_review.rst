@@ -76,7 +76,7 @@ No requirement or limit was eased to close any of them.
      - The loop breaker opens the CMFB diode. Moving every gate on a control net also moves the gate of the diode-connected device that makes the net.
        The broken netlist then reports a loop gain and margin unrelated to the real loop, with an error whose sign depends on the sizes, so the row can pass or fail whatever the real loop does.
      - high
-     - The second-stage loop is broken at the sense node, where the Rs and Cs midpoint meets the gate of the CMFB pair.
+     - The second-stage loop is broken at the sense node, where the Rs midpoint meets the gate of the CMFB pair.
        tools/loopbreak.tcl moves only the gates of devices whose drain and source are both off the net and its extracted pieces (NET__*), and stops with a named error otherwise.
      - tests/loopbreak.test breaks a control net made by a diode-connected device, where the diode and a follower stay whole while the loads move, and an extracted net in pieces, where a diode whose drain is on a piece stays whole.
        Twenty garbled variants, a missing net and a net with no movable gate must each fail with their named error.

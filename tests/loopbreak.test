@@ -181,12 +181,12 @@ test loopbreak-4.1 {CMFB1 moves the 16 gates of M3 and M4 and keeps the 8 device
         [llength $kept] [llength [lsearch -all -glob $kept X.XM13.X\[AB\]*]]
 } -result {16 16 8 8}
 
-test loopbreak-4.2 {SENSE moves the 8 gates of M15 and keeps Rs and Cs on the net} -body {
+test loopbreak-4.2 {SENSE moves the 8 gates of M15 and keeps Rs on the net} -body {
     set result [lb_run [file join $root blocks opamp opamp.spice] opamp SENSE]
     set moved [dict get $result moved]
     list [llength $moved] [llength [lsearch -all -glob $moved X.XM15M16.XA*]] \
         [dict get $result kept] [lb_touching $result SENSE]
-} -result {8 8 {} {X.XCS.XCA1 X.XCS.XCA2 X.XCS.XCB1 X.XCS.XCB2 X.XRS.XRA2 X.XRS.XRB2}}
+} -result {8 8 {} {X.XRS.XRA2 X.XRS.XRB2}}
 
 # Refusals
 test loopbreak-5.1 {a missing net is refused} -body {

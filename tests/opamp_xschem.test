@@ -132,7 +132,7 @@ test opamp-xschem-1.2 {a symbol's pins follow its primitive's port order, and th
 test opamp-xschem-1.3 {every primitive of opamp.sch is drawn by the symbol of its kind and polarity} -body {
     set uses [primitive_uses [vt::test::slurp [file join $root blocks opamp opamp.sch]]]
     list [expr {[llength $uses] / 3}] [misdrawn $uses]
-} -result {15 {}}
+} -result {14 {}}
 
 test opamp-xschem-1.4 {a p pair drawn as an n pair and a two-device mirror drawn as three are named} -body {
     misdrawn {XM1M2 vt_pair_n vt_pair_p_w12p5_l1p5_f16_r2 XBIAS vt_mirror_n2 vt_mirror_n_w1_l2_u8x10x1_r1
@@ -150,13 +150,13 @@ test opamp-xschem-2.1 {xschem's netlist of opamp.sch holds the instances and por
     list [netcompare::differences [vt::test::slurp $reference] $text opamp opamp.spice xschem 1] \
         [dict keys [netcompare::subcircuits $text xschem]] \
         [dict size [netcompare::instances [dict get [netcompare::subcircuits $text xschem] opamp body] xschem opamp]]
-} -result {{} opamp 15}
+} -result {{} opamp 14}
 
 test opamp-xschem-2.2 {the check command passes opamp.sch} -body {
     set run [vt::test::run [info nameofexecutable] [file join $root tools xschemnet.tcl] check \
         [file join $root blocks opamp opamp.sch] $reference opamp [file join $work command]]
     list [dict get $run status] [dict get $run stderr] [lindex [split [dict get $run stdout] \n] end-1]
-} -match glob -result {0 {} {netcompare: opamp in * matches *, 15 instances}}
+} -match glob -result {0 {} {netcompare: opamp in * matches *, 14 instances}}
 
 test opamp-xschem-3.1 {two swapped nets of XM5M6 fail, naming the instance and its ports} -body {
     check_run [patched swapped_nets] swapped_nets

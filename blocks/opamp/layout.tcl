@@ -15,7 +15,7 @@ namespace eval layout {
         {+XM3M4}
         {+XM5M6}
         {+XM15M16 XM17M18}
-        {XRS +XRZ XCS}
+        {XRS +XRZ}
         {+XCC}
     }
 
@@ -507,24 +507,21 @@ proc layout::route {} {
     drop XRS RA_P OUTP $x_rap $outp_y
     drop XRS RB_P OUTN $x_rbp $outn_y
 
-    # Sense capacitors, top-plate straps extended down on metal4
-    lassign [lindex [pins XCS CAT] 0] - a y_cat b
-    set x_cat [grid [expr {($a + $b) / 2.0}]]
-    lassign [lindex [pins XCS CBT] 0] - a y_cbt b
-    set x_cbt [grid [expr {($a + $b) / 2.0}]]
-    vwire OUTP $x_cat $outp_y $y_cat 1.0 m4
-    via3 OUTP $x_cat $outp_y 1.0
-    vwire OUTN $x_cbt $outn_y $y_cbt 1.0 m4
-    via3 OUTN $x_cbt $outn_y 1.0
-
     # Miller capacitors, bottom-plate straps extended up on metal2
+    set ends [dict create OUTP [list $x_rap $gap_x] OUTN [list $x_rbp [expr {-$gap_x}]]]
     foreach {net port net_y} [list OUTP CAB $outp_y OUTN CBB $outn_y] {
         lassign [lindex [pins XCC $port] 0] - a - b y_strap
         paint m2 $net $a $y_strap $b [expr {$net_y + 0.25}]
-        via2 $net [grid [expr {($a + $b) / 2.0}]] $net_y 1.0
+        set x [grid [expr {($a + $b) / 2.0}]]
+        via2 $net $x $net_y 1.0
+        dict lappend ends $net $x
     }
-    hwire OUTP $outp_y $x_rap $x_cat 1.0 m3
-    hwire OUTN $outn_y $x_rbp $x_cbt 1.0 m3
+
+    # Each output's run from its sense resistor past its trunk and its strap
+    foreach {net net_y} [list OUTP $outp_y OUTN $outn_y] {
+        set xs [dict get $ends $net]
+        hwire $net $net_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 1.0 m3
+    }
     dict set wiring OUTP [list [expr {$gap_x}] [middle XM3M4]]
     dict set wiring OUTN [list [expr {-$gap_x}] [middle XM3M4]]
 
@@ -633,17 +630,7 @@ proc layout::route {} {
     set x_sense [grid [expr {($x_rbn + $x_ran) / 2.0}]]
     vwire SENSE $x_sense $pad_y $sense_y
     via3 SENSE $x_sense $sense_y
-    set xs {}
-    foreach port {CAB CBB} {
-        lassign [lindex [pins XCS $port] 0] - a - b y2
-        paint m2 SENSE $a $y2 $b [expr {$sense_y + 0.25}]
-        set x [grid [expr {($a + $b) / 2.0}]]
-        via2 SENSE $x $sense_y 1.0
-        lappend xs $x
-    }
-    hwire SENSE $sense_y [lindex $xs 0] [lindex $xs 1] 1.0 m3
-    via3 SENSE [lindex $xs 1] $sense_y 1.0
-    hwire SENSE $sense_y $x_sense [lindex $xs 1]
+    hwire SENSE $sense_y $x_sense 7
     dict set wiring SENSE [list $x_sense $sense_y]
 
     # Ground: the drivers' rail, the second-stage CMFB rail, and apart from
@@ -782,7 +769,7 @@ proc layout::finish {} {
     }
 
     # Rings of the bias mirror and the passive arrays tied to the ring on metal1
-    foreach {id sides} {XBIAS {left right} XRS left XCS right XCC {left right}} {
+    foreach {id sides} {XBIAS {left right} XRS left XCC {left right}} {
         lassign [extent $id] x1 - x2
         set y [middle $id]
         foreach side $sides {

@@ -91,15 +91,10 @@ N 2040 -60 2080 -60 {lab=OUTN}
 N 2300 -230 2300 -200 {lab=VSS}
 N 2220 -320 2200 -320 {lab=OUTP}
 N 2220 -280 2200 -280 {lab=OUTN}
-N 2220 -20 2200 -20 {lab=OUTP}
-N 2220 20 2200 20 {lab=OUTN}
 N 2380 -320 2420 -320 {lab=SENSE}
 N 2380 -280 2420 -280 {lab=SENSE}
-N 2380 -20 2420 -20 {lab=SENSE}
-N 2380 20 2420 20 {lab=SENSE}
-N 2420 -320 2420 20 {lab=SENSE}
+N 2420 -320 2420 -150 {lab=SENSE}
 N 2420 -150 2520 -150 {lab=SENSE}
-N 2300 70 2300 480 {lab=VSS}
 N 2680 -150 2740 -150 {lab=VOCM}
 N 2600 -220 2600 -260 {lab=TAIL2}
 N 2600 -260 2640 -260 {lab=TAIL2}
@@ -125,7 +120,6 @@ C {tile/xschem/vt_caparray.sym} 1540 0 0 0 {name=XCC cell=vt_caparray_s8_u12x12}
 C {tile/xschem/vt_mirror_p3.sym} 1900 -250 0 0 {name=XM7M8 cell=vt_mirror_p_w10_l1_u2x16x16_r1}
 C {tile/xschem/vt_pair_n.sym} 1900 150 0 0 {name=XM5M6 cell=vt_pair_n_w3p5_l1_f64_r2}
 C {tile/xschem/vt_resarray.sym} 2300 -300 0 0 {name=XRS cell=vt_resarray_w0p35_l46_u2x2}
-C {tile/xschem/vt_caparray.sym} 2300 0 0 0 {name=XCS cell=vt_caparray_s10_u2x2}
 C {tile/xschem/vt_pair_p.sym} 2600 -150 0 0 {name=XM15M16 cell=vt_pair_p_w10_l1_f8_r1}
 C {tile/xschem/vt_mirror_n2.sym} 2600 200 0 0 {name=XM17M18 cell=vt_mirror_n_w2_l1_u2x4_r1}
 C {ipin.sym} 260 -150 0 0 {name=p1 lab=INP}
@@ -166,8 +160,6 @@ C {lab_pin.sym} 2040 -60 0 0 {name=l26 lab=OUTN}
 C {lab_pin.sym} 2300 -200 3 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 2200 -320 0 0 {name=l28 lab=OUTP}
 C {lab_pin.sym} 2200 -280 0 0 {name=l29 lab=OUTN}
-C {lab_pin.sym} 2200 -20 0 0 {name=l30 lab=OUTP}
-C {lab_pin.sym} 2200 20 0 0 {name=l31 lab=OUTN}
 C {lab_pin.sym} 2470 -150 1 0 {name=l32 lab=SENSE}
 C {lab_pin.sym} 2640 -260 0 1 {name=l33 lab=TAIL2}
 C {lab_pin.sym} 2500 100 0 0 {name=l34 lab=MIR2}

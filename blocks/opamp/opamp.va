@@ -44,9 +44,11 @@ module opamp_va(INP, INN, OUTP, OUTN, VOCM, IREF, VDD, VSS);
     parameter real cff2 = 143e-15 from [0:inf);         // cdg of 64 fingers of M5
     parameter real cgd2 = 68e-15 from [0:inf);          // overlap of 64 fingers of M5
 
-    // Output common mode: sense resistors Rs and capacitors Cs, and the loop
+    // Output common mode: sense resistors Rs and the loop
+    //
+    // gcm and fcm were fitted while the schematic still held sense
+    // capacitors across Rs, and were not fitted again after they were removed.
     parameter real rs = 93.5e3 from (0:inf);            // 2 units of res_high_po_0p35, l = 46 um
-    parameter real cs = 0.412e-12 from [0:inf);         // 2 units of cap_mim_m3_1, 10 x 10 um
     parameter real vcmerr = 9.94e-3;                    // ac bench vocm_err_mv, outputs above VOCM
     parameter real gcm = 3.9e-3 from (0:inf);           // 238 Ohm common-mode output impedance, gain2_db of 23.1 dB
     parameter real fcm = 60e6 from (0:inf);             // fitted, that impedance to 100 MHz
@@ -90,8 +92,8 @@ module opamp_va(INP, INN, OUTP, OUTN, VOCM, IREF, VDD, VSS);
         I(OUTN, Z2) <+ cc * ddt(V(OUTN, Z2));
 
         // Output common-mode sense
-        I(OUTP, SENSE) <+ V(OUTP, SENSE) / rs + cs * ddt(V(OUTP, SENSE));
-        I(OUTN, SENSE) <+ V(OUTN, SENSE) / rs + cs * ddt(V(OUTN, SENSE));
+        I(OUTP, SENSE) <+ V(OUTP, SENSE) / rs;
+        I(OUTN, SENSE) <+ V(OUTN, SENSE) / rs;
 
         // Common-mode loop, a transconductance behind one pole at fcm
         //

@@ -18,7 +18,6 @@ namespace eval schematic {
         {XM11M12  cmfb1_mirror mirror   "M11 diode, M12 into CMFB1" {SUM1 CMFB1 SUM1 VDD VDD}}
         {XM13     cmfb1_load   pair     "M13 diode, matched to M3, M4" {CMFB1 CMFB1 CMFB1 CMFB1 VSS VSS}}
         {XRS      sense_res    resarray "output sense resistors Rs" {OUTP SENSE OUTN SENSE VSS}}
-        {XCS      sense_cap    caparray "sense capacitors Cs" {OUTP SENSE OUTN SENSE VSS}}
         {XM15M16  cmfb2_pair   pair     "second-stage CMFB pair M15, M16" {MIR2 VSS SENSE VOCM TAIL2 TAIL2}}
         {XM17M18  cmfb2_mirror mirror   "M17 diode, M18 into CMFB2" {MIR2 CMFB2 MIR2 VSS VSS}}
         {XTAIL    tail         mirror   "MB3 diode, tail M0, M19" {VBP TAIL TAIL2 VBP VDD VDD}}

@@ -15,7 +15,6 @@ namespace eval sizes {
     variable miller {caparray 8 12:12}
     variable zero {resarray 5.73 12 2:2}
     variable sense_res {resarray 0.35 46 2:2}
-    variable sense_cap {caparray 10 2:2}
     variable r1 10e3
     variable r2 20e3
     variable iref 8e-6

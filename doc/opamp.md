@@ -2,7 +2,7 @@
 
 The op-amp is a fully differential two-stage Miller amplifier on the sky130A 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) for supplies of 3.0 to 3.6 V. The first stage is the pMOS pair M1, M2 with its tail M0 and the nMOS loads M3, M4. The second stage is the nMOS drivers M5, M6 with the pMOS current sources M7, M8. Each side has a Miller capacitor Cc in series with a zero-cancelling resistor Rz from its first-stage output to its output.
 
-Each stage has a common-mode loop of its own. In the first stage, the pair M9, M10 senses X1 and X2, and the mirror M11, M12 with the diode M13 sets the loads' gate voltage CMFB1. In the second stage, the resistors Rs and capacitors Cs sense the output common mode at SENSE, and the pair M15, M16 compares it with VOCM, fed by M19 from the tail mirror. The mirror M17, M18 and the diode M20 set the sources' gate voltage CMFB2. One reference current of 8 uA into IREF biases everything through the diodes MB1 and MB3.
+Each stage has a common-mode loop of its own. In the first stage, the pair M9, M10 senses X1 and X2, and the mirror M11, M12 with the diode M13 sets the loads' gate voltage CMFB1. In the second stage, the resistors Rs sense the output common mode at SENSE, and the pair M15, M16 compares it with VOCM, fed by M19 from the tail mirror. The mirror M17, M18 and the diode M20 set the sources' gate voltage CMFB2. One reference current of 8 uA into IREF biases everything through the diodes MB1 and MB3.
 
 Every device lies in a primitive of the tile library, and the layout places the 15 primitives of the schematic of record (blocks/opamp/opamp.spice) and wires them in Magic.
 
@@ -38,7 +38,7 @@ The ports are labelled on metal4 in the top cell, at the ring's outer edge, in t
 | X1, X2 | metal3 | on the axis wires, across the loads |
 | CMFB1 | metal4 | the wire from M11, M12 to the loads and M13 |
 | CMFB2 | metal3 | the wire from the bias mirror to M7, M8 and M17, M18 |
-| SENSE | metal4 | the wire from Rs and Cs to M15 |
+| SENSE | metal4 | the wire from Rs to M15 |
 
 ## Rows after extraction
 
@@ -167,7 +167,6 @@ The passive arrays, read with ngspice from the same models at tt and 27 C (1 uA 
 | Cc | XCC | 12 | cap_mim_m3_1, 8 x 8 um | 1.594 pF |
 | Rz | XRZ | 2 in series | res_high_po_5p73, L = 12 um | 1.505 kOhm |
 | Rs | XRS | 2 in series | res_high_po_0p35, L = 46 um | 93.46 kOhm |
-| Cs | XCS | 2 | cap_mim_m3_1, 10 x 10 um | 0.412 pF |
 
 ## Noise
 
@@ -204,16 +203,16 @@ The primitives stand in rows from the supply at the top to ground at the bottom,
 | 6 | XM3M4 | first-stage loads, on the axis |
 | 7 | XM5M6 | second-stage drivers, on the axis |
 | 8 | XM15M16, XM17M18 | second-stage CMFB pair on the axis, its mirror to the right |
-| 9 | XRS, XRZ, XCS | zero resistors Rz on the axis, the sense resistors Rs to the left and the sense capacitors Cs to the right |
+| 9 | XRS, XRZ | zero resistors Rz on the axis and the sense resistors Rs to the left |
 | 10 | XCC | Miller capacitors Cc, on the axis |
 
-Each pair and each matched array lies on the vertical axis of the op-amp, so every device centroid of XM1M2, XM3M4, XM5M6, XM7M8, XM9M10, XM15M16, XRZ and XCC is on the axis within one 5 nm grid step. The sense resistors and capacitors sit beside Rz, off the axis, because a row of their own would add about 60 um to the height. Their two halves are still common-centroid arrays inside each primitive.
+Each pair and each matched array lies on the vertical axis of the op-amp, so every device centroid of XM1M2, XM3M4, XM5M6, XM7M8, XM9M10, XM15M16, XRZ and XCC is on the axis within one 5 nm grid step. The sense resistors sit beside Rz, off the axis, because a row of their own would add about 60 um to the height. Their two halves are still a common-centroid array inside the primitive.
 
 ### Wiring
 
 Metal3 runs vertically and metal4 horizontally, over the MOS and resistor primitives, and never over a capacitor array except into its own straps. The exceptions are in the channel above Cc, where OUTP turns to metal4 to cross the OUTN run and the zero resistors' wires run down the capacitors' top-plate straps on metal4. A wire reaches a primitive's metal2 bus through a via2 where it crosses it, and the wires of one net cross every bus of that net, so the rows of a two-row primitive are joined at the block level as well as by their straps.
 
-The P half of each differential path lies left of the axis and the N half at the mirrored x. The first-stage outputs X1 and X2 run down the axis at x = -4.5 and 4.5 um from the input pair through M9, M10, the loads and the drivers to Rz, and the outputs OUTP and OUTN run in 2 um trunks at x = -22.7 and 22.7 um from the current sources to the drivers and on to Rs, Cs and Cc. X1 and X2 never cross an output wire, so they meet the outputs only through Cc. The Rz and Cc arrays, and Rs and Cs, bring all their ports out on one side, so the wires to them are mirror images only down to the arrays' rows.
+The P half of each differential path lies left of the axis and the N half at the mirrored x. The first-stage outputs X1 and X2 run down the axis at x = -4.5 and 4.5 um from the input pair through M9, M10, the loads and the drivers to Rz, and the outputs OUTP and OUTN run in 2 um trunks at x = -22.7 and 22.7 um from the current sources to the drivers and on to Rs and Cc. X1 and X2 never cross an output wire, so they meet the outputs only through Cc. The Rz, Rs and Cc arrays bring all their ports out on one side, so the wires to them are mirror images only down to the arrays' rows.
 
 | Net | Wire | Current |
 |---|---|---|
@@ -269,7 +268,7 @@ OpenROAD's `read_lef`, after the kit's sky130_fd_sc_hd technology LEF, read the 
 
 ## Behavioural model
 
-blocks/opamp/opamp.va models the two stages of the schematic at tt, 3.3 V and 27 C. Each side of the input pair drives its first-stage output with islew·tanh(gm1·vid/(2·islew)) into g1 and c1, and a common-mode conductance gcm1 stands for the first-stage common-mode feedback. Each first-stage output reaches its output through cc in series with rz, as in the schematic, and the gate-drain overlaps and drain-gate transcapacitances of M1 and M5 are included. Each output is driven by a source current from VDD, set by the output common-mode loop, against the driver current idrive + gm2·Vx to VSS. The sense resistors and capacitors form SENSE, and the loop draws gcm times the difference between VOCM + vcmerr and SENSE, after one pole at fcm. The driver and the source current fade out within vknee of VSS + vlow and VDD - vhigh, which limits the swing. The rest of the supply current, irest, flows from VDD to VSS, and IREF is a square-law diode that takes 8 uA at 0.9232 V.
+blocks/opamp/opamp.va models the two stages of the schematic at tt, 3.3 V and 27 C. Each side of the input pair drives its first-stage output with islew·tanh(gm1·vid/(2·islew)) into g1 and c1, and a common-mode conductance gcm1 stands for the first-stage common-mode feedback. Each first-stage output reaches its output through cc in series with rz, as in the schematic, and the gate-drain overlaps and drain-gate transcapacitances of M1 and M5 are included. Each output is driven by a source current from VDD, set by the output common-mode loop, against the driver current idrive + gm2·Vx to VSS. The sense resistors form SENSE, and the loop draws gcm times the difference between VOCM + vcmerr and SENSE, after one pole at fcm. The driver and the source current fade out within vknee of VSS + vlow and VDD - vhigh, which limits the swing. The rest of the supply current, irest, flows from VDD to VSS, and IREF is a square-law diode that takes 8 uA at 0.9232 V.
 
 The values come from the operating point of the ac bench's circuit on the schematic, from the kit's models of the capacitor and resistor units, and from fits of the model's runs to the schematic's.
 
@@ -295,7 +294,7 @@ A fit of A0(1 - s/z)/((1 + s/p1)(1 + s/p2)) to the open-loop response from 10 Hz
 | idd_ma | 1.4759 mA | 1.4750 mA | 5 % |
 | slew_v_us | 36.54 V/us | 36.58 V/us | 20 % |
 
-The model does not follow temperature, supply, corner or the current into IREF, and it holds no noise and no mismatch beyond the offset vos, a source in series with INP. Its first-stage outputs are internal nodes, so the start-up bench, which reads X1 and X2, refuses it. It holds the output common mode at VOCM for every VOCM, where the schematic's common-mode loop leaves its range, for example at 2.08 V for a VOCM of 2.2 V in a DC sweep run outside the tests.
+gcm and fcm were fitted while the schematic still held sense capacitors Cs across Rs, and were not fitted again after Cs was removed, so the model's common-mode loop is faster than the op-amp's, and no test compares its common-mode dynamics. The model does not follow temperature, supply, corner or the current into IREF, and it holds no noise and no mismatch beyond the offset vos, a source in series with INP. Its first-stage outputs are internal nodes, so the start-up bench, which reads X1 and X2, refuses it. It holds the output common mode at VOCM for every VOCM, where the schematic's common-mode loop leaves its range, for example at 2.08 V for a VOCM of 2.2 V in a DC sweep run outside the tests.
 
 ## Building and checking
 

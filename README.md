@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 15 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. It meets every binding row at every crossing of the specification's ranges that was run outside CI (runs/crossings.md). doc/opamp.md, its datasheet, gives the design, the operating conditions, every row on the schematic and after extraction, the plots, the devices' operating points, the noise, the floorplan, the area and the LEF view. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 14 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. It meets every binding row at every crossing of the specification's ranges that was run outside CI (runs/crossings.md). doc/opamp.md, its datasheet, gives the design, the operating conditions, every row on the schematic and after extraction, the plots, the devices' operating points, the noise, the floorplan, the area and the LEF view. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 
@@ -83,7 +83,7 @@ tests/cases/floorplan/standin.tcl is a Magic script that places three catalogue 
 
 ## Op-amp layout check
 
-`make layout-check` checks the op-amp layout after the catalogue cells. The layout's top cell, build/opamp/mag/opamp.mag, must place each of the 15 primitives once, as a use named by its schematic instance (XM1M2, XCC, ...). A use of a cell whose name begins with vt_pair_, vt_mirror_, vt_caparray_ or vt_resarray_ is a primitive, and every other use (ring pieces, via arrays) is left out of the comparison. `make opamp-flat` flattens and extracts each primitive cell with Magic into build/opamp/flat, and then the Makefile runs:
+`make layout-check` checks the op-amp layout after the catalogue cells. The layout's top cell, build/opamp/mag/opamp.mag, must place each of the 14 primitives once, as a use named by its schematic instance (XM1M2, XCC, ...). A use of a cell whose name begins with vt_pair_, vt_mirror_, vt_caparray_ or vt_resarray_ is a primitive, and every other use (ring pieces, via arrays) is left out of the comparison. `make opamp-flat` flattens and extracts each primitive cell with Magic into build/opamp/flat, and then the Makefile runs:
 
 ```sh
 tclsh tools/blockcheck.tcl check build/opamp/mag/opamp.mag blocks/opamp/opamp.spice \
@@ -161,7 +161,7 @@ Two benches serve the comparison of the model with the schematic. They are not r
 
 ## Op-amp in xschem
 
-blocks/opamp/opamp.sch draws the op-amp in xschem from the 15 primitive instances of the schematic of record, with the signal flowing from left to right through the bias, the input stage, the first-stage CMFB, the Miller compensation, the output stage and the second-stage CMFB, VDD at the top and VSS at the bottom. Each primitive is drawn with a symbol of its kind and polarity from tile/xschem (vt_pair_n, vt_pair_p, vt_mirror_n2, vt_mirror_n3, vt_mirror_p2, vt_mirror_p3, vt_caparray and vt_resarray), whose cell attribute names its subcircuit, for example vt_pair_p_w12p5_l1p5_f16_r2 for XM1M2. A primitive symbol writes an instance line only, because the subcircuits come from blocks/opamp/opamp.spice. `make xschem-symbols` writes the symbols with tile/xschem/symbols.tcl, their pins in the port order of each primitive's subcircuit.
+blocks/opamp/opamp.sch draws the op-amp in xschem from the 14 primitive instances of the schematic of record, with the signal flowing from left to right through the bias, the input stage, the first-stage CMFB, the Miller compensation, the output stage and the second-stage CMFB, VDD at the top and VSS at the bottom. Each primitive is drawn with a symbol of its kind and polarity from tile/xschem (vt_pair_n, vt_pair_p, vt_mirror_n2, vt_mirror_n3, vt_mirror_p2, vt_mirror_p3, vt_caparray and vt_resarray), whose cell attribute names its subcircuit, for example vt_pair_p_w12p5_l1p5_f16_r2 for XM1M2. A primitive symbol writes an instance line only, because the subcircuits come from blocks/opamp/opamp.spice. `make xschem-symbols` writes the symbols with tile/xschem/symbols.tcl, their pins in the port order of each primitive's subcircuit.
 
 blocks/opamp/opamp.sym is the op-amp's symbol, with its pins in the port order of `.subckt opamp`. It netlists as `XNAME INP INN OUTP OUTN VOCM IREF VDD VSS opamp` and carries no definition, so a testbench that places it must include blocks/opamp/opamp.spice. The xschemrc at the project root sources the kit's xschemrc and adds the project root to the symbol path: start xschem from the project root, or give the file with `--rcfile`.
 

@@ -4,7 +4,7 @@ The op-amp is a fully differential two-stage Miller amplifier on the sky130A 5 V
 
 Each stage has a common-mode loop of its own. In the first stage, the pair M9, M10 senses X1 and X2, and the mirror M11, M12 with the diode M13 sets the loads' gate voltage CMFB1. In the second stage, the resistors Rs sense the output common mode at SENSE, and the pair M15, M16 compares it with VOCM, fed by M19 from the tail mirror. The mirror M17, M18 and the diode M20 set the sources' gate voltage CMFB2. One reference current of 8 uA into IREF biases everything through the diodes MB1 and MB3.
 
-Every device lies in a primitive of the tile library, and the layout places the 15 primitives of the schematic of record (blocks/opamp/opamp.spice) and wires them in Magic.
+Every device lies in a primitive of the tile library, and the layout places the 14 primitives of the schematic of record (blocks/opamp/opamp.spice) and wires them in Magic.
 
 ## Operating conditions
 
@@ -16,7 +16,7 @@ Every device lies in a primitive of the tile library, and the layout places the 
 | VOCM and input common mode | 1.2 V in every bench |
 | Load on each output | 8 pF and 5 kOhm to ground |
 | Test circuit | gain-of-2 inverting amplifier, R1 = 10 kOhm, R2 = 20 kOhm; unity-gain inverting (R2 = R1) for the step benches |
-| Supply current | at most 1.464 mA, at ff, 3.6 V and 100 C, on the extracted netlist (the run of commit 0549bf2 under Rows after extraction) |
+| Supply current | at most 1.464 mA, at ff, 3.6 V and 100 C, on the extracted netlist (the run of commit 3f6b4bc under Rows after extraction) |
 
 ## Ports
 
@@ -46,30 +46,30 @@ Every binding row is met on the RC-extracted layout at every corner that the row
 
 | Row | Limit | Schematic | Where | Extracted | Where |
 |---|---|---|---|---|---|
-| dc_gain | at least 60 dB | 62.391 dB | ff 100 C | 62.311 dB | ff 100 C |
-| bandwidth | at least 5 MHz | 17.621 MHz | ss 100 C | 17.124 MHz | ss 100 C |
-| phase_margin_tt | at least 60 deg | 63.706 deg | tt 0 C | 61.403 deg | tt 0 C |
-| phase_margin | at least 50 deg | 57.005 deg | ff 0 C | 54.770 deg | ff 0 C |
-| cm1_phase_margin | at least 45 deg | 65.677 deg | ff 100 C | 63.989 deg | ff 100 C |
-| cm2_phase_margin | at least 45 deg | 81.170 deg | ff 0 C | 80.969 deg | ff 0 C |
-| output_cm_error | at most 50 mV | 23.747 mV | ff 100 C | 23.883 mV | ff 100 C |
-| offset_sigma | at most 2 mV | 1.0837 mV | tt 3.0 V, 40 samples | 1.2036 mV | tt 3.0 V, 40 samples |
+| dc_gain | at least 60 dB | 62.391 dB | ff 100 C | 62.310 dB | ff 100 C |
+| bandwidth | at least 5 MHz | 17.434 MHz | ss 100 C | 16.965 MHz | ss 100 C |
+| phase_margin_tt | at least 60 deg | 64.349 deg | tt 0 C | 62.133 deg | tt 0 C |
+| phase_margin | at least 50 deg | 57.613 deg | ff 0 C | 55.461 deg | ff 0 C |
+| cm1_phase_margin | at least 45 deg | 56.016 deg | ff 0 C | 52.698 deg | ff 0 C |
+| cm2_phase_margin | at least 45 deg | 50.716 deg | ff 0 C | 47.141 deg | ff 0 C |
+| output_cm_error | at most 50 mV | 23.747 mV | ff 100 C | 23.892 mV | ff 100 C |
+| offset_sigma | at most 2 mV | 1.0840 mV | tt 3.0 V, 40 samples | 1.0476 mV | tt 3.0 V, 40 samples |
 | offset_yield | at least 0.95 | 1 | tt 3.0 V, 40 samples | 1 | tt 3.0 V, 40 samples |
 | supply_current | at most 2.5 mA | 1.4719 mA | ff 100 C, 3.6 V | 1.4641 mA | ff 100 C, 3.6 V |
 | startup | at most 10 us | 1.334 us | ss 100 C | 1.401 us | ss 100 C |
 | input_noise (stretch) | at most 20 nV/rtHz | 10.040 nV/rtHz | ss 100 C | 10.351 nV/rtHz | ss 100 C |
 | flicker_corner (stretch) | none | 65.57 kHz | tt | 63.32 kHz | tt |
-| diff_settling (stretch) | at most 150 ns | 44.04 ns | ff 27 C | 49.89 ns | ff 27 C |
-| cm_settling (stretch) | at most 150 ns | 1.878 ns | ss 27 C | 11.457 ns | ff 27 C |
-| layout_area (stretch) | at most 40,000 um2 | | | 76,946 um2 | bounding box |
+| diff_settling (stretch) | at most 150 ns | 43.18 ns | ff 27 C | 48.92 ns | ff 27 C |
+| cm_settling (stretch) | at most 150 ns | 6.07 ns | ss 27 C | 33.46 ns | ff 27 C |
+| layout_area (stretch) | at most 40,000 um2 | | | 76,505 um2 | bounding box |
 
-The extracted figures are those of `signoff run signoff/opamp.toml` on the tree committed as 0549bf2 (8 cores, 10 min 53 s, SIGNOFF PASS). The schematic figures are those of `signoff sim signoff/opamp.toml ac cmloop offset noise step cmstep startup --schematic -j 2` at commit 64b6b57, whose benches and sizes are those of 0549bf2.
+The extracted figures are those of `signoff run signoff/opamp.toml` on the tree of commit 3f6b4bc (4 cores, 16 min 18 s), in which every check passed but rebuilt, because the floorplan picture and the LEF of the new layout were copied into doc/ and lef/ only after that run started. The schematic figures are those of `signoff sim signoff/opamp.toml ac cmloop offset noise step cmstep startup --schematic -j 2` at the same commit.
 
-Extraction costs most in the phase margins, 2.3 degrees at tt and 0 C and 2.2 degrees at ff and 0 C, and leaves 1.4 degrees on phase_margin_tt and 4.8 degrees on phase_margin. The extracted netlist holds 4,341 fF of wiring capacitance (signoff's wiring_fF figure). Summed over the nodes of each net in that netlist, each first-stage output (X1, X2) carries about 180 fF of it, 43 fF of which lies between X1 and X2, and each output about 414 fF, which is small beside the 8 pF load. The capacitance at X1 and X2 adds to that of the drivers' gates, which, with Cc and the load, sets the non-dominant pole of a Miller op-amp. No run separated the share of each net in the lost margin.
+The second-stage common-mode loop has the least margin: 47.1 degrees at ff and 0 C after extraction, 2.1 degrees over its row, and 50.7 degrees on the schematic. The design review's section The sense capacitors gives the runs with and without the sense capacitors that it lost. Extraction costs 2.2 degrees of differential phase margin at tt and 0 C and 2.2 degrees at ff and 0 C. The extracted netlist holds 4,229 fF of wiring capacitance (signoff's wiring_fF figure). Summed over the nodes of each net in the extracted netlist of the op-amp with Cs (commit 0549bf2), each first-stage output (X1, X2) carried about 180 fF of it, 43 fF of which lay between X1 and X2, and each output about 414 fF, which is small beside the 8 pF load. The capacitance at X1 and X2 adds to that of the drivers' gates, which, with Cc and the load, sets the non-dominant pole of a Miller op-amp. No run separated the share of each net in the lost margin.
 
-The offset sigma rises from 1.084 to 1.204 mV, but the two runs do not give each device the same draw: the offset of each sample differs between them with a sigma of 1.36 mV, because the extracted netlist names its devices differently. A sigma from 40 samples spreads by about 11 % from one draw to another, so the rise is within that spread. The mean offset, the systematic part, moved from -0.095 to -0.123 mV.
+The offset sigma of the two runs differs by 0.04 mV, but the runs do not give each device the same draw, because the extracted netlist names its devices differently. On the op-amp with Cs the offsets of the same 40 samples differed between the schematic and the extracted netlist with a sigma of 1.36 mV. A sigma from 40 samples spreads by about 11 % from one draw to another, so the two figures agree within that spread.
 
-The common-mode step settles in 11.5 ns on the extracted netlist instead of 1.9 ns on the schematic. Its cause was not looked into, because the row is a stretch row with a limit of 150 ns.
+The common-mode step settles in 33.5 ns on the extracted netlist and 6.1 ns on the schematic. Its cause was not looked into, because the row is a stretch row with a limit of 150 ns.
 
 ## Plots
 
@@ -131,7 +131,7 @@ ss_low is ss with low R and C, and ff_high is ff with high R and C. The differen
 
 ## Devices
 
-The table gives the size and operating point of every device of the schematic of record at tt, 3.3 V and 27 C, in the ac bench's gain-of-2 circuit with the inputs and outputs at their common mode. It is the output of `make oppoints` at commit afe140a (benches/opamp/oppoints.sp, with benches/opamp/oppoints.tcl, which scales the first finger's currents and conductances by the finger count). W and L are those of one finger. Every device is in saturation, and the least VDS - VDSAT is 612 mV, that of the loads M3, M4. `make oppoints CORNER=ss` gives the table at another corner.
+The table gives the size and operating point of every device of the schematic of record at tt, 3.3 V and 27 C, in the ac bench's gain-of-2 circuit with the inputs and outputs at their common mode. It is the output of `make oppoints` at commits afe140a and 3f6b4bc, which gave the same table (benches/opamp/oppoints.sp, with benches/opamp/oppoints.tcl, which scales the first finger's currents and conductances by the finger count). W and L are those of one finger. Every device is in saturation, and the least VDS - VDSAT is 612 mV, that of the loads M3, M4. `make oppoints CORNER=ss` gives the table at another corner.
 
 | Device | Instance | Fingers | W, um | L, um | ID, uA | gm, uS | gds, uS | gm/ID, 1/V | VGS - Vth, mV | VDS, V | VDSAT, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -232,15 +232,14 @@ The supply is split the same way: the tail mirror and M11, M12 hang on a rail of
 
 ## Area
 
-The op-amp's bounding box, the outer ring included, is 171.27 by 449.27 um, 76,946 um2 (`signoff run signoff/opamp.toml` on the tree committed as 0549bf2, figure opamp.area_um2). The stretch row layout_area asks at most 40,000 um2 and is missed by a factor of 1.92. It is not a binding row and stands in no pending row; it is printed here and by every sign-off run.
+The op-amp's bounding box, the outer ring included, is 171.27 by 446.69 um, 76,505 um2 (`signoff run signoff/opamp.toml` on the tree of commit 3f6b4bc, figure opamp.area_um2). The stretch row layout_area asks at most 40,000 um2 and is missed by a factor of 1.91. The sense capacitors, which the op-amp held until commit 3f6b4bc, took 441 um2 of the box, 76,946 um2 before. It is not a binding row and stands in no pending row; it is printed here and by every sign-off run.
 
-The 15 primitives, each in its own guard ring, cover 34,300 um2 of the box, read from build/gds/opamp.gds as the bounding box of each instance of the top cell with KLayout's Python module. The rest is the channels between the rows, the outer ring and the empty sides of the rows that are narrower than the tail mirror.
+The 14 primitives, each in its own guard ring, cover 30,965 um2 of the box, read from build/gds/opamp.gds as the bounding box of each instance of the top cell with KLayout's Python module. The rest is the channels between the rows, the outer ring and the empty sides of the rows that are narrower than the tail mirror.
 
 | Primitive | Cell | Width x height, um | Area, um2 |
 |---|---|---|---|
 | XTAIL | vt_mirror_p_w12_l8_u2x16x14_r4 | 158.46 x 79.07 | 12,529 |
 | XCC | vt_caparray_s8_u12x12 | 77.65 x 88.83 | 6,898 |
-| XCS | vt_caparray_s10_u2x2 | 56.85 x 58.79 | 3,342 |
 | XM5M6 | vt_pair_n_w3p5_l1_f64_r2 | 98.94 x 21.03 | 2,081 |
 | XM7M8 | vt_mirror_p_w10_l1_u2x16x16_r1 | 100.97 x 18.57 | 1,875 |
 | XM1M2 | vt_pair_p_w12p5_l1p5_f16_r2 | 41.45 x 41.07 | 1,703 |
@@ -254,13 +253,13 @@ The 15 primitives, each in its own guard ring, cover 34,300 um2 of the box, read
 | XM13 | vt_mirror_n_w2_l1_u2x4_r1 | 22.9 x 9.64 | 221 |
 | XM15M16 | vt_pair_n_w3p5_l1_f4_r1 | 17.34 x 11.84 | 205 |
 
-The tail mirror sets the width: its 2 x 16 x 14 fingers of 12 um by 8 um are one row about 557 um long, folded into four rows 158 um wide. The Miller capacitors set much of the height. Even packed with no channel, the primitives alone would cover 34,300 um2, 86 % of the stretch row's bound, so the row is out of reach in this floorplan of stacked rows; only a floorplan that sets the narrow primitives side by side beside the tail and the capacitors, or a tail mirror of shorter fingers, comes near it. Neither was tried, because every binding row is met and the tail's length buys its matching and output resistance.
+The tail mirror sets the width: its 2 x 16 x 14 fingers of 12 um by 8 um are one row about 557 um long, folded into four rows 158 um wide. The Miller capacitors set much of the height. Even packed with no channel, the primitives alone would cover 30,965 um2, 77 % of the stretch row's bound, so the row is out of reach in this floorplan of stacked rows; only a floorplan that sets the narrow primitives side by side beside the tail and the capacitors, or a tail mirror of shorter fingers, comes near it. Neither was tried, because every binding row is met and the tail's length buys its matching and output resistance.
 
 ## LEF view
 
 lef/opamp.lef is the op-amp's abstract for a block that places it. tools/lef.tcl writes it with Magic's `lef write -hide -pinonly` from the layout in build/opamp/mag, `make` writes build/lef/opamp.lef, and `make lef` copies it into lef/. signoff's rebuilt check holds the committed view equal to the one just built, and its lef check compares it with the layout.
 
-- MACRO opamp, CLASS BLOCK, SIZE 170.930 BY 448.840 um, the box that Magic gives the cell. It is 0.34 um narrower and 0.43 um lower than the GDS bounding box above: the LEF box ends with the outer ring's diffusion, local interconnect and metal, at x = -85.465 to 85.465 um and y = -446.43 to 2.41 um, and the GDS box with the 5 V implant (layer 75/20, hvi) that reaches 0.17 um past the ring at the sides and 0.215 um at the top and bottom (layers read from build/gds/opamp.gds with KLayout's Python module).
+- MACRO opamp, CLASS BLOCK, SIZE 170.930 BY 446.260 um, the box that Magic gives the cell. It is 0.34 um narrower and 0.43 um lower than the GDS bounding box above: the LEF box ends with the outer ring's diffusion, local interconnect and metal, at x = -85.465 to 85.465 um and y = -443.85 to 2.41 um, and the GDS box with the 5 V implant (layer 75/20, hvi) that reaches 0.17 um past the ring at the sides and 0.215 um at the top and bottom (layers read from build/gds/opamp.gds with KLayout's Python module).
 - Eight pins on metal4 at the ring's outer edge, the areas of the port labels, in the schematic's port order. INP, INN, VOCM and IREF are DIRECTION INPUT and OUTP, OUTN OUTPUT, all USE ANALOG; VDD is INOUT and USE POWER, VSS INOUT and USE GROUND. layout.tcl sets each port's direction and use, and refuses a port that has none.
 - Every other shape is an obstruction on its layer (-hide), from nwell and li1 to metal4, so that a router reaches the op-amp only at its edge pins. Metal5 is free over the block.
 

@@ -486,7 +486,7 @@ proc vt::crossings::markdown {result rows corners header} {
     lappend out "| This file | `[dict get $header written command]` | [dict get $header written commit] |" ""
     lappend out "Each crossing is a corner of signoff/crossings.toml, which includes signoff/opamp.toml,\
         run on the RC-extracted op-amp with its supply set by `--at vdd`. The R and C corner sets the\
-        kit's res_high_po and MIM capacitor models (Rz, Rs, Cc and Cs), and the extracted wiring is the\
+        kit's res_high_po and MIM capacitor models (Rz, Rs and Cc), and the extracted wiring is the\
         same at every corner. The ac and cmloop rows run at 0, 27 and 100 C. Each offset crossing runs\
         the 40 mismatch samples of the offset rows at the temperature shown, with the same seeds, and so\
         the same draws, at every corner." ""

@@ -534,3 +534,44 @@ With the long tail alone the gain of the path was still about 1 at ss and 0 C, a
 After the change the gain of the path is 0.11 to 0.35 over the nine conditions (0.35 at ss and 0 C), and the first-stage loop has 49 to 58 dB of DC gain and 65.7 to 78.1 degrees of margin.
 The costs are a gain about 1.5 dB lower on the bench (62.4 dB at the worst corner), a phase margin at tt of 63.7 to 64.4 degrees against 66.6 before, and M0's larger area.
 The output common-mode error fell from 30.0 to 23.7 mV at its worst (ff, 100 C), and the start-up time rose from under 0.9 us to 1.33 us at its worst.
+
+The sense capacitors
+~~~~~~~~~~~~~~~~~~~~
+
+A review of the op-amp's schematic drew random mutations of it (seed 20261226, a score and not a gate) and found two that every row passed: one dropped the sense capacitors Cs across the output sense resistors Rs, and one moved a Cs plate from OUTP to VOCM.
+Without Cs the second-stage common-mode margin fell from 81 to 94 degrees to 50.7 to 65.6 degrees on the schematic, so Cs bought about 30 degrees that no row held.
+The review asked to decide from the extracted netlist whether Cs is needed for the 45-degree rows at every corner, and to keep it if it is and remove it if it is not.
+
+Each run below is on the RC-extracted op-amp unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - cm1_phase_margin
+     - cm2_phase_margin
+   * - With Cs, ``signoff sim signoff/opamp.toml cmloop -j 2`` on the layout of commit 0549bf2, nine conditions
+     - 63.99 to 76.06 degrees
+     - 80.97 to 93.88 degrees
+   * - The same extracted netlists with the four Cs capacitors deleted, benches/opamp/cmloop.tcl run on each, nine conditions
+     - 53.75 to 63.87 degrees
+     - 49.58 (ff, 0 C) to 62.94 degrees
+   * - The same deletion at ff 3.0 V, fs and sf 3.6 V and ss with low R and C at 3.6 V, all at 0 C, from ``signoff sim signoff/crossings.toml cmloop``
+     - 54.74 to 58.48 degrees
+     - 51.60 to 53.55 degrees
+   * - Cs removed from the sizes, the schematic and the layout, ``signoff run signoff/opamp.toml`` on the tree of commit 3f6b4bc, nine conditions
+     - 52.70 to 63.15 degrees
+     - 47.14 (ff, 0 C) to 61.72 degrees
+   * - The same op-amp at the 36 crossings of runs/crossings.md (``tclsh tools/crossings.tcl run`` on commit 3f6b4bc)
+     - 53.98 degrees at the least
+     - 49.85 degrees at the least
+   * - The same op-amp on its schematic, ``signoff sim ... --schematic`` at commit 3f6b4bc
+     - 56.02 to 66.90 degrees
+     - 50.72 (ff, 0 C) to 65.56 degrees
+
+Without Cs both common-mode loops keep their 45-degree rows at every binding condition and at every crossing, so Cs is not needed for those rows, and it was removed from blocks/opamp/sizing.tcl, sizes.tcl, schematic.tcl, layout.tcl, the xschem schematic and the Verilog-A model.
+With it goes the fault that the review drew, since no capacitor is left to miswire.
+The removal takes 441 um2 off the bounding box (76,946 to 76,505 um2), and every other row and all five faults still pass in the run of commit 3f6b4bc.
+It costs margin: the second-stage loop keeps 2.1 degrees over its row at ff and 0 C, the first-stage loop, which the second stage loads, falls from 64.0 to 52.7 degrees at its worst, and the common-mode step (a stretch row) settles in 33.5 ns at ff and 27 C instead of 11.5 ns.
+The redrawn layout reads 2.4 degrees lower than the deletion from the old extracted netlist, and no run separated how much of that comes from the SENSE wiring that replaced the capacitors' straps.
+A later change that costs the second-stage loop more than 2 degrees at ff and 0 C will fail cm2_phase_margin, and Cs across Rs, at the 0.41 pF a side that it had, is the known repair.

@@ -137,7 +137,7 @@ signoff sim judges each row at the corners that it is given, so the ff run judge
 
 ## Crossings
 
-The binding rows hold at the three corners of signoff/opamp.limits.toml. The other crossings of the specification's ranges are run once outside CI with `make crossings`, which runs tools/crossings.tcl (about 45 minutes on 4 cores with two jobs; set VT_JOBS to change the job count). It runs `signoff sim` on signoff/crossings.toml, a configuration that includes signoff/opamp.toml and adds the corners sf and fs (typical R and C), ss_low (ss with low R and C) and ff_high (ff with high R and C), with the supply set by `--at vdd`. signoff/opamp.toml does not include that file, so `make test` never runs it. The R and C corner moves the kit's res_high_po and MIM models (Rz, Rs, Cc and Cs), and the extracted wiring stays as extracted.
+The binding rows hold at the three corners of signoff/opamp.limits.toml. The other crossings of the specification's ranges are run once outside CI with `make crossings`, which runs tools/crossings.tcl (about 45 minutes on 4 cores with two jobs; set VT_JOBS to change the job count). It runs `signoff sim` on signoff/crossings.toml, a configuration that includes signoff/opamp.toml and adds the corners sf and fs (typical R and C), ss_low (ss with low R and C) and ff_high (ff with high R and C), with the supply set by `--at vdd`. signoff/opamp.toml does not include that file, so `make test` never runs it. The R and C corner moves the kit's res_high_po and MIM models (Rz, Rs and Cc), and the extracted wiring stays as extracted.
 
 | Bench | Crossings |
 |---|---|

@@ -73,7 +73,7 @@ The common-mode step settles in 33.5 ns on the extracted netlist and 6.1 ns on t
 
 ## Plots
 
-The plots are drawn by `make datasheet` at commit da698a0 from runs of the benches on the RC-extracted layout, each corner at its own supply and temperature: tt at 3.3 V and 27 C, ss at 3.0 V and 100 C, and ff at 3.6 V and 0 C. The test circuit is the gain-of-2 inverting amplifier with 8 pF and 5 kOhm on each output, and the unity-gain inverting amplifier for the two step responses. Each run extracts the layout again, and the extracted net pieces are named differently from one extraction to the next, so the figures of two runs of one condition can differ in the fourth digit (61.583 and 61.588 degrees at tt in two runs of `make datasheet`).
+The plots are drawn by `make datasheet` at commit 5508a5d from runs of the benches on the RC-extracted layout, each corner at its own supply and temperature: tt at 3.3 V and 27 C, ss at 3.0 V and 100 C, and ff at 3.6 V and 0 C. The test circuit is the gain-of-2 inverting amplifier with 8 pF and 5 kOhm on each output, and the unity-gain inverting amplifier for the two step responses. Each run extracts the layout again, and the extracted net pieces are named differently from one extraction to the next, so the figures of two runs of one condition can differ in the fourth digit (61.583 and 61.588 degrees at tt in two runs of `make datasheet` on the op-amp with Cs).
 
 ![Differential loop gain](opamp_loop.png)
 
@@ -81,9 +81,9 @@ The differential loop gain is the return ratio of the ac bench's Tian probe at t
 
 | Corner | Open-loop gain | Crossover | Phase margin | Closed-loop bandwidth |
 |---|---|---|---|---|
-| tt, 3.3 V, 27 C | 65.6 dB | 13.4 MHz | 61.6 deg | 23.4 MHz |
-| ss, 3.0 V, 100 C | 62.7 dB | 10.5 MHz | 67.9 deg | 17.1 MHz |
-| ff, 3.6 V, 0 C | 66.6 dB | 15.7 MHz | 54.8 deg | 28.0 MHz |
+| tt, 3.3 V, 27 C | 65.6 dB | 13.5 MHz | 62.3 deg | 23.3 MHz |
+| ss, 3.0 V, 100 C | 62.7 dB | 10.6 MHz | 68.7 deg | 17.0 MHz |
+| ff, 3.6 V, 0 C | 66.6 dB | 15.8 MHz | 55.5 deg | 28.1 MHz |
 
 ![Common-mode loop gains](opamp_cmloop.png)
 
@@ -91,20 +91,20 @@ The cmloop bench breaks each common-mode loop at its control net.
 
 | Loop at tt, 3.3 V, 27 C | Broken at | Gain at 10 Hz | Crossover | Phase margin |
 |---|---|---|---|---|
-| first stage | CMFB1 | 54.1 dB | 14.7 MHz | 70.4 deg |
-| second stage | SENSE | 23.1 dB | 17.8 MHz | 87.2 deg |
+| first stage | CMFB1 | 54.1 dB | 14.2 MHz | 57.9 deg |
+| second stage | SENSE | 23.1 dB | 17.4 MHz | 53.2 deg |
 
 ![Differential step response](opamp_step.png)
 
-The differential output settles within 1 % of the 0.2 V step in 47.2 ns at tt, 41.2 ns at ss and 47.2 ns at ff. Each dot marks the settling time.
+The differential output settles within 1 % of the 0.2 V step in 45.0 ns at tt, 39.7 ns at ss and 46.3 ns at ff. Each dot marks the settling time.
 
 ![Common-mode step response](opamp_cmstep.png)
 
-After a 0.1 V common-mode step at the inputs, the output common mode moves by at most 6.2 mV (ss). It settles within 1 % of the step in 10.8 ns at tt and ff and 11.8 ns at ss.
+After a 0.1 V common-mode step at the inputs, the output common mode moves by at most 7.0 mV (ss). It settles within 1 % of the step in 14.7 ns at tt, 16.6 ns at ss and 32.6 ns at ff.
 
 ![Offset histogram](opamp_offset.png)
 
-The histogram shows the 40 mismatch samples of the offset rows at tt, 3.0 V and 27 C, with the seeds that `signoff run` draws. The sigma is 1.20 mV against the limit of 2 mV, and all 40 samples lie within 6 mV.
+The histogram shows the 40 mismatch samples of the offset rows at tt, 3.0 V and 27 C, with the seeds that `signoff run` draws. The sigma is 1.05 mV against the limit of 2 mV, and all 40 samples lie within 6 mV (from -1.78 to 2.83 mV).
 
 ![Input-referred noise density](opamp_noise.png)
 
@@ -112,22 +112,22 @@ The noise is the op-amp's own, with every testbench resistor noiseless. It is 8.
 
 ## Crossings of the supply, process and passive ranges
 
-The RC-extracted op-amp meets every binding row at every crossing of the specification's ranges that `tclsh tools/crossings.tcl run` ran on commit 7f515d1, and runs/crossings.md lists each figure. These crossings are run outside CI.
+The RC-extracted op-amp meets every binding row at every crossing of the specification's ranges that `tclsh tools/crossings.tcl run` ran on commit 3f6b4bc, and runs/crossings.md lists each figure. These crossings are run outside CI.
 
 | Row | Limit | Worst | Crossing |
 |---|---|---|---|
 | dc_gain | at least 60 dB | 62.10 dB | sf, 3.0 V, 100 C |
-| bandwidth | at least 5 MHz | 17.50 MHz | ff_high, 3.0 V, 100 C |
-| phase_margin | at least 50 deg | 55.22 deg | ss_low, 3.6 V, 0 C |
-| phase_margin_tt | at least 60 deg | 61.07 deg | tt, 3.6 V, 0 C |
-| cm1_phase_margin | at least 45 deg | 63.93 deg | ss_low, 3.6 V, 100 C |
-| cm2_phase_margin | at least 45 deg | 81.08 deg | ss_low, 3.6 V, 0 C |
-| output_cm_error | at most 50 mV | 23.88 mV | ff_high, 3.6 V, 100 C |
+| bandwidth | at least 5 MHz | 17.35 MHz | ff_high, 3.0 V, 100 C |
+| phase_margin | at least 50 deg | 55.90 deg | ss_low, 3.6 V, 0 C |
+| phase_margin_tt | at least 60 deg | 61.80 deg | tt, 3.6 V, 0 C |
+| cm1_phase_margin | at least 45 deg | 53.98 deg | ss_low, 3.6 V, 0 C |
+| cm2_phase_margin | at least 45 deg | 49.85 deg | fs, 3.6 V, 0 C |
+| output_cm_error | at most 50 mV | 23.89 mV | ff_high, 3.6 V, 100 C |
 | supply_current | at most 2.5 mA | 1.482 mA | sf, 3.0 V, 100 C |
-| offset_sigma | at most 2 mV | 1.204 mV | ff, 3.6 V, 0 C |
+| offset_sigma | at most 2 mV | 1.049 mV | ff_high, 3.6 V, 0 C |
 | offset_yield | at least 0.95 | 1 | every offset crossing |
 
-ss_low is ss with low R and C, and ff_high is ff with high R and C. The differential phase margin follows the passive corner rather than the transistors. It is about 67 degrees with R and C high, 61 degrees with them typical, and 55 to 56 degrees with them low, because the crossover moves from about 13.0 to 15.5 MHz. The output common-mode error grows with the supply, from 0.2 to 11 mV at 3.0 V to 12 to 24 mV at 3.6 V.
+ss_low is ss with low R and C, and ff_high is ff with high R and C. The differential phase margin follows the passive corner rather than the transistors, because the crossover moves with R and C. The output common-mode error grows with the supply. The least common-mode margin of the crossings, 49.85 degrees, is above that of the binding ff corner at 0 C, 47.1 degrees.
 
 ## Devices
 

@@ -615,7 +615,7 @@ proc layout::route {} {
     hwire IREF $iref_y -30 $left
     dict set wiring IREF [list $left $iref_y]
 
-    # Sense node: Rs pads, Cs bottom-plate straps and the CMFB pair's gate
+    # Sense node: Rs pads and the CMFB pair's gate
     set sense_y [grid [expr {[top XRS] + 2.0}]]
     drop XM15M16 GA SENSE 7 $sense_y
     via3 SENSE 7 $sense_y

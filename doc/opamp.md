@@ -65,7 +65,7 @@ Every binding row is met on the RC-extracted layout at every corner that the row
 
 The extracted figures are those of `signoff run signoff/opamp.toml` on the tree of commit 3f6b4bc (4 cores, 16 min 18 s), in which every check passed but rebuilt, because the floorplan picture and the LEF of the new layout were copied into doc/ and lef/ only after that run started. The schematic figures are those of `signoff sim signoff/opamp.toml ac cmloop offset noise step cmstep startup --schematic -j 2` at the same commit.
 
-The second-stage common-mode loop has the least margin: 47.1 degrees at ff and 0 C after extraction, 2.1 degrees over its row, and 50.7 degrees on the schematic. The design review's section The sense capacitors gives the runs with and without the sense capacitors that it lost. Extraction costs 2.2 degrees of differential phase margin at tt and 0 C and 2.2 degrees at ff and 0 C. The extracted netlist holds 4,229 fF of wiring capacitance (signoff's wiring_fF figure). Summed over the nodes of each net in the extracted netlist of the op-amp with Cs (commit 0549bf2), each first-stage output (X1, X2) carried about 180 fF of it, 43 fF of which lay between X1 and X2, and each output about 414 fF, which is small beside the 8 pF load. The capacitance at X1 and X2 adds to that of the drivers' gates, which, with Cc and the load, sets the non-dominant pole of a Miller op-amp. No run separated the share of each net in the lost margin.
+The second-stage common-mode loop has the least margin: 47.1 degrees at ff and 0 C after extraction, 2.1 degrees over its row, and 50.7 degrees on the schematic. The design review, section The sense capacitors, gives the runs with and without the sense capacitors Cs across Rs, which the op-amp held until commit 3f6b4bc. Extraction costs 2.2 degrees of differential phase margin at tt and 0 C and 2.2 degrees at ff and 0 C. The extracted netlist holds 4,229 fF of wiring capacitance (signoff's wiring_fF figure). Summed over the nodes of each net in the extracted netlist of the op-amp with Cs (commit 0549bf2), each first-stage output (X1, X2) carried about 180 fF of it, 43 fF of which lay between X1 and X2, and each output about 414 fF, which is small beside the 8 pF load. The capacitance at X1 and X2 adds to that of the drivers' gates, which, with Cc and the load, sets the non-dominant pole of a Miller op-amp. No run separated the share of each net in the lost margin.
 
 The offset sigma of the two runs differs by 0.04 mV, but the runs do not give each device the same draw, because the extracted netlist names its devices differently. On the op-amp with Cs the offsets of the same 40 samples differed between the schematic and the extracted netlist with a sigma of 1.36 mV. A sigma from 40 samples spreads by about 11 % from one draw to another, so the two figures agree within that spread.
 
@@ -293,7 +293,7 @@ A fit of A0(1 - s/z)/((1 + s/p1)(1 + s/p2)) to the open-loop response from 10 Hz
 | idd_ma | 1.4759 mA | 1.4750 mA | 5 % |
 | slew_v_us | 36.54 V/us | 36.58 V/us | 20 % |
 
-gcm and fcm were fitted while the schematic still held sense capacitors Cs across Rs, and were not fitted again after Cs was removed, so the model's common-mode loop is faster than the op-amp's, and no test compares its common-mode dynamics. The model does not follow temperature, supply, corner or the current into IREF, and it holds no noise and no mismatch beyond the offset vos, a source in series with INP. Its first-stage outputs are internal nodes, so the start-up bench, which reads X1 and X2, refuses it. It holds the output common mode at VOCM for every VOCM, where the schematic's common-mode loop leaves its range, for example at 2.08 V for a VOCM of 2.2 V in a DC sweep run outside the tests.
+gcm and fcm were fitted while the schematic still held sense capacitors Cs across Rs, and were not fitted again after Cs was removed, and no test compares the model's common-mode dynamics with the op-amp's. The model does not follow temperature, supply, corner or the current into IREF, and it holds no noise and no mismatch beyond the offset vos, a source in series with INP. Its first-stage outputs are internal nodes, so the start-up bench, which reads X1 and X2, refuses it. It holds the output common mode at VOCM for every VOCM, where the schematic's common-mode loop leaves its range, for example at 2.08 V for a VOCM of 2.2 V in a DC sweep run outside the tests.
 
 ## Building and checking
 

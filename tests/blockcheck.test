@@ -7,7 +7,7 @@ puts "blockcheck.test: the op-amp's primitives against its schematic and sizes, 
 
 namespace eval vt::test {
     variable opamp_cases [file join $root tests cases opampcheck]
-    variable axis {XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XRS XCS}
+    variable axis {XM1M2 XM3M4 XM5M6 XM7M8 XCC XRZ XM9M10 XRS}
 }
 
 # Write a whole file
@@ -226,7 +226,7 @@ test blockcheck-1.1 {the stand-in is drawn, its primitives flattened and its sch
         [dict get $vt::test::written status] \
         [llength [split [string trim [vt::test::slurp \
             [file join $vt::test::base flat primitives.txt]]] \n]]
-} -result {0 0 0 13}
+} -result {0 0 0 12}
 
 test blockcheck-1.2 {the command line passes the stand-in with a line for every instance} -setup {
     set spice [vt::test::scratch opampcheck]
@@ -242,10 +242,10 @@ test blockcheck-1.2 {the command line passes the stand-in with a line for every 
         [lindex $lines 0] [lindex $lines end-1] [lindex $lines end]
 } -cleanup {
     file delete -force $spice
-} -result {0 {} 15 {opamp: 15 primitive instances and 2 other uses, 15 instances in the schematic} {axis: x = 0.0000 um, the farthest centroid of 9 instances is XM1M2's device A (DA GA S), 0.0000 um from it} {opamp: layout, schematic and sizes.tcl hold the same primitives, every primitive passes the layout check, and every axis instance is on the axis}}
+} -result {0 {} 14 {opamp: 14 primitive instances and 2 other uses, 14 instances in the schematic} {axis: x = 0.0000 um, the farthest centroid of 8 instances is XM1M2's device A (DA GA S), 0.0000 um from it} {opamp: layout, schematic and sizes.tcl hold the same primitives, every primitive passes the layout check, and every axis instance is on the axis}}
 
 test blockcheck-1.3 {the stand-in places two instances mirrored and one rotated on the axis} -body {
-    lmap id {XM3M4 XCS XRS XM1M2} {lrange [vt::test::base_transform $id] 0 1}
+    lmap id {XM3M4 XM9M10 XRS XM1M2} {lrange [vt::test::base_transform $id] 0 1}
 } -result {{-1 0} {-1 0} {0 1} {1 0}}
 
 # The three views against each other
@@ -384,7 +384,7 @@ test blockcheck-3.7 {a frame two grid steps wider on the right moves the axis on
     set errors [vt::test::opamp_outcome [vt::test::widen 2]]
     list [llength $errors] [lindex $errors 0] \
         [llength [lsearch -all -glob $errors "*: off-centre: * 0.0050 um left of the axis at x = 0.0050 um"]]
-} -result {19 {XM1M2: off-centre: device A (DA GA S) has its centroid at x = 0.0000 um in the op-amp, 0.0050 um left of the axis at x = 0.0050 um} 19}
+} -result {17 {XM1M2: off-centre: device A (DA GA S) has its centroid at x = 0.0000 um in the op-amp, 0.0050 um left of the axis at x = 0.0050 um} 17}
 
 test blockcheck-3.8 {an instance far from the axis passes when it is not an axis instance} -body {
     set transform [vt::test::base_transform XM13]

@@ -121,7 +121,7 @@ test opamp_sizing-1.4 {every primitive is defined once and used in the op-amp} -
     }
     list [llength $defined] [llength [lsort -unique $defined]] \
         [expr {[lsort $defined] eq [lsort -unique $used]}]
-} -result {15 15 1}
+} -result {14 14 1}
 
 test opamp_sizing-1.5 {R1, R2 and IREF of both loop benches and the open-loop bench equal sizes.tcl} -body {
     namespace eval ::sizes {}

@@ -15,5 +15,4 @@ namespace eval sizes {
     variable miller {caparray 10 2:8}
     variable zero {resarray 1.41 4 2:4}
     variable sense_res {resarray 0.35 0.51 2:2}
-    variable sense_cap {caparray 2 2:2}
 }

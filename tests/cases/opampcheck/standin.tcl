@@ -9,9 +9,8 @@ namespace eval standin {
         {XM7M8   axis  0}
         {XCC     axis  0}
         {XRZ     axis  0}
-        {XM9M10  axis  0}
+        {XM9M10  axis  h}
         {XRS     axis  90}
-        {XCS     axis  h}
         {XM11M12 left  0}
         {XM13    right h}
         {XM15M16 left  0}

@@ -226,7 +226,7 @@ The P half of each differential path lies left of the axis and the N half at the
 
 The first stage's ground is three rails that meet only at the VSS pin: the drivers' rail, which the second-stage CMFB rail joins through the outer ring, the loads' rail, which carries only the sources of M3 and M4, and the sense rail of M9, M10 and the diode M13. The diode M13 sets the loads' gate voltage, and while its current and that of the loads shared one rail, the diode's current moved the loads' sources. That closes a second loop around the first-stage CMFB, from CMFB1 through M13's current, the ground wiring, the loads' sources, X1 and X2 and the sense pair back to CMFB1, which the break at the loads' gates does not open.
 
-The cmloop bench showed it on the RC-extracted layout with one ground rail for the whole first stage (a working state of the layout, not committed): `signoff sim signoff/opamp.toml cmloop --corner tt` gave loop 1 a return ratio of 61.6 dB at -180 degrees at 10 Hz at 0 C, and the bench refused it as not negative feedback. In that run's voltage injection, the ground under the loads' sources moved 2.6 mV for each volt on CMFB1, and the loads' gain of about 290 from source to X1 with the sense path's gain of about 2.4 back to CMFB1 gave the second loop a gain of about 1.8. With the rails apart, the same command on the layout as committed gave 55.7 dB and a phase margin of 71.1 degrees at 0 C, against 56.8 dB and 73.0 degrees on the schematic at 0 C (`signoff sim signoff/opamp.toml cmloop --schematic --corner tt`).
+The cmloop bench showed it on the RC-extracted layout with one ground rail for the whole first stage (a working state of the layout, not committed): `signoff sim signoff/opamp.toml cmloop --corner tt` gave loop 1 a return ratio of 61.6 dB at -180 degrees at 10 Hz at 0 C, and the bench refused it as not negative feedback. In that run's voltage injection, the ground under the loads' sources moved 2.6 mV for each volt on CMFB1, and the loads' gain of about 290 from source to X1 with the sense path's gain of about 2.4 back to CMFB1 gave the second loop a gain of about 1.8. With the rails apart, the same command on the layout of commit 4bcef14, which still held the sense capacitors, gave 55.7 dB and a phase margin of 71.1 degrees at 0 C, against 56.8 dB and 73.0 degrees on the schematic at 0 C (`signoff sim signoff/opamp.toml cmloop --schematic --corner tt`).
 
 The supply is split the same way: the tail mirror and M11, M12 hang on a rail of their own over the tail, and the output branches' 1.2 mA on a rail under the bias mirror, joined only at the VDD pin.
 

@@ -65,7 +65,7 @@ Every binding row is met on the RC-extracted layout at every corner that the row
 
 The extracted figures are those of `signoff run signoff/opamp.toml` on the tree of commit 3f6b4bc (4 cores, 16 min 18 s), in which every check passed but rebuilt, because the floorplan picture and the LEF of the new layout were copied into doc/ and lef/ only after that run started. The schematic figures are those of `signoff sim signoff/opamp.toml ac cmloop offset noise step cmstep startup --schematic -j 2` at the same commit.
 
-The second-stage common-mode loop has the least margin: 47.1 degrees at ff and 0 C after extraction, 2.1 degrees over its row, and 50.7 degrees on the schematic. The design review, section The sense capacitors, gives the runs with and without the sense capacitors Cs across Rs, which the op-amp held until commit 3f6b4bc. Extraction costs 2.2 degrees of differential phase margin at tt and 0 C and 2.2 degrees at ff and 0 C. The extracted netlist holds 4,229 fF of wiring capacitance (signoff's wiring_fF figure). Summed over the nodes of each net in the extracted netlist of the op-amp with Cs (commit 0549bf2), each first-stage output (X1, X2) carried about 180 fF of it, 43 fF of which lay between X1 and X2, and each output about 414 fF, which is small beside the 8 pF load. The capacitance at X1 and X2 adds to that of the drivers' gates, which, with Cc and the load, sets the non-dominant pole of a Miller op-amp. No run separated the share of each net in the lost margin.
+The second-stage common-mode loop has the least margin: 47.1 degrees at ff and 0 C after extraction, 2.1 degrees over its row, and 50.7 degrees on the schematic. The design review, section The sense capacitors, gives the runs with and without the sense capacitors Cs across Rs, which commit 3f6b4bc removed. Extraction costs 2.2 degrees of differential phase margin at tt and 0 C and 2.2 degrees at ff and 0 C. The extracted netlist holds 4,229 fF of wiring capacitance (signoff's wiring_fF figure). Summed over the nodes of each net in the extracted netlist of the op-amp with Cs (commit 0549bf2), each first-stage output (X1, X2) carried about 180 fF of it, 43 fF of which lay between X1 and X2, and each output about 414 fF, which is small beside the 8 pF load. The capacitance at X1 and X2 adds to that of the drivers' gates, which, with Cc and the load, sets the non-dominant pole of a Miller op-amp. No run separated the share of each net in the lost margin.
 
 The offset sigma of the two runs differs by 0.04 mV, but the runs do not give each device the same draw, because the extracted netlist names its devices differently. On the op-amp with Cs the offsets of the same 40 samples differed between the schematic and the extracted netlist with a sigma of 1.36 mV. A sigma from 40 samples spreads by about 11 % from one draw to another, so the two figures agree within that spread.
 
@@ -232,7 +232,7 @@ The supply is split the same way: the tail mirror and M11, M12 hang on a rail of
 
 ## Area
 
-The op-amp's bounding box, the outer ring included, is 171.27 by 446.69 um, 76,505 um2 (`signoff run signoff/opamp.toml` on the tree of commit 3f6b4bc, figure opamp.area_um2). The stretch row layout_area asks at most 40,000 um2 and is missed by a factor of 1.91. The sense capacitors, which the op-amp held until commit 3f6b4bc, took 441 um2 of the box, 76,946 um2 before. It is not a binding row and stands in no pending row; it is printed here and by every sign-off run.
+The op-amp's bounding box, the outer ring included, is 171.27 by 446.69 um, 76,505 um2 (`signoff run signoff/opamp.toml` on the tree of commit 3f6b4bc, figure opamp.area_um2). The stretch row layout_area asks at most 40,000 um2 and is missed by a factor of 1.91. The sense capacitors, which commit 3f6b4bc removed, took 441 um2 of the box, 76,946 um2 before. It is not a binding row and stands in no pending row; it is printed here and by every sign-off run.
 
 The 14 primitives, each in its own guard ring, cover 30,965 um2 of the box, read from build/gds/opamp.gds as the bounding box of each instance of the top cell with KLayout's Python module. The rest is the channels between the rows, the outer ring and the empty sides of the rows that are narrower than the tail mirror.
 

@@ -141,6 +141,19 @@ test datasheet-3.6 {a point is taken straight between rows, and one outside them
     list [vt::datasheet::at {{0 0} {10 100}} 1 2.5] [attempt vt::datasheet::at {{0 0} {10 100}} 1 11]
 } -result {25.0 {refused: 11 lies outside 0 to 10}}
 
+test datasheet-3.7 {the bandwidth check passes a gain 3 dB down within 0.1 dB, above and below, and fails past it} -body {
+    set bode {{10 6.0 180.0} {1e7 4.0 150.0} {1e8 -4.0 90.0}}
+    lmap gain {3.09 2.91 3.11 2.89} {
+        set row [list 2e7 $gain 120.0]
+        attempt vt::datasheet::check_bandwidth [linsert $bode 2 $row] 2e7 test
+    }
+} -result {120.0 120.0 {refused: test: the closed-loop gain is 2.890 dB under its low-frequency value at the bench's bandwidth of 2e+07 Hz}\
+    {refused: test: the closed-loop gain is 3.110 dB under its low-frequency value at the bench's bandwidth of 2e+07 Hz}}
+
+test datasheet-3.8 {a bandwidth outside the plotted sweep fails} -body {
+    attempt vt::datasheet::check_bandwidth {{10 6.0 180.0} {1e7 3.0 150.0}} 2e7 test
+} -result {refused: 2e+07 lies outside 10 to 1e+07}
+
 # Pictures
 test datasheet-4.1 {a file that is not a PNG picture fails} -body {
     on_file "not a picture\n" {vt::datasheet::check_picture FILE}

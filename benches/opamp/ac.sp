@@ -154,9 +154,12 @@ echo opamp ac: gain-of-2 inverting with R1 of $&r1 Ohm and R2 of $&r2 Ohm
 print gain_db bw_mhz vocm_err_mv idd_ma
 source $ROOT/benches/lib/margin.spice
 
-* Write the loop gain for the datasheet plots
+* Write the loop gain and the closed-loop gain for the datasheet plots
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt loop
+setplot $closed_run
+let closed = (v(outp) - v(outn)) / (v(sp) - v(sn))
+wrdata closed.txt closed
 .endc
 .end

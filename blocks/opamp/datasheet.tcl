@@ -21,7 +21,7 @@ namespace eval vt::datasheet {
     variable window_mv 6
 
     # Pictures, their size in pixels and the largest file that is published
-    variable pictures {opamp_loop opamp_cmloop opamp_step opamp_cmstep opamp_offset opamp_noise}
+    variable pictures {opamp_loop opamp_closed opamp_cmloop opamp_step opamp_cmstep opamp_offset opamp_noise}
     variable width 800
     variable height 500
     variable largest 81920
@@ -474,6 +474,44 @@ proc vt::datasheet::draw_loop {folder} {
         files $files names $names colours $hues {*}[marks $marks]]
 }
 
+# Refuse a plotted closed-loop gain that does not show the bench's bandwidth
+#
+# The gain must stand 3 dB under its value at the lowest frequency, within
+# 0.1 dB, at the bench's bandwidth.
+proc vt::datasheet::check_bandwidth {bode bandwidth where} {
+    set drop [expr {[lindex $bode 0 1] - [at $bode 1 $bandwidth log]}]
+    if {abs($drop - 3) > 0.1} {
+        fail "$where: the closed-loop gain is [format %.3f $drop] dB under its low-frequency value at the bench's bandwidth of [format %.6g $bandwidth] Hz"
+    }
+    return [at $bode 2 $bandwidth log]
+}
+
+# Closed-loop differential gain of the ac bench at every corner
+proc vt::datasheet::draw_closed {folder} {
+    variable corners
+    variable colours
+    set files {}
+    set names {}
+    set hues {}
+    set marks {}
+    foreach {corner temp vdd} $corners {
+        set run [run_folder [file join $folder runs $corner] ac]
+        set values [figures [file join $run run.log] {bw_mhz}]
+        set bode [bode [table [file join $run closed.txt] {frequency closed closed}]]
+        set bandwidth [expr {[dict get $values bw_mhz] * 1e6}]
+        set phase [check_bandwidth $bode $bandwidth "ac at $corner"]
+        set path [file join $folder closed_$corner.dat]
+        spill $path [data "frequency (Hz), closed-loop gain (dB), closed-loop phase (deg)" $bode]
+        lappend files $path
+        lappend names "[condition $corner]: -3 dB bandwidth [hertz $bandwidth],\
+            gain [format %.2f [lindex $bode 0 1]] dB at 10 Hz"
+        lappend hues [dict get $colours $corner]
+        lappend marks [list $bandwidth $phase]
+    }
+    return [list title "Closed-loop differential gain, gain-of-2 inverting (ac bench)" \
+        files $files names $names colours $hues {*}[marks $marks]]
+}
+
 # Both common-mode loops of the cmloop bench at tt
 proc vt::datasheet::draw_cmloop {folder} {
     variable loop_colours
@@ -738,6 +776,7 @@ proc vt::datasheet::draw {folder} {
     }
     set footer "$command, commit [commit]"
     render $folder opamp_loop loop [draw_loop $folder] $footer
+    render $folder opamp_closed closed [draw_closed $folder] $footer
     render $folder opamp_cmloop loop [draw_cmloop $folder] $footer
     render $folder opamp_step step [draw_step $folder step] $footer
     render $folder opamp_cmstep step [draw_step $folder cmstep] $footer

@@ -125,13 +125,14 @@ blocks/opamp/datasheet.tcl runs `signoff sim signoff/opamp.toml` once for each c
 | Picture | Bench | Runs | Shows |
 |---|---|---|---|
 | doc/opamp_loop.png | ac | tt, ss, ff | differential loop gain and phase of the Tian probe, with each corner's crossover and phase margin marked |
+| doc/opamp_closed.png | ac | tt, ss, ff | closed-loop differential gain and phase of the gain-of-2 circuit, with each corner's -3 dB bandwidth marked |
 | doc/opamp_cmloop.png | cmloop | tt | gain and phase of the first- and second-stage common-mode loops |
 | doc/opamp_step.png | step | tt, ss, ff | differential output after the 0.2 V input step |
 | doc/opamp_cmstep.png | cmstep | tt, ss, ff | output common mode after the 0.1 V common-mode input step, from its value at the step |
 | doc/opamp_offset.png | offset | 40 samples at tt, 3.0 V, 27 C | histogram of vos_mv in bins of 0.5 mV |
 | doc/opamp_noise.png | noise | tt | input-referred noise density of spectrum.txt |
 
-The ac, cmloop, step and cmstep benches write the vector that their picture needs into their run folder with wrdata: loop.txt, loop1.txt and loop2.txt (the complex loop gain), step.txt (out_diff) and cmstep.txt (out_cm). No printed figure depends on these files: each deck run again with ngspice on the same netlist without its wrdata lines printed the same 63 figure lines at tt, ss and ff. The script refuses a loop whose plotted gain at the bench's crossover is more than 0.1 dB from 0 dB, or whose plotted phase there is more than 1 degree from pm_deg less 180 degrees. The offset picture shows the samples that `signoff run` judges, because signoff sim draws the same seeds (1 to 40) when no --seed is given, and the script refuses samples that do not have 40 seeds of their own. Bin k holds the offsets from k x 0.5 mV up to (k + 1) x 0.5 mV.
+The ac, cmloop, step and cmstep benches write the vector that their picture needs into their run folder with wrdata: loop.txt, loop1.txt and loop2.txt (the complex loop gain), closed.txt (the complex closed-loop gain), step.txt (out_diff) and cmstep.txt (out_cm). No printed figure depends on these files: each deck run again with ngspice on the same netlist without its wrdata lines printed the same 63 figure lines at tt, ss and ff. The script refuses a loop whose plotted gain at the bench's crossover is more than 0.1 dB from 0 dB, or whose plotted phase there is more than 1 degree from pm_deg less 180 degrees, and a closed-loop gain that is not 3 dB under its value at 10 Hz, within 0.1 dB, at the bench's bw_mhz. The offset picture shows the samples that `signoff run` judges, because signoff sim draws the same seeds (1 to 40) when no --seed is given, and the script refuses samples that do not have 40 seeds of their own. Bin k holds the offsets from k x 0.5 mV up to (k + 1) x 0.5 mV.
 
 signoff sim judges each row at the corners that it is given, so the ff run judges phase_margin_tt, a tt row, and exits with 1. The script accepts that exit where every run printed its figures, prints the missed rows as notes, and stops on a run that failed. tests/datasheet.test checks the histogram and the script's readers on the small inputs of tests/cases/datasheet/, without simulating.
 

@@ -30,7 +30,7 @@ set bmargin at screen 0.14
 set format x "%.0s%c"
 set xlabel "Frequency (Hz)"
 set ylabel "Closed-loop phase (deg)"
-set yrange [-180:225]
+set yrange [-180:45]
 set ytics 45
 unset key
 plot for [i = 1:|files|] files[i] using 1:3 with lines lw 1.6 lc rgb colours[i], \

@@ -73,7 +73,7 @@ The common-mode step settles in 33.5 ns on the extracted netlist and 6.1 ns on t
 
 ## Plots
 
-The plots are drawn by `make datasheet` at commit 5508a5d from runs of the benches on the RC-extracted layout, each corner at its own supply and temperature: tt at 3.3 V and 27 C, ss at 3.0 V and 100 C, and ff at 3.6 V and 0 C. The test circuit is the gain-of-2 inverting amplifier with 8 pF and 5 kOhm on each output, and the unity-gain inverting amplifier for the two step responses. Each run extracts the layout again, and the extracted net pieces are named differently from one extraction to the next, so the figures of two runs of one condition can differ in the fourth digit (61.583 and 61.588 degrees at tt in two runs of `make datasheet` on the op-amp with Cs).
+The plots are drawn by `make datasheet` from runs at commit f8eeaf6, and drawn again from the same runs by `make datasheet-draw` at commit 2789a89, which changed only the closed-loop picture's phase axis. The runs are of the benches on the RC-extracted layout, each corner at its own supply and temperature: tt at 3.3 V and 27 C, ss at 3.0 V and 100 C, and ff at 3.6 V and 0 C. The test circuit is the gain-of-2 inverting amplifier with 8 pF and 5 kOhm on each output, and the unity-gain inverting amplifier for the two step responses. Each run extracts the layout again, and the extracted net pieces are named differently from one extraction to the next, so the figures of two runs of one condition can differ in the fourth digit (61.583 and 61.588 degrees at tt in two runs of `make datasheet` on the op-amp with Cs).
 
 ![Differential loop gain](opamp_loop.png)
 
@@ -84,6 +84,10 @@ The differential loop gain is the return ratio of the ac bench's Tian probe at t
 | tt, 3.3 V, 27 C | 65.6 dB | 13.5 MHz | 62.3 deg | 23.3 MHz |
 | ss, 3.0 V, 100 C | 62.7 dB | 10.6 MHz | 68.7 deg | 17.0 MHz |
 | ff, 3.6 V, 0 C | 66.6 dB | 15.8 MHz | 55.5 deg | 28.1 MHz |
+
+![Closed-loop gain](opamp_closed.png)
+
+The closed-loop gain is that of the gain-of-2 inverting amplifier from the differential input source to the differential output, 6.0 dB at 10 Hz at every corner. Each dot marks the phase at the -3 dB bandwidth: 23.3 MHz at tt, 17.0 MHz at ss and 28.1 MHz at ff, against the bandwidth row's 5 MHz.
 
 ![Common-mode loop gains](opamp_cmloop.png)
 

@@ -329,6 +329,12 @@ The device table was characterised with a 10 um finger, and the loads are drawn 
 At tt the operating point of the bench gives the loads 0.98 uS of output conductance a device (0.123 uS a finger), where the script takes 0.62 uS, while the input pair agrees within 2 % (2.64 against 2.69 uS).
 The gain at the loads' L of 8 um, before the change, agreed within 0.2 dB.
 The script was not given a correction for the finger width, so its first-stage budget line reads about 1.3 dB high.
+Finding 7's covering run, the script within 1 dB of the ac bench at ss and 100 C, is therefore unmet at 1.32 dB.
+A trial that was not committed characterised each device at the finger W and L that the op-amp draws and let the script read its own finger's rows.
+It brought the script to 65.71 dB against the bench's 65.69 dB at tt and 27 C, and to 62.75 dB against 62.77 dB at ss and 100 C, with the noise shares at tt within 10 % of the noise bench's and the offset sigma 10 % under the offset bench's.
+With those rows the script chose Rz of 14 um instead of 12 um, and it found the committed sizes short of two of its own budget lines at ss and 100 C: 42.1 dB from the first stage against 43 dB, and 0.503 V of load overdrive against 0.5 V.
+The schematic's operating point agrees (42.3 dB and 508 mV at M3).
+Committing that table needs new sizes, and with them the layout, the faults and every extracted row signed off again, so it was left for a later change.
 
 The half circuit's margin reads high, because its loop phase falls behind the bench's from a few MHz up (by 1.4 degrees at 5 MHz and 5.4 degrees at 20 MHz).
 It keeps only the overlap part of each gate-drain capacitance and leaves out the other transcapacitances of the devices.

@@ -275,3 +275,12 @@ datasheet:
 datasheet-draw:
 	@$(TCLSH) blocks/opamp/datasheet.tcl draw build/datasheet && \
 		$(TCLSH) blocks/opamp/datasheet.tcl publish build/datasheet doc
+
+# Size the multiplexer's T-switch and write blocks/mux/sizes.tcl
+.PHONY: mux-sizes mux-schematic
+mux-sizes:
+	@$(TCLSH) blocks/mux/sizing.tcl
+
+# Write the T-switch schematic of record from its sizes
+mux-schematic:
+	@$(TCLSH) blocks/mux/tswitch.tcl

@@ -80,7 +80,7 @@ build/lef/opamp.lef: build/gds/opamp.gds tools/lef.tcl
 lef: build/lef/opamp.lef
 	@mkdir -p lef; cp $< lef/opamp.lef; echo "lef/opamp.lef: copied from $<"
 
-test: tcl-tests layout-check ring-check signoff-tiles signoff-opamp
+test: tcl-tests layout-check ring-check signoff-tiles signoff-opamp signoff-mux
 
 # Run the tcltest suites
 tcl-tests:
@@ -176,6 +176,13 @@ signoff-opamp:
 	@mkdir -p build; start=$$(date +%s); signoff run signoff/opamp.toml | tee build/signoff-opamp.txt; \
 		status=$${PIPESTATUS[0]}; \
 		echo "time: signoff opamp $$(( $$(date +%s) - start )) s"; exit $$status
+
+# Sign off the multiplexer, whose T-switch alone is designed so far
+.PHONY: signoff-mux
+signoff-mux:
+	@mkdir -p build; start=$$(date +%s); signoff run signoff/mux.toml | tee build/signoff-mux.txt; \
+		status=$${PIPESTATUS[0]}; \
+		echo "time: signoff mux $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Compare the Tian probe with the inductor-capacitor loop break at tt
 #

@@ -176,6 +176,19 @@ After `make schematic` writes a new opamp.spice, change the cell attributes in o
 
 `make xschem-netlist` also netlists the testbench benches/opamp/ac_tb.sch, the gain-of-2 inverting amplifier at tt, 27 C and 3.3 V, into build/xschem/ac_tb.spice, which you run with `cd build/xschem && ngspice -b ac_tb.spice`. It prints the output common mode at the operating point, and the closed-loop gain and -3 dB bandwidth. At commit 98f8429 it gave an output common-mode error of 9.939 mV and a bandwidth of 24.69 MHz, where `signoff sim signoff/opamp.toml ac --schematic --corner tt` at 27 C gave 9.9395 mV and 24.703 MHz at commit 0549bf2. tests/opamp_xschem.test runs it and holds the output common-mode error within the 50 mV of the output_cm_error row.
 
+## Input multiplexer
+
+The multiplexer's T-switch is sized, and its schematic of record is written. The decoder, the level shifters, the break-before-make gating, the hold-off and the layout are not built yet and stand in signoff/pending. doc/mux.md, the multiplexer's datasheet, gives the T-switch's ports, sizes and on-resistance.
+
+| Command | Script | Writes |
+|---|---|---|
+| `make mux-sizes` | blocks/mux/sizing.tcl | blocks/mux/sizes.tcl, after printing the worst on-resistance of every candidate and the table of the chosen one at tt, ss and ff, 0, 27 and 100 C |
+| `make mux-schematic` | blocks/mux/tswitch.tcl | blocks/mux/tswitch.spice, the T-switch of record |
+
+The sizing script runs ngspice for about 10 s at 3.0 V in the combined model library, with the include lines of a signoff run, and chooses the smallest candidate whose worst on-resistance is at most 400 Ohm. Run the two commands in order whenever a size changes. tests/mux_sizing.test runs the script again and fails when sizes.tcl or tswitch.spice differs from what the scripts write.
+
+`make test` signs the multiplexer off with `signoff run signoff/mux.toml`, whose one cell is the T-switch's schematic with `layout = ""`. Its ron bench (benches/mux/ron.sp) holds one T-switch on, sweeps its line from 0.7 to 1.7 V and prints ron_ohm, the largest on-resistance, for the on_resistance stretch row. The run ends in SIGNOFF OPEN while the rows that need the whole multiplexer (select_sweep, break_before_make, power_sequence) stand in signoff/pending. As for the op-amp before its layout, the locked rows mux:drc, mux:lvs and mux:pex are left out of the project's pending list while no layout exists, because signoff fails a pending row under which nothing fails. mux/layout stays listed, and the three rows return from the locked list with the layout.
+
 ## Open items
 
 signoff/pending is the one list of what is not met or not built. .ci/run prints it on every run, and no release is cut while it holds a row. The findings raised on the plan, with the test or run that covers each, are in doc/design_review.rst.
@@ -192,7 +205,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | lef/ | the LEF views that make writes and signoff checks, committed |
 | runs/ | generated records of runs made outside CI (runs/crossings.md) |
-| doc/ | datasheets (doc/tiles.md, doc/opamp.md with its floorplan picture) and the design review (doc/design_review.rst) |
+| doc/ | datasheets (doc/tiles.md, doc/opamp.md with its floorplan picture and plots, doc/mux.md) and the design review (doc/design_review.rst) |
 | xschemrc | the project's xschem settings, which source the kit's |
 | .ci/run | the CI script |
 | build/ | build output, not committed |

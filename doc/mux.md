@@ -63,25 +63,7 @@ Note that the kit's model depends on the finger width, so the fingered switch do
 
 benches/mux/ron.sp holds one T-switch (the cell tswitch) on, with ON at VDD and ONB at ground, and sweeps A from 0.7 to 1.7 V in 21 points with Y held 1 mV below it. It prints ron_ohm, the largest on-resistance over the sweep, and ron_at_v, the line voltage where it occurs. A sweep that does not hold all 21 points voids the run.
 
-There is no signoff/mux.toml yet. With `layout = ""`, signoff finds nothing failing under the locked pending rows mux:drc, mux:lvs and mux:pex and fails them (SIGNOFF FAIL in a trial run of a scratch copy named mux.toml). The configuration is therefore left out until the layout exists or those rows leave the project's copy of the list. You can run the bench through a scratch configuration, such as build/mux/trial.toml:
-
-```toml
-include = "signoff/mux.limits.toml"
-
-[[cell]]
-name = "tswitch"
-layout = ""
-schematic = "blocks/mux/tswitch.spice"
-ports = "A Y ON ONB VDD VSS"
-
-[[bench]]
-name = "ron"
-deck = "benches/mux/ron.sp"
-```
-
-```sh
-signoff sim build/mux/trial.toml ron --schematic --corner tt
-```
+signoff/mux.toml names the T-switch's schematic with `layout = ""` and this bench, so `signoff run signoff/mux.toml`, which `make test` runs, holds the on_resistance stretch row on the schematic at every corner and temperature. `signoff sim signoff/mux.toml ron --schematic --corner ss` runs the bench at one corner.
 
 | Process | 0 C | 27 C | 100 C |
 |---|---|---|---|
@@ -90,4 +72,4 @@ signoff sim build/mux/trial.toml ron --schematic --corner tt
 | ss, bench | 377.80 | 355.29 | 325.76 |
 | ff, bench | 208.37 | 210.25 | 218.11 |
 
-Each bench row was run with the command above at its corner, and the script row is from the sizing run above, both on the tree of commit e0e0a89. The bench and the script agree within 0.1 % at tt. Every run is on the schematic, at 3.0 V, and the on_resistance row is a stretch row.
+Each bench row was run with `signoff sim build/mux/trial.toml ron --schematic --corner CORNER`, a scratch configuration with the cell and bench that signoff/mux.toml now names, and the script row is from the sizing run above, both on the tree of commit e0e0a89. `signoff run signoff/mux.toml` gave the same worst, 377.801 Ohm at ss and 0 C, on the tree of the commit that added signoff/mux.toml. The bench and the script agree within 0.1 % at tt. Every run is on the schematic, at 3.0 V, and the on_resistance row is a stretch row.

@@ -4,7 +4,7 @@ vinca-tiles is a library of matched analog tiles on the sky130A PDK, together wi
 
 The first block is a fully differential two-stage Miller op-amp, and a 4:1 differential input multiplexer follows it. An analog pad with ESD clamps, a bandgap reference and an LDO come later.
 
-The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 14 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. It meets every binding row at every crossing of the specification's ranges that was run outside CI (runs/crossings.md). doc/opamp.md, its datasheet, gives the design, the operating conditions, every row on the schematic and after extraction, the plots, the devices' operating points, the noise, the floorplan, the area and the LEF view. Everything not built yet is listed in signoff/pending.
+The tile library now holds every leaf cell and every primitive: the common-centroid pair, the mirror with dummies, the MIM capacitor array, the res_high_po resistor array and the guard ring. doc/tiles.md, the datasheet, gives their specs, ports, legal sizes, matching figures and the catalogue. The op-amp is sized, and its schematic meets every row of the specification at every corner that the row names, with the two planted faults of its sizes caught. Its layout places the 14 primitives of the schematic about one vertical axis, it is clean in the kit's DRC and in LVS, and its RC-extracted netlist meets every binding row at every corner that the row names, with the five planted faults caught, two of them faults of the layout alone (an open zero resistor and a cut input device). Its LEF is committed in lef/. Its xschem schematic and symbol are drawn and held equal to the schematic of record. Its Verilog-A model matches the schematic at tt within the limits of its comparison test. It meets every binding row at every crossing of the specification's ranges that was run outside CI (runs/crossings.md). doc/opamp.md, its datasheet, gives the design, the operating conditions, every row on the schematic and after extraction, the plots, the devices' operating points, the noise, the floorplan, the area and the LEF view. The multiplexer's T-switch is sized, and `signoff run signoff/mux.toml` holds its on-resistance on the schematic, ending in SIGNOFF OPEN while the rest of the multiplexer is open. Everything not built yet is listed in signoff/pending.
 
 ## Set-up
 

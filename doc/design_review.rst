@@ -149,6 +149,10 @@ No requirement or limit was eased to close any of them.
        The extracted netlist holds about 24,000 wiring resistors, and every op-amp bench takes several times as long on it as on the schematic: the op-amp's sign-off takes 29 minutes of the 2-core run, over the 25 minutes that the plan gave it, and the whole run stays 19 minutes inside the hour.
        The noise bench was then made to solve its operating point and AC sweep with KLU and to switch to the sparse solver only for its noise analyses, which cut its CPU time at tt by 28 % with the same figures (README, section Op-amp).
        Neither run cut a condition, a transient or a fault.
+       With the noise bench on KLU and the sense capacitors removed (see The sense capacitors below), .ci/run under ``taskset -c 0,1`` on a clean clone of commit 4946ca3 took 33 min 31 s: 14 s for ``make`` and 1997 s for ``make test``, of which the Tcl tests took 150 s, the layout check 78 s, the tile sign-off 324 s and the op-amp sign-off 1445 s.
+       On 8 cores, with the machine to itself, .ci/run on a clean clone of commit 0e38153, whose tests and design are those of 4946ca3, took 17 min 15 s: 8 s for ``make`` and 1026 s for ``make test`` (Tcl tests 192 s, layout check 94 s, tile sign-off 227 s, op-amp sign-off 513 s).
+       The op-amp's sign-off thus takes 24 minutes of the 2-core run, inside the 25 minutes that the plan gives it, and the run ends 26 minutes inside the hour, which leaves the multiplexer its 8 minutes.
+       ``signoff run signoff/mux.toml``, added later with the T-switch's on-resistance bench alone, takes about 2 s.
 
 Extraction of cells with no MOS
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -54,7 +54,7 @@ XDUT inp inn outp outn vocm iref vdd vss opamp
 * the matrix singular and fell back to a transient operating point: the
 * 12 runs of the bench on that fault took 41 CPU-minutes, and one of them
 * took 28 s with rshunt and gave the same phase margin. On the extracted
-* op-amp at tt and 0 C, rshunt moved vocm_err_mv from 8.5841 to 8.5867 and
+* op-amp of commit 4bcef14 at tt and 0 C (signoff sim ac --corner tt), rshunt moved vocm_err_mv from 8.5841 to 8.5867 and
 * idd_ma from 1.463068 to 1.463077, and left the gain and the phase margin
 * as they were to five digits.
 .option klu rshunt=1e12

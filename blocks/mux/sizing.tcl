@@ -29,6 +29,7 @@ namespace eval mux_sizing {
 }
 
 source [file join $mux_sizing::folder tswitch.tcl]
+source [file join $mux_sizing::root tools ngspice.tcl]
 
 # Stop with a message
 proc mux_sizing::fail {message} {
@@ -139,28 +140,6 @@ proc mux_sizing::deck {combined process} {
     return [join $lines \n]\n
 }
 
-# Refuse a log that reports an error or a failed analysis
-#
-# ngspice writes its notes on gmin and source stepping to standard error,
-# so a line there that begins with "Note:" is passed over.
-proc mux_sizing::check_log {stdout stderr} {
-    foreach line [split $stderr \n] {
-        if {[string trim $line] ne "" && ![string match "Note: *" $line]} {
-            fail "ngspice: [string trim $line]"
-        }
-    }
-    foreach line [split $stdout \n] {
-        foreach pattern {
-            {\merror} {warning} {abort} {no convergence} {too small} {singular}
-            {not available} {no such} {failed}
-        } {
-            if {[regexp -nocase -- $pattern $line]} {
-                fail "ngspice: [string trim $line]"
-            }
-        }
-    }
-}
-
 # Run one process corner in its own folder and return its standard output
 proc mux_sizing::run_corner {folder combined process} {
     variable ngspice
@@ -176,37 +155,7 @@ proc mux_sizing::run_corner {folder combined process} {
     puts $channel "set num_threads=1"
     close $channel
 
-    set out [file join $folder run.out]
-    set err [file join $folder run.err]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {
-            exec env OMP_NUM_THREADS=1 $ngspice -b run.sp < /dev/null > $out 2> $err
-        } message options]
-    } finally {
-        cd $here
-    }
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        fail "ngspice in $folder: $message"
-    }
-    set stdout [read_file $out]
-    set stderr [read_file $err]
-    if {$status} {
-        fail "ngspice in $folder exited with [lindex [dict get $options -errorcode] 2]: [string trim $stderr]"
-    }
-    check_log $stdout $stderr
-    return $stdout
-}
-
-# Read a file whole
-proc mux_sizing::read_file {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    return [vt::ngspice::run $folder $ngspice mux_sizing::fail]
 }
 
 # Read one word as a finite positive number

@@ -52,6 +52,8 @@ namespace eval characterise {
     variable ngspice ngspice
 }
 
+source [file join $characterise::root tools ngspice.tcl]
+
 # Stop with a message
 proc characterise::fail {message} {
     return -code error -errorcode {CHARACTERISE} $message
@@ -140,26 +142,8 @@ proc characterise::slurp {path} {
 }
 
 # Refuse a log that reports a failed analysis or a missing vector
-#
-# ngspice writes its notes on gmin and source stepping to standard error,
-# so a line there that begins with "Note:" is passed over. A failed step is
-# a warning and stops the run.
 proc characterise::check_log {stdout stderr} {
-    foreach line [split $stderr \n] {
-        if {[string trim $line] ne "" && ![string match "Note: *" $line]} {
-            fail "ngspice: [string trim $line]"
-        }
-    }
-    foreach line [split $stdout \n] {
-        foreach pattern {
-            {\merror} {warning} {abort} {no convergence} {too small} {singular}
-            {not available} {no such} {failed}
-        } {
-            if {[regexp -nocase -- $pattern $line]} {
-                fail "ngspice: [string trim $line]"
-            }
-        }
-    }
+    vt::ngspice::check_log $stdout $stderr characterise::fail
 }
 
 # Run one deck in its own folder and return its standard output
@@ -179,27 +163,7 @@ proc characterise::run_deck {folder deck header extra} {
         spill [file join $folder $name] $text
     }
 
-    set out [file join $folder run.out]
-    set err [file join $folder run.err]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {
-            exec env OMP_NUM_THREADS=1 $ngspice -b run.sp < /dev/null > $out 2> $err
-        } message options]
-    } finally {
-        cd $here
-    }
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        fail "ngspice in $folder: $message"
-    }
-    set stdout [slurp $out]
-    set stderr [slurp $err]
-    if {$status} {
-        fail "ngspice in $folder exited with [lindex [dict get $options -errorcode] 2]: [string trim $stderr]"
-    }
-    check_log $stdout $stderr
-    return $stdout
+    return [vt::ngspice::run $folder $ngspice characterise::fail]
 }
 
 # Read the row, model and noise lines of characterise.sp

@@ -200,7 +200,7 @@ signoff/pending is the one list of what is not met or not built. .ci/run prints 
 | tile/ | leaf cells, primitives, placement descriptions, the netlist writer, the catalogue (tile/catalogue.tcl) and the xschem symbols of the primitives with their generator (tile/xschem) |
 | blocks/ | the blocks built from the tiles; blocks/opamp holds the op-amp's characterisation, sizing, schematic and layout |
 | benches/ | ngspice testbenches of the tiles and the op-amp, the phase-margin script that every loop bench includes (benches/lib/margin.spice) and the settling script of the transient benches (benches/lib/settle.spice) |
-| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) and the Magic script that writes a block's LEF (tools/lef.tcl), the xschem netlister and netlist comparison (tools/xschemnet.tcl, tools/netcompare.tcl), and the runner of the crossings (tools/crossings.tcl) |
+| tools/ | the project's own checks beside signoff: the layout check (tools/layoutcheck.tcl), the bare-ring net check (tools/ringnet.tcl), the readers of flat .mag, .ext and netlist files that both use (tools/readers.tcl), the Magic script that flattens and extracts a cell for them (tools/flatten.tcl), the op-amp's block check (tools/blockcheck.tcl), the loop breaker of the common-mode loop bench (tools/loopbreak.tcl), the floorplan picture writer (tools/floorplan.tcl and its KLayout macro tools/floorplan.py) and the Magic script that writes a block's LEF (tools/lef.tcl), the xschem netlister and netlist comparison (tools/xschemnet.tcl, tools/netcompare.tcl), the runner of the crossings (tools/crossings.tcl), and the ngspice runner that the characterisation and the multiplexer's sizing share (tools/ngspice.tcl) |
 | tests/ | tcltest suites, with test inputs that the project writes in cases/, files from elsewhere in fixtures/ and planted faults in faults/ |
 | signoff/ | signoff configurations, limits and the open-items list; signoff/cell/tiles.toml signs off the one cell that `make cell` draws |
 | lef/ | the LEF views that make writes and signoff checks, committed |

@@ -267,7 +267,7 @@ lef/opamp.lef is the op-amp's abstract for a block that places it. tools/lef.tcl
 - Eight pins on metal4 at the ring's outer edge, the areas of the port labels, in the schematic's port order. INP, INN, VOCM and IREF are DIRECTION INPUT and OUTP, OUTN OUTPUT, all USE ANALOG; VDD is INOUT and USE POWER, VSS INOUT and USE GROUND. layout.tcl sets each port's direction and use, and refuses a port that has none.
 - Every other shape is an obstruction on its layer (-hide), from nwell and li1 to metal4, so that a router reaches the op-amp only at its edge pins. Metal5 is free over the block.
 
-OpenROAD's `read_lef`, after the kit's sky130_fd_sc_hd technology LEF, read the view and gave each pin the direction and use above (run by hand once, on the view committed with this section; it is not a CI check). It warned only that NOWIREEXTENSIONATPIN, which Magic writes, is obsolete in LEF 5.6 and later.
+OpenROAD's `read_lef`, after the kit's sky130_fd_sc_hd technology LEF, read the view and gave each pin the direction and use above (one run outside CI, on the view of commit 64b6b57, whose pins the later views keep; it is not a CI check). It warned only that NOWIREEXTENSIONATPIN, which Magic writes, is obsolete in LEF 5.6 and later.
 
 ## Behavioural model
 

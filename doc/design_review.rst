@@ -585,3 +585,4 @@ The removal takes 441 um2 off the bounding box (76,946 to 76,505 um2), and every
 It costs margin: the second-stage loop keeps 2.1 degrees over its row at ff and 0 C, the first-stage loop, which the second stage loads, falls from 64.0 to 52.7 degrees at its worst, and the common-mode step (a stretch row) settles in 33.5 ns at ff and 27 C instead of 11.5 ns.
 The redrawn layout reads 2.4 degrees lower than the deletion from the old extracted netlist, and no run separated how much of that comes from the SENSE wiring that replaced the capacitors' straps.
 A later change that costs the second-stage loop more than 2 degrees at ff and 0 C will fail cm2_phase_margin, and Cs across Rs, at the 0.41 pF a side that it had, is the known repair.
+The 2.1 degrees hold for VOCM driven from a low impedance and for the 5 kOhm load, as in every bench; the datasheet's Operating conditions give these limits of use.

@@ -18,7 +18,7 @@ Every device lies in a primitive of the tile library, and the layout places the 
 | Test circuit | gain-of-2 inverting amplifier, R1 = 10 kOhm, R2 = 20 kOhm; unity-gain inverting (R2 = R1) for the step benches |
 | Supply current | at most 1.464 mA, at ff, 3.6 V and 100 C, on the extracted netlist (the run of commit 3f6b4bc under Rows after extraction) |
 
-The rows hold for VOCM driven from a low impedance and for the load above. A resistive VOCM source, such as a divider, or a lighter load, such as 8 pF without the 5 kOhm, lowers the common-mode margins below 45 degrees.
+The rows hold for VOCM driven from a low impedance and for the load above. A resistive VOCM source, such as a divider, or a lighter load, such as 8 pF without the 5 kOhm, can lower the common-mode margins below 45 degrees.
 
 ## Ports
 
